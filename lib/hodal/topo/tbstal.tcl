@@ -1,0 +1,85 @@
+# TB-STAL slice topology (architecture, section 3.1): the leaves, their ports and devices, and the slice
+# that joins them. The netlist writer turns it and a sizes dict into cells/*.spice.
+
+namespace eval ::hodal::topo::tbstal {
+    # leaf -> {ports {...} devices {{NAME d g s b} ...}}; a MIM is {NAME top bottom}.
+    variable leaves {
+        inpair {
+            ports {AON AOP INP INN TAIL VCALP VCALN AVDD}
+            devices {
+                {M1 AON INP TAIL VCALP}
+                {M2 AOP INN TAIL VCALN}
+            }
+            about "input pair, each device on its own p-well island (body = calibration node) in one deep n-well; AVDD ties the n-well ring"
+        }
+        tail {
+            ports {TAIL CK AVSS}
+            devices {
+                {MT TAIL CK AVSS AVSS}
+            }
+            about "clocked tail in the AVSS substrate, outside the deep n-well (DR9)"
+        }
+        latch {
+            ports {OUTP OUTN AOP AON VDDB AVSS}
+            devices {
+                {M3 OUTN OUTP AON AVSS}
+                {M4 OUTP OUTN AOP AVSS}
+                {M5 OUTN OUTP VDDB VDDB}
+                {M6 OUTP OUTN VDDB VDDB}
+            }
+            about "stacked latch: nMOS on the pair's drains, pMOS on the boosted supply VDDB"
+        }
+        reset {
+            ports {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS}
+            devices {
+                {MR1 AOP CK AVDD AVDD}
+                {MR2 AON CK AVDD AVDD}
+                {MR3 OUTP CK AVDD AVDD}
+                {MR4 OUTN CK AVDD AVDD}
+                {MSW VDDB SWG AVDD VDDB}
+                {MSGP SWG CKB VDDB VDDB}
+                {MSGN SWG CKB AVSS AVSS}
+                {MCL AVDD AVDD VDDB VDDB}
+            }
+            about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD"
+        }
+        bstdrv {
+            ports {CK CKB BST AVDD AVSS}
+            devices {
+                {MB1P CKB CK AVDD AVDD}
+                {MB1N CKB CK AVSS AVSS}
+                {MB2P BST CKB AVDD AVDD}
+                {MB2N BST CKB AVSS AVSS}
+            }
+            about "boost driver: two inverters on AVDD from CK to the bottom plate BST; CKB also drives the SWG inverter, which turns MSW off as BST rises"
+        }
+        cb {
+            ports {VDDB BST VCALP VCALN AVSS}
+            devices {
+                {CB VDDB BST}
+                {CDP VCALP AVSS}
+                {CDN VCALN AVSS}
+            }
+            about "boost capacitor CB (top plate VDDB, bottom plate BST) and the decoupling capacitors of VCALP and VCALN"
+        }
+    }
+    variable slice {
+        name tbstal_slice
+        ports {INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS}
+        instances {
+            {xpair   inpair {AON AOP INP INN TAIL VCALP VCALN AVDD}}
+            {xtail   tail   {TAIL CK AVSS}}
+            {xlatch  latch  {OUTP OUTN AOP AON VDDB AVSS}}
+            {xreset  reset  {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS}}
+            {xbstdrv bstdrv {CK CKB BST AVDD AVSS}}
+            {xcb     cb     {VDDB BST VCALP VCALN AVSS}}
+        }
+    }
+    # Devices that a sizes file may leave out (the clamp is designed in only if the study needs it).
+    variable optional {MCL}
+}
+
+proc ::hodal::topo::tbstal::leafnames {} {
+    variable leaves
+    dict keys $leaves
+}
