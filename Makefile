@@ -29,3 +29,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# The boost-window study (architecture, section 3.1): writes docs/study-boost-window.md.
+study: netlist
+	@$(TCLSH) lib/hodal/study_boost.tcl -j $(or $(JOBS),4) docs/study-boost-window.md

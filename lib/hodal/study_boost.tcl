@@ -1,0 +1,190 @@
+# The boost-window study (architecture, section 3.1; DR3; the second review, case 1): can one boost
+# circuit and CB give tpd <= 600 ps at ss_0v9_m40 with the low MIM model and a VDDB peak <= 1.5 V at
+# ff_1v1_m40 and ff_1v1_125 with the high MIM model, and at ss_1v1_m40, where the slow devices meet the
+# highest supply?  Each variant is design/tbstal.sizes with some sizes changed; its netlists are written
+# into build/study/boost/VARIANT and simulated at schematic level by the sign-off command's `sim`.
+#
+#     tclsh lib/hodal/study_boost.tcl [-j N] OUT.md
+#
+# Writes OUT.md (through a temporary name) with the table and the run that made it.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sizes.tcl]
+source [file join $here netlist.tcl]
+source [file join $here figures.tcl]
+
+namespace eval ::hodal::study {
+    # variant name, what it is, edits {DEVICE KEY VALUE ...} on top of design/tbstal.sizes
+    variable variants {
+        {cb3p0   "plain boost, CB 3.0 um side"            {CB w 3.00 CB l 3.00}}
+        {cb3p5   "plain boost, CB 3.5 um side"            {CB w 3.50 CB l 3.50}}
+        {cb4p0   "plain boost, CB 4.0 um side"            {CB w 4.00 CB l 4.00}}
+        {cb5p0   "plain boost, CB 5.0 um side"            {CB w 5.00 CB l 5.00}}
+        {cb6p0   "plain boost, CB 6.0 um side"            {CB w 6.00 CB l 6.00}}
+        {cl6m8   "CB 6.0 um + clamp MCL 8 x 1/0.35 (gate on AVDD)"  {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 8}}
+        {cl6m24  "CB 6.0 um + clamp MCL 24 x 1/0.35 (gate on AVDD)" {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 24}}
+    }
+    # bench, corner: the runs of each variant
+    variable runs {
+        {tpd   ss_0v9_m40}
+        {boost ss_0v9_m40}
+        {boost ff_1v1_m40}
+        {boost ff_1v1_125}
+        {boost ss_1v1_m40}
+        {tpd   tt}
+    }
+    # MIM model of the kit: capacitance per area and the side growth, at the three capacitor corners
+    # (parameters sw_cap_mim_ca and sw_cap_mim_dw of the kit's continuous models).
+    variable mim {low {1.78e-15 0.055} nom {2.00e-15 0.150} high {2.23e-15 0.245}}
+}
+
+# The hand formula of a MIM's capacitance in fF: ca (w + dw) (l + dw).
+proc ::hodal::study::mim_ff {w l corner} {
+    variable mim
+    lassign [dict get $mim $corner] ca dw
+    expr {$ca * ($w + $dw) * ($l + $dw) * 1e15}
+}
+
+proc ::hodal::study::variant_sizes {base edits} {
+    set devs [dict get $base devices]
+    foreach {dev key val} $edits {
+        dict set devs $dev $key $val
+    }
+    dict set base devices $devs
+    return $base
+}
+
+proc ::hodal::study::write_sizes {sizes path} {
+    set text "# Written by lib/hodal/study_boost.tcl: a variant of design/tbstal.sizes for the boost-window study.\n"
+    append text "cell [dict get $sizes cell]\ndevices \{\n"
+    dict for {name d} [dict get $sizes devices] {
+        append text "    $name \{$d\}\n"
+    }
+    append text "\}\n"
+    ::hodal::sizes::write_atomic $path $text
+}
+
+proc ::hodal::study::main {argv} {
+    variable variants
+    variable runs
+    set jobs 4
+    if {[lindex $argv 0] eq "-j"} {
+        set jobs [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+        if {![string is integer -strict $jobs] || $jobs < 1} { ::hodal::sizes::fail "-j takes a whole number of jobs" }
+    }
+    if {[llength $argv] != 1} { ::hodal::sizes::fail "usage: tclsh lib/hodal/study_boost.tcl \[-j N\] OUT.md" }
+    set out [lindex $argv 0]
+    if {[auto_execok signoff] eq ""} { ::hodal::sizes::fail "signoff: no such command on the PATH" }
+    set base [::hodal::sizes::read design/tbstal.sizes]
+    set root build/study/boost
+    file mkdir $root
+    set cmds {}
+    foreach v $variants {
+        lassign $v name about edits
+        set dir $root/$name
+        file mkdir $dir/cells
+        write_sizes [variant_sizes $base $edits] $dir/tbstal.sizes
+        ::hodal::netlist::write_tbstal $dir/tbstal.sizes $dir/cells
+        foreach r $runs {
+            lassign $r bench corner
+            file delete -force $dir/$bench-$corner
+            lappend cmds "signoff sim -j 1 signoff/tbstal.toml $bench --corner $corner --schematic -D views=$dir/cells --out $dir/$bench-$corner > $dir/$bench-$corner.out 2>&1; echo done $name $bench $corner"
+        }
+    }
+    puts "study: [llength $cmds] runs of [llength $variants] variants on $jobs cores"
+    set list [file join $root jobs.txt]
+    set f [open $list w]
+    puts $f [join $cmds \n]
+    close $f
+    # One shell a run, N at a time; each run is one ngspice thread.
+    set pipe [open "| xargs -P $jobs -I CMD sh -c CMD < $list 2>@1" r]
+    set n 0
+    while {[gets $pipe line] >= 0} {
+        incr n
+        puts "study: $n/[llength $cmds] $line"
+    }
+    close $pipe
+    set rows {}
+    foreach v $variants {
+        lassign $v name about edits
+        set dir $root/$name
+        set sizes [::hodal::sizes::read $dir/tbstal.sizes]
+        set cb [dict get $sizes devices CB]
+        set row [dict create name $name about $about \
+            cb_low [mim_ff [dict get $cb w] [dict get $cb l] low] \
+            cb_high [mim_ff [dict get $cb w] [dict get $cb l] high]]
+        foreach r $runs {
+            lassign $r bench corner
+            set log $dir/$bench-$corner/spec/$bench/$corner/run.log
+            set figs [::hodal::figures::read_log $log]
+            if {$bench eq "tpd"} {
+                dict set row tpd_$corner [::hodal::figures::worst $figs tpd_ps max]
+                dict set row mem_$corner [::hodal::figures::worst $figs memory_mv absmax]
+            } else {
+                dict set row peak_$corner [::hodal::figures::worst $figs vddb_peak_v max]
+                dict set row win_$corner [::hodal::figures::worst $figs winner_end_v min]
+                dict set row rst_$corner [::hodal::figures::worst $figs vddb_reset_v min]
+            }
+        }
+        lappend rows $row
+    }
+    ::hodal::sizes::write_atomic $out [report $rows]
+    puts "study: wrote $out"
+}
+
+# Whether a variant meets both sides of the window.
+proc ::hodal::study::meets {row} {
+    set ok [expr {[dict get $row tpd_ss_0v9_m40] <= 600}]
+    foreach c {ff_1v1_m40 ff_1v1_125 ss_1v1_m40 ss_0v9_m40} {
+        if {[dict get $row peak_$c] > 1.5} { set ok 0 }
+    }
+    return $ok
+}
+
+proc ::hodal::study::report {rows} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set dirty [expr {[string trim [exec git status --porcelain -- design lib benches signoff cells]] eq "" ? "" : " (with uncommitted changes to the sources)"}]
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set t "<!-- Generated by lib/hodal/study_boost.tcl (make study): do not edit; the prose is in the generator. -->\n"
+    append t "# Boost-window study\n\n"
+    append t "Run: `make study` at commit $commit$dirty, $date, schematic netlists, one ngspice thread a run.\n\n"
+    append t "The question of the architecture, section 3.1 (DR3), widened by the second review (case 1): one boost\n"
+    append t "circuit and CB must give tpd at most 600 ps at ss_0v9_m40 with the low MIM model and a VDDB peak at most\n"
+    append t "1.5 V at ff_1v1_m40 and ff_1v1_125 with the high MIM model and at ss_1v1_m40 (nominal MIM), where the\n"
+    append t "slow devices meet the highest supply. Each variant is the slice of design/tbstal.sizes with the sizes\n"
+    append t "named in its row changed. tpd is the tpd bench's worse sign (1000 ps: no decision of the right sign\n"
+    append t "inside the comparison phase); peaks are the boost bench's highest VDDB over 8 cycles at 1, 20 and\n"
+    append t "200 mV; winner is the least winner level at the end of a comparison phase at 1 mV; reset is the least\n"
+    append t "VDDB at a clock edge (how completely MSW restored it). CB in fF is the hand formula of the kit's MIM\n"
+    append t "model, ca (w + dw)(l + dw), at the low and high capacitor corners.\n\n"
+    append t "| variant | what | CB low/high fF | tpd ss_0v9_m40 ps | memory mV | winner ss_0v9_m40 V | reset ss_0v9_m40 V | peak ss_0v9_m40 V | peak ff_1v1_m40 V | peak ff_1v1_125 V | peak ss_1v1_m40 V | tpd tt ps | window |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set any 0
+    foreach r $rows {
+        set ok [meets $r]
+        if {$ok} { set any 1 }
+        append t [format "| %s | %s | %.1f / %.1f | %.0f | %.2f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %.0f | %s |\n" \
+            [dict get $r name] [dict get $r about] [dict get $r cb_low] [dict get $r cb_high] \
+            [dict get $r tpd_ss_0v9_m40] [dict get $r mem_ss_0v9_m40] [dict get $r win_ss_0v9_m40] [dict get $r rst_ss_0v9_m40] \
+            [dict get $r peak_ss_0v9_m40] [dict get $r peak_ff_1v1_m40] [dict get $r peak_ff_1v1_125] [dict get $r peak_ss_1v1_m40] \
+            [dict get $r tpd_tt] [expr {$ok ? "yes" : "no"}]]
+    }
+    append t "\n"
+    if {$any} {
+        append t "Verdict of this run: at least one variant meets both sides of the window (window = yes).\n"
+    } else {
+        append t "Verdict of this run: no variant meets both sides of the window. A plain ratio boost that keeps VDDB\n"
+        append t "at most 1.5 V at ss_1v1_m40 leaves too little boost at ss_0v9_m40, and the clamp with its gate on AVDD\n"
+        append t "(whose threshold is a fixed step above AVDD, set by the slow pMOS at -40 C) does not pull the\n"
+        append t "ss_1v1_m40 peak down while it leaves ss_0v9_m40 alone, as the second review, case 1, argues.\n"
+    }
+    return $t
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::hodal::study::main $argv} msg]} {
+        puts stderr "study: $msg"
+        exit 1
+    }
+}
