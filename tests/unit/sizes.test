@@ -1,0 +1,152 @@
+# Unit tests of the sizes reader, the netlist writer and the figures reader (tcltest).
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root lib hodal netlist.tcl]
+source [file join $root lib hodal figures.tcl]
+source [file join $root lib hodal study_boost.tcl]
+
+set tmp [file join $root build tests unit]
+file mkdir $tmp
+proc put {name text} {
+    set p [file join $::tmp $name]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+proc good_sizes {} {
+    set f [open [file join $::root design tbstal.sizes]]; set t [read $f]; close $f
+    return $t
+}
+proc err {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [list [dict get $opts -errorcode] $msg]
+    }
+    return [list ok $msg]
+}
+
+# --- sizes reader ---
+test sizes-good {the committed sizes file reads} {
+    dict exists [::hodal::sizes::read [file join $root design tbstal.sizes]] devices M1
+} 1
+test sizes-missing-file {a missing file fails with one line} {
+    lindex [err {::hodal::sizes::read [file join $tmp nofile.sizes]}] 0
+} HODAL
+test sizes-garbled {a file that is not a dict fails} {
+    lindex [err {::hodal::sizes::read [put garbled.sizes "cell tbstal_slice devices \{ M1 \{model"]}] 0
+} HODAL
+test sizes-unknown-key {an unknown top-level key fails and is named} {
+    lindex [err {::hodal::sizes::read [put unk.sizes "cell x devices {} colour red"]}] 1
+} "[file join $tmp unk.sizes]: unknown key 'colour'"
+test sizes-missing-key {a device without m fails} {
+    string match "*missing key 'm'*" [lindex [err {::hodal::sizes::read [put nom.sizes "cell x devices {M1 {model nfet_01v8 w 1 l 0.15}}"]}] 1]
+} 1
+test sizes-bad-number {a width that is no number fails} {
+    string match "*w '1u' is not a number*" [lindex [err {::hodal::sizes::read [put bad.sizes "cell x devices {M1 {model nfet_01v8 w 1u l 0.15 m 1}}"]}] 1]
+} 1
+test sizes-nan {nan is no number} {
+    string match "*is not a number*" [lindex [err {::hodal::sizes::read [put nan.sizes "cell x devices {M1 {model nfet_01v8 w nan l 0.15 m 1}}"]}] 1]
+} 1
+test sizes-wrong-kit {a model of no kit on this machine fails} {
+    string match "*unknown model 'nokit_nfet'*" [lindex [err {::hodal::sizes::read [put nokit.sizes "cell x devices {M1 {model nokit_nfet w 1 l 0.15 m 1}}"]}] 1]
+} 1
+test sizes-lmin-edge {l at the pMOS minimum 0.35 reads; just under it fails} {
+    list [lindex [err {::hodal::sizes::read [put l35.sizes "cell x devices {M5 {model pfet_01v8_lvt w 1 l 0.35 m 1}}"]}] 0] \
+         [lindex [err {::hodal::sizes::read [put l34.sizes "cell x devices {M5 {model pfet_01v8_lvt w 1 l 0.349 m 1}}"]}] 0]
+} {ok HODAL}
+test sizes-wmin-edge {w at 0.42 reads; 0.419 fails (no model under 0.42 um for the lvt nMOS)} {
+    list [lindex [err {::hodal::sizes::read [put w42.sizes "cell x devices {MT {model nfet_01v8_lvt w 0.42 l 0.15 m 1}}"]}] 0] \
+         [lindex [err {::hodal::sizes::read [put w41.sizes "cell x devices {MT {model nfet_01v8_lvt w 0.419 l 0.15 m 1}}"]}] 0]
+} {ok HODAL}
+test sizes-m-range {m 0 and m 2.5 fail} {
+    list [lindex [err {::hodal::sizes::read [put m0.sizes "cell x devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 0}}"]}] 0] \
+         [lindex [err {::hodal::sizes::read [put m25.sizes "cell x devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 2.5}}"]}] 0]
+} {HODAL HODAL}
+
+# --- netlist writer ---
+test netlist-fingers {m fingers become m instances of width w; leaves and the slice are written} {
+    set out [file join $tmp cells]; file mkdir $out
+    ::hodal::netlist::write_tbstal [file join $root design tbstal.sizes] $out
+    set f [open [file join $out inpair.spice]]; set t [read $f]; close $f
+    set m [dict get [::hodal::sizes::read [file join $root design tbstal.sizes]] devices M1 m]
+    expr {[regexp -all -line {^XM1_\d+ AON INP TAIL VCALP sky130_fd_pr__nfet_01v8 } $t] == $m}
+} 1
+test netlist-same-bytes {the same sizes give the same bytes} {
+    set a [file join $tmp ca]; set b [file join $tmp cb]; file mkdir $a $b
+    ::hodal::netlist::write_tbstal [file join $root design tbstal.sizes] $a
+    ::hodal::netlist::write_tbstal [file join $root design tbstal.sizes] $b
+    set same 1
+    foreach p [glob -directory $a *.spice] {
+        set f [open $p]; set x [read $f]; close $f
+        set f [open [file join $b [file tail $p]]]; set y [read $f]; close $f
+        if {$x ne $y} { set same 0 }
+    }
+    set same
+} 1
+test netlist-committed {the committed netlists equal the ones written from the committed sizes} {
+    set a [file join $tmp cc]; file mkdir $a
+    ::hodal::netlist::write_tbstal [file join $root design tbstal.sizes] $a
+    set same 1
+    foreach p [glob -directory $a *.spice] {
+        set f [open $p]; set x [read $f]; close $f
+        set f [open [file join $root cells [file tail $p]]]; set y [read $f]; close $f
+        if {$x ne $y} { set same 0 }
+    }
+    set same
+} 1
+test netlist-missing-device {a sizes file without MR1 fails and names it} {
+    set t [good_sizes]
+    regsub -line {^\s*MR1\s.*$} $t {} t
+    string match "*missing device 'MR1'*" [lindex [err {::hodal::netlist::write_tbstal [put nomr1.sizes $t] $tmp}] 1]
+} 1
+test netlist-stray-device {a device the topology lacks fails} {
+    set t [good_sizes]
+    regsub {devices \{} $t "devices \{\n    MX {model nfet_01v8 w 1 l 0.15 m 1}" t
+    string match "*'MX' is no device*" [lindex [err {::hodal::netlist::write_tbstal [put mx.sizes $t] $tmp}] 1]
+} 1
+test netlist-optional-clamp {the optional clamp MCL appears only when sized} {
+    set t [good_sizes]
+    regsub {devices \{} $t "devices \{\n    MCL {model pfet_01v8_lvt w 1 l 0.35 m 2}" t
+    set out [file join $tmp ccl]; file mkdir $out
+    ::hodal::netlist::write_tbstal [put mcl.sizes $t] $out
+    set f [open [file join $out reset.spice]]; set r [read $f]; close $f
+    regexp -all -line {^XMCL_\d AVDD AVDD VDDB VDDB } $r
+} 2
+
+# --- figures reader ---
+test figures-read {figures and repeated names are read in order} {
+    set p [put ok.log "tpd_ps = 4.0e+02\nnoise\ntck                 =  3.0e-09\ntpd_ps = 5.0e+02\n"]
+    dict get [::hodal::figures::read_log $p] tpd_ps
+} {4.0e+02 5.0e+02}
+test figures-worst-max-both-orders {max picks the greater value in either order} {
+    list [::hodal::figures::worst {a {1 2}} a max] [::hodal::figures::worst {a {2 1}} a max]
+} {2 2}
+test figures-worst-min-both-orders {min picks the lesser value in either order} {
+    list [::hodal::figures::worst {a {1 2}} a min] [::hodal::figures::worst {a {2 1}} a min]
+} {1 1}
+test figures-worst-absmax-both-orders {absmax picks the value of greater magnitude in either order} {
+    list [::hodal::figures::worst {a {-3 2}} a absmax] [::hodal::figures::worst {a {2 -3}} a absmax]
+} {-3 -3}
+test figures-missing-log {a missing log fails} {
+    lindex [err {::hodal::figures::read_log [file join $tmp none.log]}] 0
+} HODAL
+test figures-empty-log {a log with no figure fails} {
+    lindex [err {::hodal::figures::read_log [put empty.log "ngspice-45 done\n"]}] 0
+} HODAL
+test figures-nan {a figure of nan fails, it is never a zero} {
+    lindex [err {::hodal::figures::read_log [put nan.log "tpd_ps = nan\n"]}] 0
+} HODAL
+test figures-not-printed {asking for a figure not printed fails} {
+    lindex [err {::hodal::figures::worst {a {1}} b max}] 0
+} HODAL
+
+# --- the study's hand formula of a MIM and its window verdict ---
+test mim-hand-formula {a 5 um square MIM at nominal: 2 fF/um2 x 5.15 x 5.15 = 53.0 fF} {
+    format %.1f [::hodal::study::mim_ff 5 5 nom]
+} 53.0
+test window-edges {tpd 600 and peaks 1.5 meet the window; 600.1 ps or 1.501 V do not} {
+    set r {tpd_ss_0v9_m40 600 peak_ff_1v1_m40 1.5 peak_ff_1v1_125 1.5 peak_ss_1v1_m40 1.5 peak_ss_0v9_m40 1.4}
+    list [::hodal::study::meets $r] [::hodal::study::meets [dict replace $r tpd_ss_0v9_m40 600.1]] \
+        [::hodal::study::meets [dict replace $r peak_ss_1v1_m40 1.501]]
+} {1 0 0}
+
+cleanupTests
