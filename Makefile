@@ -17,9 +17,17 @@ views: netlist layout
 netlist:
 	@$(TCLSH) lib/hodal/netlist.tcl design/tbstal.sizes cells
 
+LAYOUT_CELLS := inpair tail latch reset bstdrv cb tbstal_slice
+
+# The leaves and the slice from design/tbstal.sizes into build/layout/CELL.mag (Magic's log in
+# build/layout/slice.log); old cells go first, so a failed run leaves none that disagree with the sizes.
 layout:
 	@mkdir -p build/layout
-	@cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/slice.tcl < /dev/null
+	@cd build/layout && rm -f $(addsuffix .mag,$(LAYOUT_CELLS)) && \
+	  { $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/slice.tcl < /dev/null > slice.log 2>&1; rc=$$?; } ; \
+	  if [ $$rc -eq 0 ] && [ -f tbstal_slice.mag ]; then grep -a '^layout:' slice.log; else \
+	    grep -a '^layout:' slice.log >&2 || \
+	    echo "layout: Magic stopped before the slice was written (build/layout/slice.log)" >&2; exit 1; fi
 
 test:
 	@bash tests/run

@@ -45,6 +45,7 @@ namespace eval ::hodal::layout {
         m3.via2.enc        0.025 \
         m3.w               0.30 \
         m3.sp              0.30 \
+        m3.area            0.24 \
         via3.w             0.32 \
         via3.sp            0.08 \
         m3.via3.enc1       0.03 \
@@ -84,7 +85,7 @@ namespace eval ::hodal::layout {
     #   m1.mcon.enc1 met1.5, m1.w met1.1, m1.sp met1.2, via1.w via.1a + 2 * via.4a,
     #   via1.sp via.2 - 2 * via.4a, m1.via1.enc1 via.5a - via.4a, m2.via1.enc1 met2.5 - met2.4,
     #   m2.w met2.1, m2.sp met2.2, via2.w via2.1a + 2 * via2.4, via2.sp via2.2 - 2 * via2.4,
-    #   m2.via2.enc1 via2.4a - via2.4, m3.via2.enc met3.4, m3.w met3.1, m3.sp met3.2,
+    #   m2.via2.enc1 via2.4a - via2.4, m3.via2.enc met3.4, m3.w met3.1, m3.sp met3.2, m3.area met3.6,
     #   via3.w via3.1 + 2 * via3.4, via3.sp via3.2 - 2 * via3.4, m3.via3.enc1 via3.5 - via3.4,
     #   m4.via3.enc met4.3 - via3.4, m4.w met4.1, m4.sp met4.2, m3.wide.sp met3.3d and m4.wide.sp met4.5b
     #   (next to metal wider than 3 um), capm.w capm.1, capm.sp capm.2a,
