@@ -19,7 +19,7 @@ netlist:
 
 LAYOUT_CELLS := inpair tail latch reset bstdrv cb tbstal_slice
 
-# The leaves and the slice from design/tbstal.sizes into build/layout/CELL.mag (Magic's log in
+# The leaves and the slice from design/tbstal.sizes (or $HODAL_SIZES) into build/layout/CELL.mag (log in
 # build/layout/slice.log); old cells go first, so a failed run leaves none that disagree with the sizes.
 layout:
 	@mkdir -p build/layout
