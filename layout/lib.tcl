@@ -468,7 +468,7 @@ proc ::hodal::layout::sizes_file {} {
 
 # Run body (a script that draws and saves cells) in an empty work folder under the current one;
 # on success move what it wrote into the current folder and exit 0; on an error print one line,
-# remove the work folder (nothing half-written) and exit 1.
+# remove the work folder (nothing half-written) and exit 1 ($HODAL_DEBUG set: the Tcl trace too).
 proc ::hodal::layout::main {body} {
     set out [pwd]
     set work [file join $out .work[pid]]
