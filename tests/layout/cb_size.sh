@@ -12,7 +12,7 @@ if [ ! -f "$root/layout/leaf/cb.tcl" ] || [ ! -f "$root/design/tbstal.sizes" ]; 
     echo "cb_size: run from the project root (layout/leaf/cb.tcl and design/tbstal.sizes not found)" >&2
     exit 2
 fi
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -n "${PDK_ROOT:-}" ] || { echo "cb_size: PDK_ROOT is not set" >&2; exit 2; }
 rc_file="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 [ -f "$rc_file" ] || { echo "cb_size: no sky130A.magicrc under \$PDK_ROOT" >&2; exit 2; }
 work="$root/build/test-layout"
