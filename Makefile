@@ -29,7 +29,7 @@ layout:
 	    grep -a '^layout:' slice.log >&2 || \
 	    echo "layout: Magic stopped before the slice was written (build/layout/slice.log)" >&2; exit 1; fi
 
-test:
+test: views
 	@bash tests/run
 
 signoff:

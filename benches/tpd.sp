@@ -6,8 +6,9 @@
 *    low one (a threshold that remembers the previous decision shows as their difference, memory_mv).
 * 2. tpd is judged at the midpoint of the two thresholds plus 1 mV after a low decision, and minus 1 mV
 *    after a high decision. A decision of the wrong sign, or one that does not reach |OUTP - OUTN| =
-*    0.9 VDD inside the 1 ns comparison phase, is printed as tpd_ps = 1000 (the phase length: the delay
-*    is at least that), which fails the row.
+*    0.9 VDD inside the 1 ns comparison phase, or outputs that still hold a decision at the clock edge
+*    (incomplete reset), is printed as tpd_ps = 1000 (the phase length: the delay is at least that),
+*    which fails the row.
 * Figures: tpd_ps (twice: positive, then negative), tpd_amp_ps (twice), thr_after_high_mv,
 * thr_after_low_mv, memory_mv.
 
@@ -97,21 +98,32 @@ while sgn > -2
   let amin = (v(xdut.aop) + v(xdut.aon) - abs(v(xdut.aop) - v(xdut.aon)))/2
   meas tran tck when v(ck)=$&half rise=2
   meas tran dmax max od from=$&tj0 to=$&tj1
-  if dmax >= lvl
-    meas tran tx when od=$&lvl rise=1 from=$&tj0
-    let tpd_ps = (tx - tck)*1e12
-  else
-    echo "note: no decision of the right sign reached 0.9 VDD in the comparison phase; tpd_ps is printed as the phase length"
+  meas tran od0 find od at=$&tj0
+  if od0 >= lvl
+    echo "note: the outputs still hold a decision at the clock edge (incomplete reset); tpd_ps is printed as the phase length"
     let tpd_ps = 1000
-  end
-  meas tran amax max amin from=$&tj0 to=$&tj1
-  meas tran aend min amin from=$&tj0 to=$&tj1
-  if aend < half
-    meas tran ta when amin=$&half fall=1 from=$&tj0
-    let tpd_amp_ps = (ta - tck)*1e12
   else
-    echo "note: neither AOP nor AON fell through VDD/2 in the comparison phase; tpd_amp_ps is printed as the phase length"
+    if dmax >= lvl
+      meas tran tx when od=$&lvl rise=1 from=$&tj0
+      let tpd_ps = (tx - tck)*1e12
+    else
+      echo "note: no decision of the right sign reached 0.9 VDD in the comparison phase; tpd_ps is printed as the phase length"
+      let tpd_ps = 1000
+    end
+  end
+  meas tran a0 find amin at=$&tj0
+  meas tran aend min amin from=$&tj0 to=$&tj1
+  if a0 < half
+    echo "note: AOP or AON was below VDD/2 at the clock edge (incomplete reset); tpd_amp_ps is printed as the phase length"
     let tpd_amp_ps = 1000
+  else
+    if aend < half
+      meas tran ta when amin=$&half fall=1 from=$&tj0
+      let tpd_amp_ps = (ta - tck)*1e12
+    else
+      echo "note: neither AOP nor AON fell through VDD/2 in the comparison phase; tpd_amp_ps is printed as the phase length"
+      let tpd_amp_ps = 1000
+    end
   end
   print tpd_ps
   print tpd_amp_ps

@@ -15,23 +15,35 @@ source [file join $here figures.tcl]
 
 namespace eval ::hodal::study {
     # variant name, what it is, edits {DEVICE KEY VALUE ...} on top of design/tbstal.sizes
+    # variant name, what it is, edits {DEVICE KEY VALUE ...} on top of design/tbstal.sizes; the edit
+    # `probe hold V` replaces the boost by VDDB held at V by an ideal source (a probe of what the latch can
+    # do with a given VDDB: it is never a signed-off block, and its peak columns show only the held value).
     variable variants {
         {cb3p0   "plain boost, CB 3.0 um side"            {CB w 3.00 CB l 3.00}}
         {cb3p5   "plain boost, CB 3.5 um side"            {CB w 3.50 CB l 3.50}}
         {cb4p0   "plain boost, CB 4.0 um side"            {CB w 4.00 CB l 4.00}}
-        {cb5p0   "plain boost, CB 5.0 um side"            {CB w 5.00 CB l 5.00}}
+        {cb5p0   "plain boost, CB 5.0 um side (the chosen sizes)" {CB w 5.00 CB l 5.00}}
         {cb6p0   "plain boost, CB 6.0 um side"            {CB w 6.00 CB l 6.00}}
         {cl6m8   "CB 6.0 um + clamp MCL 8 x 1/0.35 (gate on AVDD)"  {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 8}}
         {cl6m24  "CB 6.0 um + clamp MCL 24 x 1/0.35 (gate on AVDD)" {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 24}}
+        {pair4   "CB 5.0 um, pair and tail 4 fingers (the first sizing)" {CB w 5.00 CB l 5.00 M1 m 4 M2 m 4 MT m 4}}
+        {pair8   "CB 5.0 um, pair and tail 8 fingers"     {CB w 5.00 CB l 5.00 M1 m 8 M2 m 8 MT m 8}}
+        {latch4  "CB 5.0 um, latch M3..M6 4 fingers"      {CB w 5.00 CB l 5.00 M3 m 4 M4 m 4 M5 m 4 M6 m 4}}
+        {drv12   "CB 5.0 um, MB1P 12 and MSGP 6 fingers"  {CB w 5.00 CB l 5.00 MB1P m 12 MSGP m 6}}
+        {hold1p4 "probe: VDDB held at 1.4 V"              {CB w 5.00 CB l 5.00 probe hold 1.4}}
+        {hold1p5 "probe: VDDB held at 1.5 V"              {CB w 5.00 CB l 5.00 probe hold 1.5}}
+        {hold1p6 "probe: VDDB held at 1.6 V"              {CB w 5.00 CB l 5.00 probe hold 1.6}}
     }
     # bench, corner: the runs of each variant
     variable runs {
         {tpd   ss_0v9_m40}
+        {tpd   fs_0v9_m40}
+        {tpd   fs_0v9_125}
+        {tpd   tt}
         {boost ss_0v9_m40}
         {boost ff_1v1_m40}
         {boost ff_1v1_125}
         {boost ss_1v1_m40}
-        {tpd   tt}
     }
     # MIM model of the kit: capacitance per area and the side growth, at the three capacitor corners
     # (parameters sw_cap_mim_ca and sw_cap_mim_dw of the kit's continuous models).
@@ -48,6 +60,7 @@ proc ::hodal::study::mim_ff {w l corner} {
 proc ::hodal::study::variant_sizes {base edits} {
     set devs [dict get $base devices]
     foreach {dev key val} $edits {
+        if {$dev eq "probe"} continue
         dict set devs $dev $key $val
     }
     dict set base devices $devs
@@ -86,6 +99,9 @@ proc ::hodal::study::main {argv} {
         file mkdir $dir/cells
         write_sizes [variant_sizes $base $edits] $dir/tbstal.sizes
         ::hodal::netlist::write_tbstal $dir/tbstal.sizes $dir/cells
+        foreach {dev key val} $edits {
+            if {$dev eq "probe" && $key eq "hold"} { probe_hold $dir/cells/tbstal_slice.spice $val }
+        }
         foreach r $runs {
             lassign $r bench corner
             file delete -force $dir/$bench-$corner
@@ -111,7 +127,7 @@ proc ::hodal::study::main {argv} {
         set dir $root/$name
         set sizes [::hodal::sizes::read $dir/tbstal.sizes]
         set cb [dict get $sizes devices CB]
-        set row [dict create name $name about $about \
+        set row [dict create name $name about $about probe [expr {"probe" in $edits}] \
             cb_low [mim_ff [dict get $cb w] [dict get $cb l] low] \
             cb_high [mim_ff [dict get $cb w] [dict get $cb l] high]]
         foreach r $runs {
@@ -133,8 +149,19 @@ proc ::hodal::study::main {argv} {
     puts "study: wrote $out"
 }
 
+# The probe `hold V`: CB's top plate is moved off VDDB and an ideal source holds VDDB at V.
+proc ::hodal::study::probe_hold {path v} {
+    if {![string is double -strict $v]} { ::hodal::sizes::fail "probe hold: '$v' is no voltage" }
+    set f [open $path]; set t [read $f]; close $f
+    if {![regsub -line {^(xcb )VDDB } $t {\1VDDB_OPEN } t]} { ::hodal::sizes::fail "$path: no CB instance to move for the probe" }
+    regsub -line {^(\.ends tbstal_slice)$} $t "* probe of the boost-window study: VDDB held by an ideal source\nVHOLD VDDB 0 $v\n\\1" t
+    set t "* PROBE (boost-window study): not a signed-off netlist\n$t"
+    ::hodal::sizes::write_atomic $path $t
+}
+
 # Whether a variant meets both sides of the window.
 proc ::hodal::study::meets {row} {
+    if {[dict exists $row probe] && [dict get $row probe]} { return 0 }
     set ok [expr {[dict get $row tpd_ss_0v9_m40] <= 600}]
     foreach c {ff_1v1_m40 ff_1v1_125 ss_1v1_m40 ss_0v9_m40} {
         if {[dict get $row peak_$c] > 1.5} { set ok 0 }
@@ -158,27 +185,38 @@ proc ::hodal::study::report {rows} {
     append t "200 mV; winner is the least winner level at the end of a comparison phase at 1 mV; reset is the least\n"
     append t "VDDB at a clock edge (how completely MSW restored it). CB in fF is the hand formula of the kit's MIM\n"
     append t "model, ca (w + dw)(l + dw), at the low and high capacitor corners.\n\n"
-    append t "| variant | what | CB low/high fF | tpd ss_0v9_m40 ps | memory mV | winner ss_0v9_m40 V | reset ss_0v9_m40 V | peak ss_0v9_m40 V | peak ff_1v1_m40 V | peak ff_1v1_125 V | peak ss_1v1_m40 V | tpd tt ps | window |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "| variant | what | CB low/high fF | tpd ss_0v9_m40 ps | memory ss_0v9_m40 mV | tpd fs_0v9_m40 ps | tpd fs_0v9_125 ps | tpd tt ps | winner ss_0v9_m40 V | reset ss_0v9_m40 V | peak ss_0v9_m40 V | peak ff_1v1_m40 V | peak ff_1v1_125 V | peak ss_1v1_m40 V | window |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     set any 0
     foreach r $rows {
         set ok [meets $r]
         if {$ok} { set any 1 }
-        append t [format "| %s | %s | %.1f / %.1f | %.0f | %.2f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %.0f | %s |\n" \
+        append t [format "| %s | %s | %.1f / %.1f | %.0f | %.2f | %.0f | %.0f | %.0f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %s |\n" \
             [dict get $r name] [dict get $r about] [dict get $r cb_low] [dict get $r cb_high] \
-            [dict get $r tpd_ss_0v9_m40] [dict get $r mem_ss_0v9_m40] [dict get $r win_ss_0v9_m40] [dict get $r rst_ss_0v9_m40] \
+            [dict get $r tpd_ss_0v9_m40] [dict get $r mem_ss_0v9_m40] [dict get $r tpd_fs_0v9_m40] [dict get $r tpd_fs_0v9_125] \
+            [dict get $r tpd_tt] [dict get $r win_ss_0v9_m40] [dict get $r rst_ss_0v9_m40] \
             [dict get $r peak_ss_0v9_m40] [dict get $r peak_ff_1v1_m40] [dict get $r peak_ff_1v1_125] [dict get $r peak_ss_1v1_m40] \
-            [dict get $r tpd_tt] [expr {$ok ? "yes" : "no"}]]
+            [expr {[dict get $r probe] ? "probe" : ($ok ? "yes" : "no")}]]
     }
     append t "\n"
     if {$any} {
         append t "Verdict of this run: at least one variant meets both sides of the window (window = yes).\n"
     } else {
-        append t "Verdict of this run: no variant meets both sides of the window. A plain ratio boost that keeps VDDB\n"
-        append t "at most 1.5 V at ss_1v1_m40 leaves too little boost at ss_0v9_m40, and the clamp with its gate on AVDD\n"
-        append t "(whose threshold is a fixed step above AVDD, set by the slow pMOS at -40 C) does not pull the\n"
-        append t "ss_1v1_m40 peak down while it leaves ss_0v9_m40 alone, as the second review, case 1, argues.\n"
+        append t "Verdict of this run: no variant meets both sides of the window.\n"
     }
+    set probes {}
+    foreach r $rows {
+        if {[dict get $r probe]} { lappend probes [format "%s: %.0f ps at ss_0v9_m40, %.0f and %.0f ps at fs_0v9_m40 and fs_0v9_125" [dict get $r about] [dict get $r tpd_ss_0v9_m40] [dict get $r tpd_fs_0v9_m40] [dict get $r tpd_fs_0v9_125]] }
+    }
+    if {[llength $probes]} {
+        append t "\nWhat the latch can do with VDDB held (the probes): [join $probes {; }]. The boost_peak row holds\n"
+        append t "VDDB at most 1.5 V at every corner, ss_0v9_m40 included, so a held 1.5 V is the most any boost may give there.\n"
+    }
+    append t "\nRead with the table: a plain ratio boost raises the peak with AVDD, so the CB that keeps ss_1v1_m40 at\n"
+    append t "1.5 V leaves too little boost at 0.9 V; the clamp with its gate on AVDD sets a fixed step above AVDD\n"
+    append t "(the slow pMOS threshold at -40 C), which does not separate ss_1v1_m40 from ss_0v9_m40 (the second\n"
+    append t "review, case 1). The corners with slow pMOS (fs, ss) are the slowest: the latch pMOS on VDDB, the BST\n"
+    append t "driver's pMOS and the SWG inverter's pMOS all weaken together there.\n"
     return $t
 }
 

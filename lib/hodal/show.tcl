@@ -1,0 +1,18 @@
+# Prints a sizes file as a table and the table of the boost-window study's report (the main job, `make`).
+#     tclsh lib/hodal/show.tcl SIZES STUDY.md
+set here [file dirname [file normalize [info script]]]
+source [file join $here sizes.tcl]
+if {[llength $argv] != 2} { puts stderr "usage: tclsh lib/hodal/show.tcl SIZES STUDY.md"; exit 2 }
+lassign $argv sizes study
+if {[catch {::hodal::sizes::read $sizes} s]} { puts stderr "show: $s"; exit 1 }
+puts "Sizes of [dict get $s cell] ($sizes):"
+puts [format "  %-5s %-14s %8s %6s %4s" device model "w um" "l um" m]
+dict for {name d} [dict get $s devices] {
+    puts [format "  %-5s %-14s %8s %6s %4s" $name [dict get $d model] [dict get $d w] [dict get $d l] [expr {[dict exists $d m] ? [dict get $d m] : "-"}]]
+}
+if {![file readable $study]} { puts stderr "show: $study: no study report (run `make study`)"; exit 1 }
+set f [open $study]; set t [read $f]; close $f
+puts "\nBoost-window study ($study):"
+foreach line [split $t \n] {
+    if {[string match "Run:*" $line] || [string match "|*" $line] || [string match "Verdict*" $line]} { puts "  $line" }
+}

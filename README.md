@@ -1,0 +1,53 @@
+# HODAL
+
+HODAL is a Tcl sizing tool for low-supply, temporarily boosted dynamic comparators (the temporarily
+boosted stacked analog latch, TB-STAL) on SKY130, proved on the comparator it sizes and on the shaper OTA
+in front of it. It is for detector-readout groups whose charge-sensitive amplifier and CR-RC shaper feed a
+small flash converter at 1.0 V, with the comparators beside the channel's digital logic.
+
+This step holds the first central cells: a hand-sized TB-STAL slice (the sizes the tool will write later,
+in the same form), its netlists, its Magic Tcl layout, the tpd and boost benches, the boost-window study,
+and the sign-off configuration. The sizing tool itself (`hodal size`) is a later step of the plan; every
+part not built yet is a row of the open-item list, `signoff/pending`.
+
+## Tools it needs
+
+- ngspice 45 (one thread a run), Magic 8.3, netgen, KLayout, tclsh 8.6 with tcllib, GNU make, and the
+  SKY130 process kit (sky130A) under `$PDK_ROOT`.
+- `signoff`, the sign-off command of this machine: it runs DRC (Magic and the kit's KLayout deck), LVS
+  (Magic and netgen), R+C extraction, the benches over the 21 corners on the extracted netlist, the planted
+  faults and the lock. HODAL does not wrap or replace it. Only a sign-off run whose last line is
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open-item list.
+
+## Commands
+
+On a fresh machine:
+
+    make          # the main job: rebuild the slice's views from design/tbstal.sizes (netlists and layout),
+                  # then print its sizes and the boost-window study's table
+    make test     # the tests and the sign-off run (tests/run); prints the open items and 'N passed, N failed'
+
+Also: `make views` (netlists and layout from the sizes file, without re-sizing), `make layout` (the
+layout into build/layout), `make signoff` (the sign-off run alone), `make study` (re-runs the boost-window
+study and rewrites its report).
+
+CI (`.ci/run`) installs what it uses, runs `make test`, prints each sign-off run's wall time, prints the
+open items (`signoff/pending`) and closes with `N passed, N failed`.
+
+## Files
+
+| path | what |
+|---|---|
+| design/tbstal.sizes | the slice's sizes, a Tcl dict read as data |
+| lib/hodal/ | sizes reader, netlist writer, figures reader, the TB-STAL topology, the boost-window study |
+| cells/ | netlists written from the sizes file (generated; `make views`) |
+| layout/ | Magic Tcl: rules, drawing procedures, one script a leaf cell, the slice tiler |
+| benches/ | ngspice decks: tpd, boost |
+| signoff/ | the sign-off configuration, the locked limits (copies of the lock, never edited) and the open-item list |
+| tests/ | unit tests, layout tests, bench tests on a behavioural stand-in, planted faults, the test runner |
+| docs/ | the boost-window study, the budget, the review table |
+
+## Specification
+
+The limits are locked in `signoff/tbstal.limits.toml` (and the rivals' and the shaper OTA's files); they
+are never eased. The conditions and definitions are the architecture's, section 2.
