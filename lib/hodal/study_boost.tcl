@@ -215,8 +215,12 @@ proc ::hodal::study::report {rows} {
     append t "\nRead with the table: a plain ratio boost raises the peak with AVDD, so the CB that keeps ss_1v1_m40 at\n"
     append t "1.5 V leaves too little boost at 0.9 V; the clamp with its gate on AVDD sets a fixed step above AVDD\n"
     append t "(the slow pMOS threshold at -40 C), which does not separate ss_1v1_m40 from ss_0v9_m40 (the second\n"
-    append t "review, case 1). The corners with slow pMOS (fs, ss) are the slowest: the latch pMOS on VDDB, the BST\n"
-    append t "driver's pMOS and the SWG inverter's pMOS all weaken together there.\n"
+    append t "review, case 1). The corners with slow nMOS are the slowest: ss, and fs, which in the kit's model\n"
+    append t "sections has slow nMOS and fast pMOS (the corner-sense test reads one device of each at 0.9 V). There\n"
+    append t "the pair, the tail and the latch nMOS weaken together, and at fs the fast latch pMOS on the boosted\n"
+    append t "VDDB, turned on by the boost while both outputs are still high, hold both outputs up against the\n"
+    append t "latch nMOS: a larger boost helps ss and hurts fs. Even VDDB held at 1.5 V (the limit) leaves fs_0v9_m40\n"
+    append t "above 600 ps in this latch: the tpd row needs more than a boost circuit there.\n"
     return $t
 }
 
