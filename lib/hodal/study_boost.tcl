@@ -219,8 +219,13 @@ proc ::hodal::study::report {rows} {
     append t "sections has slow nMOS and fast pMOS (the corner-sense test reads one device of each at 0.9 V). There\n"
     append t "the pair, the tail and the latch nMOS weaken together, and at fs the fast latch pMOS on the boosted\n"
     append t "VDDB, turned on by the boost while both outputs are still high, hold both outputs up against the\n"
-    append t "latch nMOS: a larger boost helps ss and hurts fs. Even VDDB held at 1.5 V (the limit) leaves fs_0v9_m40\n"
-    append t "above 600 ps in this latch: the tpd row needs more than a boost circuit there.\n"
+    append t "latch nMOS: a larger boost helps ss and hurts fs.\n"
+    foreach r $rows {
+        if {[dict get $r name] eq "hold1p5" && [dict get $r tpd_fs_0v9_m40] > 600} {
+            append t [format "Even VDDB held at 1.5 V (the limit) leaves fs_0v9_m40 at %.0f ps in this latch: the tpd row needs\n" [dict get $r tpd_fs_0v9_m40]]
+            append t "more than a boost circuit there.\n"
+        }
+    }
     return $t
 }
 
