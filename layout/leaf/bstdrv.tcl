@@ -1,14 +1,14 @@
 # Leaf `bstdrv`: the boost driver, two inverters on AVDD from CK to CKB and from CKB to the bottom
-# plate BST (architecture, section 3.1): MB1N, MB2N on the AVSS substrate, MB1P, MB2P in an n-well
-# on AVDD.
+# plate BST (architecture, section 3.1), in a column right of the VDDB n-well with the gate contacts
+# towards the SWG inverter: MB1N, MB1P (drains CKB facing each other), MB2P (sharing MB1P's AVDD
+# source bus), MB2N (drain BST facing MB2P's); CK and CKB on metal2 lines at the column's left.
 # Run on its own: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/leaf/bstdrv.tcl
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
 
-proc ::hodal::layout::leaf::bstdrv {sizes} {
-    ::hodal::layout::stacked_leaf $sizes bstdrv {
-        {well {} body AVSS rows {tap MB1N MB2N}}
-        {well nwell body AVDD rows {MB1P MB2P tap}}
-    }
+# Draw the leaf from the floorplan P (computed from the sizes when not given).
+proc ::hodal::layout::leaf::bstdrv {sizes {P ""}} {
+    if {$P eq ""} { set P [::hodal::layout::plan $sizes] }
+    ::hodal::layout::plan_leaf $P bstdrv
 }
 
 if {[::hodal::layout::is_main [info script]]} {

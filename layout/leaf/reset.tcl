@@ -1,18 +1,14 @@
-# Leaf `reset`: the reset pMOS MR1..MR4 in an n-well on AVDD; MSW, the SWG inverter's pMOS MSGP and
-# the clamp MCL (when the sizes file has it) in an n-well on VDDB; the inverter's nMOS MSGN on the
-# AVSS substrate (architecture, section 3.1).
+# Leaf `reset`: the reset pMOS on AVDD beside the latch nMOS, in n-well bands that join the pair's
+# ring: MR3 (OUTP) and MR1 (AOP) right of the axis, MR4 and MR2 their mirror images; MSW (drain VDDB at
+# the bottom) and the SWG inverter's pMOS MSGP in the VDDB n-well beside M6, MSGN under MSGP
+# (architecture, section 3.1). AVDD and CK cross the axis on metal3.
 # Run on its own: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/leaf/reset.tcl
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
 
-proc ::hodal::layout::leaf::reset {sizes} {
-    set vddb {MSW MSGP}
-    if {[::hodal::layout::has $sizes MCL]} { lappend vddb MCL }
-    lappend vddb tap
-    ::hodal::layout::stacked_leaf $sizes reset [list \
-        {well {} body AVSS rows {tap MSGN}} \
-        [dict create well nwell body VDDB rows $vddb] \
-        {well nwell body AVDD rows {MR1 MR2 MR3 MR4 tap}} \
-    ]
+# Draw the leaf from the floorplan P (computed from the sizes when not given).
+proc ::hodal::layout::leaf::reset {sizes {P ""}} {
+    if {$P eq ""} { set P [::hodal::layout::plan $sizes] }
+    ::hodal::layout::plan_leaf $P reset
 }
 
 if {[::hodal::layout::is_main [info script]]} {

@@ -1,13 +1,13 @@
-# Leaf `tail`: the clocked tail MT (nfet_01v8_lvt) in the AVSS substrate, outside any deep n-well
-# (architecture, section 6; review finding DR9), with its AVSS substrate tap. Its drain strips meet
-# one drain bus, from which TAIL leaves on its spine.
+# Leaf `tail`: the clocked tail MT (nfet_01v8_lvt) in the AVSS substrate right under the pair, outside
+# the deep n-well (architecture, section 6; review finding DR9): its drain bus (TAIL) faces the pair's
+# source bus, its AVSS tap shares the source bus.
 # Run on its own: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/leaf/tail.tcl
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
 
-proc ::hodal::layout::leaf::tail {sizes} {
-    ::hodal::layout::stacked_leaf $sizes tail {
-        {well {} body AVSS rows {tap MT}}
-    }
+# Draw the leaf from the floorplan P (computed from the sizes when not given).
+proc ::hodal::layout::leaf::tail {sizes {P ""}} {
+    if {$P eq ""} { set P [::hodal::layout::plan $sizes] }
+    ::hodal::layout::plan_leaf $P tail
 }
 
 if {[::hodal::layout::is_main [info script]]} {
