@@ -181,14 +181,17 @@ proc ::hodal::layout::mos_row {name model w l m nets} {
         set cx1 [expr {$cx0 + $c}]
         lappend shapes [list [dict get $t diffc] [list $cx0 $cy0 $cx1 $cy1]]
         lappend shapes [list locali [list $cx0 [expr {$cy0 - $li}] $cx1 [expr {$cy1 + $li}]]]
-        lappend shapes [list viali [list $cx0 $cy0 $cx1 $cy1]]
+        # one local-interconnect contact at the strip's bus end, so the metal1 of the source strips
+        # (down to the source bus) and of the drain strips (up to the drain bus) do not run side by side
         set mx0 [expr {$cx0 - $me}]
         set mx1 [expr {$cx1 + $me}]
         if {$j % 2 == 0} {
-            lappend shapes [list metal1 [list $mx0 $sy0 $mx1 [expr {$cy1 + $me1}]]]
+            lappend shapes [list viali [list $cx0 $cy0 $cx1 [expr {$cy0 + $c}]]]
+            lappend shapes [list metal1 [list $mx0 $sy0 $mx1 [expr {$cy0 + $c + $me1}]]]
             lappend sx $mx0 $mx1
         } else {
-            lappend shapes [list metal1 [list $mx0 [expr {$cy0 - $me1}] $mx1 $dy1]]
+            lappend shapes [list viali [list $cx0 [expr {$cy1 - $c}] $cx1 $cy1]]
+            lappend shapes [list metal1 [list $mx0 [expr {$cy1 - $c - $me1}] $mx1 $dy1]]
             lappend dx $mx0 $mx1
         }
     }
@@ -202,8 +205,8 @@ proc ::hodal::layout::mos_row {name model w l m nets} {
         [list [dict get $nets g] [lindex $gpin 0] [lindex $gpin 1] [lindex $gpin 3]] \
         [list [dict get $nets s] [lindex $sbus 0] $sy0 $sy1]]
     set strips {}
-    foreach {a b} $sx { lappend strips [list s [list $a $sy0 $b [expr {$cy1 + $me1}]]] }
-    foreach {a b} $dx { lappend strips [list d [list $a [expr {$cy0 - $me1}] $b $dy1]] }
+    foreach {a b} $sx { lappend strips [list s [list $a $sy0 $b [expr {$cy0 + $c + $me1}]]] }
+    foreach {a b} $dx { lappend strips [list d [list $a [expr {$cy1 - $c - $me1}] $b $dy1]] }
     dict create bbox $bbox shapes $shapes kind $kind diff [list 0 0 $X $W] pins $pins name $name \
         terms [dict create d $dbus s $sbus g $gpin] strips $strips nets $nets
 }
