@@ -119,8 +119,8 @@ proc ::hodal::layout::types {model} {
 # gates joined by a poly bar under the diffusion, the gate contact at the bar's right end, source
 # strips (the even ones) joined by a metal1 bus under the bar, drain strips by a bus over the row.
 # nets: dict with d g s. Origin: the diffusion's lower-left corner.
-# Returns bbox, shapes, kind, diff (rect) and pins {{net x0 y0 y1} ...}: metal1 lines that run to
-# the right from x0 (a spine is met by extending them; see `spines`).
+# Returns bbox, shapes, kind, diff (rect), terms (the d and s buses and the gate pin g, as rects),
+# strips {{s|d rect} ...} and pins {{net x0 y0 y1} ...} (each bus's left end and its y span).
 proc ::hodal::layout::mos_row {name model w l m nets} {
     set t [types $model]
     set kind [dict get $t kind]
@@ -277,187 +277,11 @@ proc ::hodal::layout::has {sizes name} {
     dict exists [dict get $sizes devices] $name
 }
 
-# A stack of groups, bottom to top. Each group is a dict: well (nwell or ""), body (its tap net),
-# rows (a list of device names or the word tap). A pMOS group sits in one n-well on its body net;
-# an nMOS group's body is the substrate or p-well (body net on a psd tap). Gaps follow the rules:
-# rows of a group are a metal1 space apart; an n-well group keeps diff/tap.9 and the well
-# enclosure from an nMOS group, and nwell.2a from another n-well group.
-# Returns rows (placed row dicts), pins, bbox, nwells {{net rect}}, groups (each group's bbox).
-proc ::hodal::layout::column {sizes leaf groups {x0 0} {y0 0}} {
-    set enc [max [R nwell.pdiff.enc] [R nwell.nsd.enc]]
-    set y $y0
-    set prev ""
-    set firstgroup 1
-    set placed {}
-    set pins {}
-    set nwells {}
-    set gboxes {}
-    set bbox {}
-    foreach g $groups {
-        set well [dict get $g well]
-        set body [dict get $g body]
-        # draw the MOS rows first (in their own coordinates) to learn the group width
-        set rows {}
-        set gw 0
-        foreach item [dict get $g rows] {
-            if {$item eq "tap"} { lappend rows tap; continue }
-            set dev [device $sizes $leaf $item]
-            set k [::hodal::sizes::kind [dict get $dev model]]
-            if {($well eq "nwell") != ($k eq "pmos")} {
-                fail "$leaf: $item ($k) is in a group with well '$well'"
-            }
-            if {[dict get $dev b] ne $body} {
-                fail "$leaf: $item has body [dict get $dev b], its group's tap is $body"
-            }
-            set row [mos_row $item [dict get $dev model] [dict get $dev w] [dict get $dev l] [dict get $dev m] $dev]
-            set gw [max $gw [lindex [dict get $row bbox] 2]]
-            lappend rows $row
-        }
-        if {!$firstgroup} {
-            if {$prev eq "nwell" && $well eq "nwell"} {
-                set gap [expr {[R nwell.sp] + 2 * $enc}]
-            } elseif {$prev eq "nwell" || $well eq "nwell"} {
-                set gap [expr {$enc + [max [R ndiff.nwell.sp] [R psd.nwell.sp]]}]
-            } else {
-                set gap [R m1.sp]
-            }
-            set y [expr {$y + $gap}]
-        }
-        set gbox {}
-        set first 1
-        foreach row $rows {
-            if {$row eq "tap"} {
-                set row [tap_row [expr {$well eq "nwell" ? "nsd" : "psd"}] $body 0 $gw]
-            }
-            if {!$first} { set y [expr {$y + [R m1.sp]}] }
-            set first 0
-            set b [dict get $row bbox]
-            set row [move_row $row [expr {$x0 - [lindex $b 0]}] [expr {$y - [lindex $b 1]}]]
-            set y [lindex [dict get $row bbox] 3]
-            set gbox [union $gbox [dict get $row bbox]]
-            lappend placed $row
-            lappend pins {*}[dict get $row pins]
-        }
-        if {$well eq "nwell"} {
-            set nw [grow $gbox $enc]
-            lappend nwells [list $body $nw]
-            set bbox [union $bbox $nw]
-        }
-        set bbox [union $bbox $gbox]
-        lappend gboxes $gbox
-        set prev $well
-        set firstgroup 0
-    }
-    dict create rows $placed pins $pins bbox $bbox nwells $nwells groups $gboxes
-}
 
-# Vertical metal2 spines right of xs, one a net in the order given (ports first), each met by its
-# pins' metal1 lines through via1; a port's spine runs up to ytop and is labelled there (port index
-# from the order of ports). Returns shapes, bbox, stubs {{net x0 x1}} (the spines that reach ytop).
-proc ::hodal::layout::spines {pins ports xs ytop {internal {}}} {
-    set sw    [max [R via1.w] [R via2.w]]
-    set pitch [expr {$sw + [R m2.sp]}]
-    set voff  [expr {($sw - [R via1.w]) / 2}]
-    set nets $ports
-    foreach p $pins {
-        set n [lindex $p 0]
-        if {$n ni $nets} { lappend nets $n }
-    }
-    set shapes {}
-    set stubs {}
-    set labels {}
-    set k 0
-    set x1 $xs
-    set ymin $ytop
-    foreach net $nets {
-        set sx [expr {$xs + $k * $pitch}]
-        incr k
-        set lo {}
-        set hi {}
-        foreach p $pins {
-            lassign $p n px0 py0 py1
-            if {$n ne $net} continue
-            set vx0 [expr {$sx + $voff}]
-            set vx1 [expr {$vx0 + [R via1.w]}]
-            set ym  [expr {($py0 + $py1) / 2}]
-            set vy0 [expr {$ym - [R via1.w] / 2}]
-            set vy1 [expr {$vy0 + [R via1.w]}]
-            lappend shapes [list metal1 [list $px0 $py0 [expr {$vx1 + [R m1.via1.enc1]}] $py1]]
-            lappend shapes [list via1 [list $vx0 $vy0 $vx1 $vy1]]
-            lappend lo [expr {$vy0 - [R m2.via1.enc1]}]
-            lappend hi [expr {$vy1 + [R m2.via1.enc1]}]
-        }
-        if {$lo eq ""} {
-            if {$net in $ports} { fail "port $net has no device terminal in this leaf" }
-            continue
-        }
-        set top [max {*}$hi]
-        if {$net in $ports} { set top $ytop }
-        set r [list $sx [min {*}$lo] [expr {$sx + $sw}] $top]
-        lappend shapes [list metal2 $r]
-        set ymin [min $ymin [lindex $r 1]]
-        if {$net in $ports} {
-            lappend stubs [list $net $sx [expr {$sx + $sw}]]
-        }
-        set x1 [expr {$sx + $sw}]
-    }
-    dict create shapes $shapes stubs $stubs bbox [list $xs $ymin $x1 $ytop]
-}
 
-# Label a leaf's ports at the tops of their spines, in the topology's port order.
-proc ::hodal::layout::label_stubs {stubs ports ytop} {
-    set sw [max [R via1.w] [R via2.w]]
-    foreach s $stubs {
-        lassign $s net sx0 sx1
-        set idx [expr {[lsearch -exact $ports $net] + 1}]
-        pin_label $net metal2 [list $sx0 [expr {$ytop - $sw}] $sx1 $ytop] $idx
-    }
-}
 
-# Draw a leaf whose devices stack in groups (column) with the spines at the right; label the ports.
-# Returns the leaf's dict: bbox, stubs {{net x0 x1 layer}} at the top edge (ytop), nwells, dnwells.
-proc ::hodal::layout::stacked_leaf {sizes leaf groups} {
-    set spec [dict get $::hodal::topo::tbstal::leaves $leaf]
-    set ports [dict get $spec ports]
-    newcell $leaf
-    set col [column $sizes $leaf $groups]
-    foreach row [dict get $col rows] { put [dict get $row shapes] }
-    foreach nw [dict get $col nwells] { put [list [list nwell [lindex $nw 1]]] }
-    set b [dict get $col bbox]
-    set xs [expr {[lindex $b 2] + [R m1.sp]}]
-    set ytop [expr {[lindex $b 3] + [R m2.sp]}]
-    set sp [spines [dict get $col pins] $ports $xs $ytop]
-    put [dict get $sp shapes]
-    label_stubs [dict get $sp stubs] $ports $ytop
-    leaf_result $leaf [union $b [dict get $sp bbox]] $ytop [dict get $sp stubs] metal2 \
-        [lmap nw [dict get $col nwells] {lindex $nw 1}] {}
-}
 
-proc ::hodal::layout::leaf_result {leaf bbox ytop stubs layer nwells dnwells} {
-    set st {}
-    foreach s $stubs { lappend st [list {*}$s $layer] }
-    dict create name $leaf bbox $bbox ytop $ytop stubs $st nwells $nwells dnwells $dnwells
-}
 
-# Mirror a row's dict about y = 0 (for the mirrored half of a pair).
-proc ::hodal::layout::mirror_row {row} {
-    set mr {r {lassign $r x0 y0 x1 y1; list $x0 [expr {-$y1}] $x1 [expr {-$y0}]}}
-    dict set row bbox [apply $mr [dict get $row bbox]]
-    set shapes {}
-    foreach s [dict get $row shapes] {
-        lassign $s layer r
-        lappend shapes [list $layer [apply $mr $r]]
-    }
-    dict set row shapes $shapes
-    if {[dict exists $row diff]} { dict set row diff [apply $mr [dict get $row diff]] }
-    set pins {}
-    foreach p [dict get $row pins] {
-        lassign $p net x0 y0 y1
-        lappend pins [list $net $x0 [expr {-$y1}] [expr {-$y0}]]
-    }
-    dict set row pins $pins
-    return $row
-}
 
 # Whether the script that Magic was started with is this one (a leaf script run on its own).
 proc ::hodal::layout::is_main {script} {
@@ -580,13 +404,6 @@ proc ::hodal::layout::via3 {cx cy} {
 proc ::hodal::layout::cx {r} { expr {([lindex $r 0] + [lindex $r 2]) / 2} }
 proc ::hodal::layout::cy {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2} }
 
-# A device row from the sizes (leaf, name), placed.
-proc ::hodal::layout::dev_row {sizes leaf name fx fy x0 y0} {
-    set dev [device $sizes $leaf $name]
-    set r [mos_row $name [dict get $dev model] [dict get $dev w] [dict get $dev l] [dict get $dev m] $dev]
-    dict set r body [dict get $dev b]
-    place_row $r $fx $fy $x0 $y0
-}
 proc ::hodal::layout::T {row k} { dict get $row terms $k }
 proc ::hodal::layout::D {row} { dict get $row diff }
 proc ::hodal::layout::B {row} { dict get $row bbox }
@@ -632,6 +449,7 @@ proc ::hodal::layout::plan {sizes} {
     set mirS {{shapes} { set out {}; foreach s $shapes { lassign $s l r; lappend out [list $l [apply $::hodal::layout::mirror_ $r]] }; return $out }}
     set ::hodal::layout::mirror_ $mirror
 
+    if {[has $sizes MCL]} { fail "plan: the sizes have the clamp MCL, which the floorplan has no place for yet" }
     # ---- inpair: M2 right of the axis (gate contact outside), M1 its mirror image
     set rM2 [apply $mk $sizes inpair M2]
     set rM1 [apply $mk $sizes inpair M1]
