@@ -20,11 +20,22 @@ proc ::hodal::netlist::device_lines {name nets d} {
     }
     lassign $nets dn gn sn bn
     set m [dict get $d m]
+    lassign [junctions [dict get $d w] $m] ad pd
     for {set i 1} {$i <= $m} {incr i} {
         set tag [expr {$m == 1 ? $name : "${name}_$i"}]
-        lappend lines [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s" $tag $dn $gn $sn $bn $model [dict get $d w] [dict get $d l]]
+        lappend lines [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" $tag $dn $gn $sn $bn $model [dict get $d w] [dict get $d l] $ad $ad $pd $pd]
     }
     return $lines
+}
+
+# Estimates of each finger's drain and source junctions (area in um2, perimeter in um), so that the
+# schematic carries the diffusion capacitance that the layout will: m fingers in a row share m - 1 inner
+# strips 0.28 um wide and have two end strips 0.285 um wide (the leaf drawing's contact strips, as Magic
+# extracts them); the row's total is shared evenly among the 2m finger sides.
+proc ::hodal::netlist::junctions {w m} {
+    set area [expr {2 * 0.285 * $w + ($m - 1) * 0.28 * $w}]
+    set perim [expr {2 * 2 * (0.285 + $w) + ($m - 1) * 2 * (0.28 + $w)}]
+    list [format %.4g [expr {$area / (2 * $m)}]] [format %.4g [expr {$perim / (2 * $m)}]]
 }
 
 proc ::hodal::netlist::write_tbstal {sizes_path outdir} {
