@@ -67,8 +67,8 @@ test netlist-fingers {m fingers become m instances of width w; leaves and the sl
     set out [file join $tmp cells]; file mkdir $out
     ::hodal::netlist::write_tbstal [file join $root design tbstal.sizes] $out
     set f [open [file join $out inpair.spice]]; set t [read $f]; close $f
-    set m [dict get [::hodal::sizes::read [file join $root design tbstal.sizes]] devices M1 m]
-    expr {[regexp -all -line {^XM1_\d+ AON INP TAIL VCALP sky130_fd_pr__nfet_01v8 } $t] == $m}
+    set d [dict get [::hodal::sizes::read [file join $root design tbstal.sizes]] devices M1]
+    expr {[regexp -all -line "^XM1_\\d+ AON INP TAIL VCALP sky130_fd_pr__[dict get $d model] " $t] == [dict get $d m]}
 } 1
 test netlist-same-bytes {the same sizes give the same bytes} {
     set a [file join $tmp ca]; set b [file join $tmp cb]; file mkdir $a $b
@@ -111,6 +111,13 @@ test netlist-optional-clamp {the optional clamp MCL appears only when sized} {
     set f [open [file join $out reset.spice]]; set r [read $f]; close $f
     regexp -all -line {^XMCL_\d AVDD AVDD VDDB VDDB } $r
 } 2
+
+test netlist-junctions-one {one finger of 1 um: both strips are end strips, as Magic extracts them (ad 0.285, pd 2.57)} {
+    ::hodal::netlist::junctions 1.0 1
+} {0.285 2.57}
+test netlist-junctions-two {two fingers of 1 um share one inner strip: (2 x 0.285 + 0.28) / 4 = 0.2125 um2 a side} {
+    lindex [::hodal::netlist::junctions 1.0 2] 0
+} 0.2125
 
 # --- figures reader ---
 test figures-read {figures and repeated names are read in order} {
