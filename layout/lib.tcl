@@ -441,6 +441,9 @@ proc ::hodal::layout::plan {sizes} {
         return $r
     }}
     set pair {{rrow lrow fx fy x0 y0} {
+        if {[dict get $rrow diff] ne [dict get $lrow diff]} {
+            ::hodal::layout::fail "plan: [dict get $lrow name] is not sized like [dict get $rrow name], its mirror image in the floorplan"
+        }
         set X [lindex [dict get $lrow diff] 2]
         list [::hodal::layout::place_row $rrow $fx $fy $x0 $y0] \
              [::hodal::layout::place_row $lrow [expr {!$fx}] $fy [expr {-$x0 - $X}] $y0]
@@ -519,7 +522,12 @@ proc ::hodal::layout::plan {sizes} {
     }
     set y4 [expr {$ry1 + $ndn}]
     lassign [apply $pair $rM4 $rM3 1 0 $a $y4] M4 M3
+    # the VDDB band clear of the deep n-well (nwell.7) and of the reset bands' AVDD n-well (nwell.2a)
     set y6 [expr {[lindex $dn 3] + [R dnwell.nwell.sp] + $enc + 10 * $g}]
+    set rMR3 [apply $mk $sizes reset MR3]; set rMR1 [apply $mk $sizes reset MR1]
+    set yr [max [expr {[lindex [T $M2 d] 3] + $sp1 - [lindex [dict get $rMR3 terms s] 1]}] [expr {[lindex $dn 3] + 10 * $g}]]
+    set Wr [max [lindex [dict get $rMR3 diff] 3] [lindex [dict get $rMR1 diff] 3]]
+    set y6 [max $y6 [expr {$yr + $Wr + 2 * $enc + [R nwell.sp]}]]
     lassign [apply $pair $rM6 $rM5 1 0 $a $y6] M6 M5
     foreach r [list $M3 $M4 $M5 $M6] { apply $row latch $r }
     set W4 [height [D $M4]]
@@ -590,18 +598,27 @@ proc ::hodal::layout::plan {sizes} {
     dict set P latch [dict create M3 $M3 M4 $M4 M5 $M5 M6 $M6 nwell $nwL drainline $dl]
 
     # ---- reset, right band: MR3 (OUTP) beside M4, MR1 (AOP) outside it, in an AVDD n-well on the ring
-    set rMR3 [apply $mk $sizes reset MR3]; set rMR4 [apply $mk $sizes reset MR4]
-    set rMR1 [apply $mk $sizes reset MR1]; set rMR2 [apply $mk $sizes reset MR2]
-    set so [expr {-[lindex [dict get $rMR3 terms s] 1]}]
-    set yr [max [expr {[lindex $d2 3] + $sp1 + $so}] [expr {[lindex $dn 3] + 10 * $g}]]
+    # (rMR3, rMR1, yr and Wr were computed with the VDDB band's height above)
+    set rMR4 [apply $mk $sizes reset MR4]; set rMR2 [apply $mk $sizes reset MR2]
     set x3 [expr {[lindex [D $M4] 2] + $ndn + $enc}]
     lassign [apply $pair $rMR3 $rMR4 0 0 $x3 $yr] MR3 MR4
     set x1 [expr {[lindex [B $MR3] 2] + $dsp}]
     lassign [apply $pair $rMR1 $rMR2 0 1 $x1 $yr] MR1 MR2
     foreach r [list $MR1 $MR2 $MR3 $MR4] { apply $row reset $r }
+    # AOP: MR1's drain bus down to M2's over their common span; where MR1 reaches past M2's drain bus,
+    # M2's drain bus goes on right (clear of the pair's taps below and of the band above) to MR1's
     set dr1 [T $MR1 d]
-    if {[lindex $dr1 2] > [lindex $d2 2] || [lindex $dr1 1] < [lindex $d2 3] + $sp1} { fail "plan: MR1's drain bus does not sit over M2's" }
-    foreach j [list [list [lindex $dr1 0] [lindex $d2 3] [lindex $dr1 2] [lindex $dr1 1]]] {
+    if {[lindex $dr1 1] < [lindex $d2 3] + $sp1} { fail "plan: MR1's drain bus does not sit over M2's" }
+    set jx0 [max [lindex $dr1 0] [lindex $d2 0]]
+    set jx1 [min [lindex $dr1 2] [lindex $d2 2]]
+    set js {}
+    if {$jx1 - $jx0 < $vp1} {
+        set jx0 [lindex $dr1 0]
+        set jx1 [expr {$jx0 + $vp1}]
+        lappend js [list [lindex $d2 2] [lindex $d2 1] $jx1 [lindex $d2 3]]
+    }
+    lappend js [list $jx0 [lindex $d2 3] $jx1 [lindex $dr1 1]]
+    foreach j $js {
         apply $joint metal1 $j
         apply $joint metal1 [apply $mirror $j]
     }
@@ -613,7 +630,7 @@ proc ::hodal::layout::plan {sizes} {
         apply $joint metal1 [apply $mirror $j]
     }
     # AVDD: MR1's source bus out to the band's tap, MR3's source bus to it in metal2
-    set tR [tap_at nsd AVDD [expr {[lindex [B $MR1] 2] + $dsp}] [expr {$yr + ($W4 - $tapH) / 2}]]
+    set tR [tap_at nsd AVDD [expr {[lindex [B $MR1] 2] + $dsp}] [expr {$yr + ($Wr - $tapH) / 2}]]
     set sr1 [T $MR1 s]; set sr3 [T $MR3 s]; set trm [T $tR m]
     set shp [dict get $tR shapes]
     lappend shp [list metal1 [list [lindex $sr1 0] [lindex $sr1 1] [lindex $trm 2] [lindex $sr1 3]]]
@@ -631,7 +648,7 @@ proc ::hodal::layout::plan {sizes} {
     lappend shp [list metal2 [list [expr {$c3x - $h1}] [expr {$c1y - $h1}] [expr {$c1x + $h1}] [expr {$c1y + $h1}]]]
     apply $addS reset $shp
     apply $addS reset [apply $mirS $shp]
-    set nwR [list [expr {[lindex [D $MR3] 0] - $enc}] [expr {$yr - $enc}] [expr {[lindex [B $tR] 2] + $enc}] [expr {$yr + $W4 + $enc}]]
+    set nwR [list [expr {[lindex [D $MR3] 0] - $enc}] [expr {$yr - $enc}] [expr {[lindex [B $tR] 2] + $enc}] [expr {$yr + $Wr + $enc}]]
     apply $add reset nwell $nwR
     apply $add reset nwell [apply $mirror $nwR]
     # AVDD and CK across the axis in metal3
@@ -683,7 +700,8 @@ proc ::hodal::layout::plan {sizes} {
     lappend shp [list metal2 [list [expr {$nx - $h1}] [expr {$ny - $h1}] [expr {$kx + $h1}] [expr {$ny + $h1}]]]
     lappend shp [list metal2 [list [expr {$kx - $h1}] [expr {$ny - $h1}] [expr {$kx + $h1}] [expr {$ky + $h1}]]]
     # the VDDB n-well tap right of MSGP, joined to its source bus in metal1
-    set tW [tap_at nsd VDDB [expr {[lindex [B $MSGP] 2] + $dsp}] [expr {$y6 + ($W4 - $tapH) / 2}]]
+    set Wv [max [height [D $MSW]] [height [D $MSGP]]]
+    set tW [tap_at nsd VDDB [expr {[lindex [B $MSGP] 2] + $dsp}] [expr {$y6 + ($Wv - $tapH) / 2}]]
     lappend shp {*}[dict get $tW shapes]
     set twm [T $tW m]
     lappend shp [list metal1 [list [lindex $twm 0] [lindex $spg 1] [lindex $twm 2] [lindex $twm 3]]]
@@ -697,7 +715,7 @@ proc ::hodal::layout::plan {sizes} {
     lappend shp {*}[via1 $vt [cy $sw]] {*}[via1 $vt [cy $sr1]]
     lappend shp [list metal2 [list [expr {$vt - $h1}] [expr {[cy $sr1] - $h1}] [expr {$vt + $h1}] [expr {[cy $sw] + $h1}]]]
     apply $addS reset $shp
-    set nwV [list [expr {[lindex [D $MSW] 0] - $enc}] [expr {$y6 - $enc}] [expr {[lindex [B $tW] 2] + $enc}] [expr {$y6 + [lindex [D $MSW] 3] - [lindex [D $MSW] 1] + $enc}]]
+    set nwV [list [expr {[lindex [D $MSW] 0] - $enc}] [expr {$y6 - $enc}] [expr {[lindex [B $tW] 2] + $enc}] [expr {$y6 + $Wv + $enc}]]
     apply $add reset nwell $nwV
     dict lappend P nwells [list reset $nwV]
     apply $port reset VDDB metal1 $dw
