@@ -3,7 +3,9 @@
 SHELL := /bin/bash
 TCLSH ?= tclsh
 MAGIC ?= magic
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it names the folder that holds the sky130A process kit)
+endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 

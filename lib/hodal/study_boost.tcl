@@ -26,10 +26,13 @@ namespace eval ::hodal::study {
         {cb6p0   "plain boost, CB 6.0 um side"            {CB w 6.00 CB l 6.00}}
         {cl6m8   "CB 6.0 um + clamp MCL 8 x 1/0.35 (gate on AVDD)"  {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 8}}
         {cl6m24  "CB 6.0 um + clamp MCL 24 x 1/0.35 (gate on AVDD)" {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 24}}
-        {pair4   "CB 5.0 um, pair and tail 4 fingers (the first sizing)" {CB w 5.00 CB l 5.00 M1 m 4 M2 m 4 MT m 4}}
+        {pairrvt "CB 5.0 um, pair of regular-Vt nfet_01v8 (the plan's device kind)" {CB w 5.00 CB l 5.00 M1 model nfet_01v8 M2 model nfet_01v8}}
         {pair8   "CB 5.0 um, pair and tail 8 fingers"     {CB w 5.00 CB l 5.00 M1 m 8 M2 m 8 MT m 8}}
         {latch4  "CB 5.0 um, latch M3..M6 4 fingers"      {CB w 5.00 CB l 5.00 M3 m 4 M4 m 4 M5 m 4 M6 m 4}}
-        {drv12   "CB 5.0 um, MB1P 12 and MSGP 6 fingers"  {CB w 5.00 CB l 5.00 MB1P m 12 MSGP m 6}}
+        {mb1n2   "CB 5.0 um, first driver nMOS MB1N 2 fingers" {CB w 5.00 CB l 5.00 MB1N m 2}}
+        {mr4     "CB 5.0 um, reset pMOS MR1..MR4 4 fingers" {CB w 5.00 CB l 5.00 MR1 m 4 MR2 m 4 MR3 m 4 MR4 m 4}}
+        {mswn    "CB 5.0 um, MR 4 fingers, MSW 6 fingers and the nMOS MSWN 4 fingers" {CB w 5.00 CB l 5.00 MR1 m 4 MR2 m 4 MR3 m 4 MR4 m 4 MSW m 6 MSWN model nfet_01v8_lvt MSWN w 1.00 MSWN l 0.15 MSWN m 4}}
+        {mswn45  "as mswn, CB 4.5 um side"                {CB w 4.50 CB l 4.50 MR1 m 4 MR2 m 4 MR3 m 4 MR4 m 4 MSW m 6 MSWN model nfet_01v8_lvt MSWN w 1.00 MSWN l 0.15 MSWN m 4}}
         {hold1p4 "probe: VDDB held at 1.4 V"              {CB w 5.00 CB l 5.00 probe hold 1.4}}
         {hold1p5 "probe: VDDB held at 1.5 V"              {CB w 5.00 CB l 5.00 probe hold 1.5}}
         {hold1p6 "probe: VDDB held at 1.6 V"              {CB w 5.00 CB l 5.00 probe hold 1.6}}
@@ -39,6 +42,7 @@ namespace eval ::hodal::study {
         {tpd   ss_0v9_m40}
         {tpd   fs_0v9_m40}
         {tpd   fs_0v9_125}
+        {tpd   sf_0v9_m40}
         {tpd   tt}
         {boost ss_0v9_m40}
         {boost ff_1v1_m40}
@@ -185,16 +189,16 @@ proc ::hodal::study::report {rows} {
     append t "200 mV; winner is the least winner level at the end of a comparison phase at 1 mV; reset is the least\n"
     append t "VDDB at a clock edge (how completely MSW restored it). CB in fF is the hand formula of the kit's MIM\n"
     append t "model, ca (w + dw)(l + dw), at the low and high capacitor corners.\n\n"
-    append t "| variant | what | CB low/high fF | tpd ss_0v9_m40 ps | memory ss_0v9_m40 mV | tpd fs_0v9_m40 ps | tpd fs_0v9_125 ps | tpd tt ps | winner ss_0v9_m40 V | reset ss_0v9_m40 V | peak ss_0v9_m40 V | peak ff_1v1_m40 V | peak ff_1v1_125 V | peak ss_1v1_m40 V | window |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "| variant | what | CB low/high fF | tpd ss_0v9_m40 ps | memory ss_0v9_m40 mV | tpd fs_0v9_m40 ps | tpd fs_0v9_125 ps | tpd sf_0v9_m40 ps | tpd tt ps | winner ss_0v9_m40 V | reset ss_0v9_m40 V | peak ss_0v9_m40 V | peak ff_1v1_m40 V | peak ff_1v1_125 V | peak ss_1v1_m40 V | window |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     set any 0
     foreach r $rows {
         set ok [meets $r]
         if {$ok} { set any 1 }
-        append t [format "| %s | %s | %.1f / %.1f | %.0f | %.2f | %.0f | %.0f | %.0f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %s |\n" \
+        append t [format "| %s | %s | %.1f / %.1f | %.0f | %.2f | %.0f | %.0f | %.0f | %.0f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %s |\n" \
             [dict get $r name] [dict get $r about] [dict get $r cb_low] [dict get $r cb_high] \
             [dict get $r tpd_ss_0v9_m40] [dict get $r mem_ss_0v9_m40] [dict get $r tpd_fs_0v9_m40] [dict get $r tpd_fs_0v9_125] \
-            [dict get $r tpd_tt] [dict get $r win_ss_0v9_m40] [dict get $r rst_ss_0v9_m40] \
+            [dict get $r tpd_sf_0v9_m40] [dict get $r tpd_tt] [dict get $r win_ss_0v9_m40] [dict get $r rst_ss_0v9_m40] \
             [dict get $r peak_ss_0v9_m40] [dict get $r peak_ff_1v1_m40] [dict get $r peak_ff_1v1_125] [dict get $r peak_ss_1v1_m40] \
             [expr {[dict get $r probe] ? "probe" : ($ok ? "yes" : "no")}]]
     }

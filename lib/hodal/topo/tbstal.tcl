@@ -40,8 +40,9 @@ namespace eval ::hodal::topo::tbstal {
                 {MSGP SWG CKB VDDB VDDB}
                 {MSGN SWG CKB AVSS AVSS}
                 {MCL AVDD AVDD VDDB VDDB}
+                {MSWN VDDB CKB AVDD AVSS}
             }
-            about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD"
+            about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD; MSWN (if sized) helps MSW lift VDDB after BST falls"
         }
         bstdrv {
             ports {CK CKB BST AVDD AVSS}
@@ -75,8 +76,10 @@ namespace eval ::hodal::topo::tbstal {
             {xcb     cb     {VDDB BST VCALP VCALN AVSS}}
         }
     }
-    # Devices that a sizes file may leave out (the clamp is designed in only if the study needs it).
-    variable optional {MCL}
+    # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it) and
+    # MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which lifts VDDB quickly after BST falls
+    # (studied in the boost-window study; not drawn yet).
+    variable optional {MCL MSWN}
 }
 
 proc ::hodal::topo::tbstal::leafnames {} {
