@@ -156,4 +156,18 @@ test window-edges {tpd 600 and peaks 1.5 meet the window; 600.1 ps or 1.501 V do
         [::hodal::study::meets [dict replace $r peak_ss_1v1_m40 1.501]]
 } {1 0 0}
 
+test probe-hold {the held-VDDB probe moves CB off VDDB and adds the source; the sizes skip the probe edit} {
+    set out [file join $tmp probe]; file mkdir $out
+    set v [::hodal::study::variant_sizes [::hodal::sizes::read [file join $root design tbstal.sizes]] {CB w 4.00 probe hold 1.5}]
+    ::hodal::study::write_sizes $v [file join $out p.sizes]
+    ::hodal::netlist::write_tbstal [file join $out p.sizes] $out
+    ::hodal::study::probe_hold [file join $out tbstal_slice.spice] 1.5
+    set f [open [file join $out tbstal_slice.spice]]; set t [read $f]; close $f
+    list [regexp -line {^xcb VDDB_OPEN BST } $t] [regexp -line {^VHOLD VDDB 0 1.5$} $t] [dict get $v devices CB w] [dict exists $v devices probe]
+} {1 1 4.00 0}
+test probe-hold-bad {a probe voltage that is no number, or a netlist without CB, fails} {
+    set p [put nocb.spice ".subckt tbstal_slice A\n.ends tbstal_slice\n"]
+    list [lindex [err {::hodal::study::probe_hold $p x}] 0] [lindex [err {::hodal::study::probe_hold $p 1.5}] 0]
+} {HODAL HODAL}
+
 cleanupTests
