@@ -121,7 +121,12 @@ proc ::hodal::layout::types {model} {
 # nets: dict with d g s. Origin: the diffusion's lower-left corner.
 # Returns bbox, shapes, kind, diff (rect), terms (the d and s buses and the gate pin g, as rects),
 # strips {{s|d rect} ...} and pins {{net x0 y0 y1} ...} (each bus's left end and its y span).
-proc ::hodal::layout::mos_row {name model w l m nets} {
+# strap (nMOS only) lowers the gate bar's resistance: li, one poly contact and local interconnect along
+# the whole bar (beside the poly, under the source strips' metal1); m2, the bar contacted under every
+# drain strip between two source strips and strapped in metal2 to the gate contact, so a finger's gate
+# charges through metal2 and a short piece of poly; none, the bar alone.
+proc ::hodal::layout::mos_row {name model w l m nets {strap none}} {
+    if {$strap ni {none li m2}} { fail "$name: no gate strap '$strap' (none, li or m2)" }
     set t [types $model]
     set kind [dict get $t kind]
     set W [I $w "$name w"]
@@ -198,6 +203,44 @@ proc ::hodal::layout::mos_row {name model w l m nets} {
     set sbus [list [min {*}$sx] $sy0 [max {*}$sx] $sy1]
     set dbus [list [min {*}$dx] $dy0 [max {*}$dx] $dy1]
     lappend shapes [list metal1 $sbus] [list metal1 $dbus]
+    if {$strap eq "li"} {
+        if {$kind ne "nmos"} { fail "$name: only an nMOS row has room for a gate strap" }
+        if {$pcy1 + [R li.sp] > $cy0 - $li} { fail "$name: no room for the gate strap's local interconnect under the strips" }
+        set lx0 [expr {$ee + [R poly.licon.enc]}]
+        lappend shapes [list polycont [list $lx0 $pcy0 $pcx1 $pcy1]]
+        lappend shapes [list locali [list [expr {$lx0 - $li}] $pcy0 $pcx1 $pcy1]]
+    } elseif {$strap eq "m2"} {
+        if {$kind ne "nmos"} { fail "$name: only an nMOS row has room for a gate strap" }
+        # a contact on the bar at each drain strip's x, between the metal1 of the two source strips
+        # beside it: poly contact, li, li contact, metal1 pad (a via1 and its extra enclosure across
+        # the row), via1, joined by one metal2 line to a via1 on the gate contact
+        set v1 [R via1.w]
+        set pw [expr {$v1 + 2 * [R m1.via1.enc1]}]
+        set hx [expr {$pw / 2}]
+        set hy [expr {$v1 / 2}]
+        set py [expr {($pcy0 + $pcy1) / 2}]
+        if {[lindex $gpin 1] - $sy1 < [R m1.sp] || $py - $hy - $sy1 < [R m1.sp]} { fail "$name: no room for the gate strap over the source bus" }
+        if {$pcy1 + [R li.sp] > $cy0 - $li} { fail "$name: no room for the gate strap's local interconnect under the strips" }
+        set xs {}
+        for {set j 1} {$j < $m} {incr j 2} {
+            set cx [expr {$ee + ($j - 1) * ($L + $sd) + $L + $gc + $c / 2}]
+            # the source strips' metal1 on either side
+            set left [expr {$cx - ($L + $sd) + $c / 2 + $me}]
+            set right [expr {$cx + ($L + $sd) - $c / 2 - $me}]
+            if {$cx - $hx - $left < [R m1.sp] || $right - ($cx + $hx) < [R m1.sp]} continue
+            set pc [list [expr {$cx - $c / 2}] $pcy0 [expr {$cx + $c / 2}] $pcy1]
+            lappend shapes [list polycont $pc] [list viali $pc]
+            lappend shapes [list locali [list [expr {[lindex $pc 0] - $li}] $pcy0 [expr {[lindex $pc 2] + $li}] $pcy1]]
+            lappend shapes [list metal1 [list [expr {$cx - $hx}] [expr {$py - $hy}] [expr {$cx + $hx}] [expr {$py + $hy}]]]
+            lappend shapes [list via1 [list [expr {$cx - $hy}] [expr {$py - $hy}] [expr {$cx + $hy}] [expr {$py + $hy}]]]
+            lappend xs $cx
+        }
+        if {[llength $xs] > 0} {
+            set gx [cx $gpin]
+            lappend shapes {*}[via1 $gx $py]
+            lappend shapes [list metal2 [list [expr {[lindex $xs 0] - $hx}] [expr {$py - $hy}] $gx [expr {$py + $hy}]]]
+        }
+    }
     set x1 [max [lindex $gpin 2] [expr {$pcx1 + $li}] [expr {$pcx1 + [R poly.licon.enc]}]]
     set bbox [list 0 $sy0 $x1 $dy1]
     set pins [list \
@@ -408,6 +451,19 @@ proc ::hodal::layout::T {row k} { dict get $row terms $k }
 proc ::hodal::layout::D {row} { dict get $row diff }
 proc ::hodal::layout::B {row} { dict get $row bbox }
 
+# The gate strap of a device's row (mos_row): the first stage's gate bars are long (16 fingers) and
+# their poly resistance delayed the first stage in R+C extraction (tt: tpd_amp 93 ps against 58 ps
+# with C alone, about 30 ps of it in the CK and INP/INN poly). MT's bar, under the AVSS source strips,
+# takes the metal2 strap (TAIL +0.2 fF); the pair's, whose source strips are TAIL, the local
+# interconnect strap (TAIL +0.6 fF, against +2.1 fF for the metal2 strap).
+proc ::hodal::layout::gate_strap {name} {
+    switch -- $name {
+        M1 - M2 { return li }
+        MT      { return m2 }
+        default { return none }
+    }
+}
+
 # The floorplan of the slice's core from the sizes: a dict with `items` {{leaf layer rect} ...}
 # (every shape a leaf draws), `ports` {{leaf net layer rect} ...} (each leaf's port labels, in no
 # order), `joints` {{layer rect} ...} (the slice's own wires between leaves), `nets` (slice-level
@@ -436,7 +492,8 @@ proc ::hodal::layout::plan {sizes} {
     # a mirrored pair of rows: the right one placed (fx fy x0 y0), the left one its mirror image
     set mk {{sizes leaf name} {
         set dev [::hodal::layout::device $sizes $leaf $name]
-        set r [::hodal::layout::mos_row $name [dict get $dev model] [dict get $dev w] [dict get $dev l] [dict get $dev m] $dev]
+        set r [::hodal::layout::mos_row $name [dict get $dev model] [dict get $dev w] [dict get $dev l] [dict get $dev m] $dev \
+            [::hodal::layout::gate_strap $name]]
         dict set r body [dict get $dev b]
         return $r
     }}
