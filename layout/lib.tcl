@@ -469,7 +469,17 @@ proc ::hodal::layout::gate_strap {name} {
 # order), `joints` {{layer rect} ...} (the slice's own wires between leaves), `nets` (slice-level
 # anchors {net layer rect}) and `nwells`/`dnwells` {{leaf rect} ...}.
 proc ::hodal::layout::plan {sizes} {
-    set P [dict create items {} ports {} joints {} nets {} nwells {} dnwells {}]
+    # the VDDB band's height is raised and the plan drawn again where MSGN under it meets the reset band
+    set y6min 0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        if {![catch {plan_at $sizes $y6min} P opts]} { return $P }
+        if {[dict get $opts -errorcode] ne "HODAL_Y6"} { return -options $opts $P }
+        set y6min $P
+    }
+    fail "plan: MSGN finds no place between the reset band and the VDDB band"
+}
+proc ::hodal::layout::plan_at {sizes y6min} {
+    set P [dict create items {} ports {} joints {} nets {} nwells {} dnwells {} pdiffs {}]
     set sp1  [R m1.sp]
     set ndn  [R ndiff.nwell.sp]
     set pnw  [R psd.nwell.sp]
@@ -488,7 +498,11 @@ proc ::hodal::layout::plan {sizes} {
     set port {{leaf net layer r} { upvar P P; dict lappend P ports [list $leaf $net $layer $r] }}
     set joint {{layer r} { upvar P P; dict lappend P joints [list $layer $r] }}
     set jointS {{shapes} { upvar P P; foreach s $shapes { dict lappend P joints $s } }}
-    set row {{leaf r} { upvar P P; foreach s [dict get $r shapes] { dict lappend P items [list $leaf {*}$s] } }}
+    set row {{leaf r} {
+        upvar P P
+        foreach s [dict get $r shapes] { dict lappend P items [list $leaf {*}$s] }
+        if {[dict get $r kind] eq "pmos"} { dict lappend P pdiffs [list $leaf [dict get $r name] [dict get $r diff]] }
+    }}
     # a mirrored pair of rows: the right one placed (fx fy x0 y0), the left one its mirror image
     set mk {{sizes leaf name} {
         set dev [::hodal::layout::device $sizes $leaf $name]
@@ -567,7 +581,10 @@ proc ::hodal::layout::plan {sizes} {
     apply $port tail AVSS metal1 [T $tT m]
     set dT [T $MT d]
     set jw [expr {$XT / 4}]
-    apply $joint metal1 [list [expr {-$jw}] [lindex $dT 3] $jw [lindex $s2 1]]
+    set jx0 [max [expr {-$jw}] [lindex $dT 0]]
+    set jx1 [min $jw [lindex $dT 2]]
+    if {$jx1 - $jx0 < $vp1} { set jx0 [lindex $dT 0]; set jx1 [lindex $dT 2] }
+    apply $joint metal1 [list $jx0 [lindex $dT 3] $jx1 [lindex $s2 1]]
     dict set P tail [dict create MT $MT tap $tT]
 
     # ---- latch: M3/M4 over the pair's drains (gate contacts at the axis), M5/M6 in the VDDB n-well
@@ -584,7 +601,7 @@ proc ::hodal::layout::plan {sizes} {
     set rMR3 [apply $mk $sizes reset MR3]; set rMR1 [apply $mk $sizes reset MR1]
     set yr [max [expr {[lindex [T $M2 d] 3] + $sp1 - [lindex [dict get $rMR3 terms s] 1]}] [expr {[lindex $dn 3] + 10 * $g}]]
     set Wr [max [lindex [dict get $rMR3 diff] 3] [lindex [dict get $rMR1 diff] 3]]
-    set y6 [max $y6 [expr {$yr + $Wr + 2 * $enc + [R nwell.sp]}]]
+    set y6 [max $y6 [expr {$yr + $Wr + 2 * $enc + [R nwell.sp]}] $y6min]
     lassign [apply $pair $rM6 $rM5 1 0 $a $y6] M6 M5
     foreach r [list $M3 $M4 $M5 $M6] { apply $row latch $r }
     set W4 [height [D $M4]]
@@ -737,6 +754,14 @@ proc ::hodal::layout::plan {sizes} {
     set yn [expr {[lindex $spg 1] - $sp1 - [lindex $dnrel 3]}]
     set MSGN [place_row $rMSGN 0 0 $xn $yn]
     if {$yn + $WN + $ndn > $y6 - $enc} { fail "plan: MSGN does not fit under the VDDB n-well" }
+    # MSGN and its tap clear of the reset band's n-well, metal1 and metal2 where they sit over it
+    set sn [T $MSGN s]
+    set nb [min [lindex [B $MSGN] 1] [expr {[lindex $sn 1] - $tapH / 2}]]
+    set top [max [expr {[lindex $nwR 3] + $ndn}] [expr {[lindex [B $MR1] 3] + $sp1}] [expr {[lindex [B $MR3] 3] + $sp1}] \
+                 [expr {[lindex $d4 3] + $sp1}] [expr {[lindex $gr1 3] + $sp1}] [expr {[lindex [B $tR] 3] + $sp1}]]
+    if {[lindex [B $MSGN] 2] + $dsp > [lindex $nwR 0] && [lindex [B $MSGN] 0] - $dsp < [lindex $nwR 2] && $nb < $top} {
+        return -code error -errorcode HODAL_Y6 [expr {$y6 + $top - $nb}]
+    }
     foreach r [list $MSW $MSGP $MSGN] { apply $row reset $r }
     set shp {}
     # SWG: MSW's gate to MSGP's drain bus (metal1), MSGN's drain up to it (metal2)
@@ -986,6 +1011,48 @@ proc ::hodal::layout::plan {sizes} {
         dict set lab $net [list $layer $r]
     }
     dict set P labels $lab
+    # latch-up (LU.3, checked in every leaf on its own): every corner of every pMOS diffusion within
+    # reach of an n-well tap in the same n-well (the leaf's n-well pieces that touch it, and so on)
+    set taps {}
+    set wells {}
+    foreach it [dict get $P items] {
+        lassign $it l layer r
+        if {$layer eq "nsubdiff"} { dict lappend taps $l $r }
+        if {$layer eq "nwell"} { dict lappend wells $l $r }
+    }
+    set inside {{r p} { lassign $r x0 y0 x1 y1; lassign $p x y; expr {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} }}
+    set touch {{a b} { lassign $a a0 b0 a1 b1; lassign $b x0 y0 x1 y1; expr {$a0 <= $x1 && $x0 <= $a1 && $b0 <= $y1 && $y0 <= $b1} }}
+    set reach [R lu.ntap.dist]
+    foreach pd [dict get $P pdiffs] {
+        lassign $pd leaf name r
+        set lw [expr {[dict exists $wells $leaf] ? [dict get $wells $leaf] : {}}]
+        set region {}
+        foreach w $lw { if {[apply $inside $w [list [cx $r] [cy $r]]]} { lappend region $w } }
+        set grown 1
+        while {$grown} {
+            set grown 0
+            foreach w $lw {
+                if {$w in $region} continue
+                foreach v $region { if {[apply $touch $w $v]} { lappend region $w; set grown 1; break } }
+            }
+        }
+        set lt {}
+        foreach t [expr {[dict exists $taps $leaf] ? [dict get $taps $leaf] : {}}] {
+            foreach w $region { if {[apply $inside $w [list [cx $t] [cy $t]]]} { lappend lt $t; break } }
+        }
+        lassign $r x0 y0 x1 y1
+        foreach {x y} [list $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
+            set best {}
+            foreach t $lt {
+                lassign $t a0 b0 a1 b1
+                set d [max [expr {$a0 - $x}] [expr {$x - $a1}] [expr {$b0 - $y}] [expr {$y - $b1}] 0]
+                if {$best eq "" || $d < $best} { set best $d }
+            }
+            if {$best eq "" || $best >= $reach} {
+                fail "plan: $name reaches [expr {$best eq "" ? "no" : "[um $best] um from its"}] n-well tap in leaf $leaf, past the [um $reach] um of LU.3 (too many fingers for one tap)"
+            }
+        }
+    }
     return $P
 }
 

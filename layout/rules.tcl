@@ -74,6 +74,7 @@ namespace eval ::hodal::layout {
         dnwell.nwell.sp    4.50 \
         nwell.dnwell.out   0.40 \
         nwell.dnwell.in    1.03 \
+        lu.ntap.dist       15.0 \
     ]
     # Where each value comes from (Magic's sky130A DRC deck):
     #   diff.w diff/tap.1, diff.sp diff/tap.3, fet.wmin diff/tap.2, diff.ext poly.7 (diffusion past
@@ -94,5 +95,6 @@ namespace eval ::hodal::layout {
     #   m4.mimcc.enc met4.3 - via3.4, nwell.w nwell.1, nwell.sp nwell.2a, nwell.pdiff.enc diff/tap.8,
     #   nwell.nsd.enc diff/tap.10, ndiff.nwell.sp diff/tap.9, psd.nwell.sp diff/tap.11,
     #   dnwell.w dnwell.2, dnwell.sp dnwell.3, dnwell.nwell.sp nwell.7,
-    #   nwell.dnwell.out and nwell.dnwell.in nwell.5a (the n-well ring over the deep n-well's edge).
+    #   nwell.dnwell.out and nwell.dnwell.in nwell.5a (the n-well ring over the deep n-well's edge),
+#   lu.ntap.dist LU.3 (p-diffusion to its nearest n-well tap, less than this).
 }
