@@ -523,7 +523,9 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     set mirS {{shapes} { set out {}; foreach s $shapes { lassign $s l r; lappend out [list $l [apply $::hodal::layout::mirror_ $r]] }; return $out }}
     set ::hodal::layout::mirror_ $mirror
 
-    if {[has $sizes MCL]} { fail "plan: the sizes have the clamp MCL, which the floorplan has no place for yet" }
+    foreach opt $::hodal::topo::tbstal::optional {
+        if {[has $sizes $opt]} { fail "plan: the sizes have the optional device $opt, which the floorplan has no place for yet" }
+    }
     # ---- inpair: M2 right of the axis (gate contact outside), M1 its mirror image
     set rM2 [apply $mk $sizes inpair M2]
     set rM1 [apply $mk $sizes inpair M1]
