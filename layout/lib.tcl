@@ -523,7 +523,9 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     set mirS {{shapes} { set out {}; foreach s $shapes { lassign $s l r; lappend out [list $l [apply $::hodal::layout::mirror_ $r]] }; return $out }}
     set ::hodal::layout::mirror_ $mirror
 
+    # the optional devices of the topology that the floorplan places (MSWN under MSW, left of MSGN)
     foreach opt $::hodal::topo::tbstal::optional {
+        if {$opt in {MSWN}} continue
         if {[has $sizes $opt]} { fail "plan: the sizes have the optional device $opt, which the floorplan has no place for yet" }
     }
     # ---- inpair: M2 right of the axis (gate contact outside), M1 its mirror image
@@ -743,7 +745,9 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     apply $port reset CK metal1 $gr1
     apply $port reset AVDD metal1 $trm
 
-    # ---- reset, VDDB band: MSW beside M6 (drain bus at the bottom), MSGP beside it, MSGN under MSGP
+    # ---- reset, VDDB band: MSW beside M6 (drain bus at the bottom), MSGP beside it, MSGN under MSGP;
+    # MSWN (if sized) under MSW and left of MSGN, its drain bus on MSW's (VDDB) and its source bus over
+    # MR1's (AVDD), one AVSS tap strip under MSWN and MSGN
     set rMSW [apply $mk $sizes reset MSW]
     set MSW [place_row $rMSW 0 1 [expr {[lindex [D $M6] 2] + $dsp}] $y6]
     set rMSGP [apply $mk $sizes reset MSGP]
@@ -756,15 +760,37 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     set yn [expr {[lindex $spg 1] - $sp1 - [lindex $dnrel 3]}]
     set MSGN [place_row $rMSGN 0 0 $xn $yn]
     if {$yn + $WN + $ndn > $y6 - $enc} { fail "plan: MSGN does not fit under the VDDB n-well" }
-    # MSGN and its tap clear of the reset band's n-well, metal1 and metal2 where they sit over it
+    set dw [T $MSW d]
+    set sw [T $MSW s]
     set sn [T $MSGN s]
-    set nb [min [lindex [B $MSGN] 1] [expr {[lindex $sn 1] - $tapH / 2}]]
+    set MSWN {}
+    set low [B $MSGN]
+    if {[has $sizes MSWN]} {
+        set rMSWN [apply $mk $sizes reset MSWN]
+        if {[dict get $rMSWN kind] ne "nmos"} { fail "plan: MSWN is no nMOS, and its place is on the AVSS substrate" }
+        lassign [dict get $rMSWN diff] - - XW WW
+        set xsw [expr {[lindex [D $MSGN] 0] - $dsp - [lindex [dict get $rMSWN bbox] 2]}]
+        set ysw [expr {[lindex $dw 1] - [lindex [dict get $rMSWN terms d] 1]}]
+        set MSWN [place_row $rMSWN 0 0 $xsw $ysw]
+        if {$ysw + $WW + $ndn > $y6 - $enc} { fail "plan: MSWN does not fit under the VDDB n-well" }
+        if {$xsw < [lindex [D $MSW] 0]} { fail "plan: MSWN does not fit under MSW, left of MSGN" }
+        if {[lindex [T $MSWN d] 2] > [lindex [T $MSGP s] 0] + $vp1} { fail "plan: MSWN's drain bus reaches under MSGP" }
+        if {[lindex [T $MSWN s] 1] - $sp1 < [lindex $sn 1] - $tapH / 2 + $tapH} { fail "plan: no room for the AVSS tap under MSWN" }
+        set low [union $low [B $MSWN]]
+    }
+    # the AVSS tap strip under MSGN's source bus (and under MSWN)
+    set txn [expr {$MSWN eq "" ? [lindex [D $MSGN] 0] : [lindex [D $MSWN] 0]}]
+    set tN2 [tap_at psd AVSS $txn [expr {[lindex $sn 1] - $tapH / 2}] [expr {[lindex [D $MSGN] 2] - $txn}]]
+    set low [union $low [B $tN2]]
+    # MSGN, MSWN and the tap clear of the reset band's n-well, metal1 and metal2 where they sit over it
+    set nb [lindex $low 1]
     set top [max [expr {[lindex $nwR 3] + $ndn}] [expr {[lindex [B $MR1] 3] + $sp1}] [expr {[lindex [B $MR3] 3] + $sp1}] \
                  [expr {[lindex $d4 3] + $sp1}] [expr {[lindex $gr1 3] + $sp1}] [expr {[lindex [B $tR] 3] + $sp1}]]
-    if {[lindex [B $MSGN] 2] + $dsp > [lindex $nwR 0] && [lindex [B $MSGN] 0] - $dsp < [lindex $nwR 2] && $nb < $top} {
+    if {[lindex $low 2] + $dsp > [lindex $nwR 0] && [lindex $low 0] - $dsp < [lindex $nwR 2] && $nb < $top} {
         return -code error -errorcode HODAL_Y6 [expr {$y6 + $top - $nb}]
     }
     foreach r [list $MSW $MSGP $MSGN] { apply $row reset $r }
+    if {$MSWN ne ""} { apply $row reset $MSWN }
     set shp {}
     # SWG: MSW's gate to MSGP's drain bus (metal1), MSGN's drain up to it (metal2)
     set gw [T $MSW g]
@@ -773,9 +799,12 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     set sx [cx $dng]
     lappend shp {*}[via1 $sx [cy $dng]] {*}[via1 $sx [cy $dpg]]
     lappend shp [list metal2 [list [expr {$sx - $h1}] [expr {[cy $dng] - $h1}] [expr {$sx + $h1}] [expr {[cy $dpg] + $h1}]]]
-    # VDDB: MSW's drain bus to MSGP's source bus
-    set dw [T $MSW d]
+    # VDDB: MSW's drain bus to MSGP's source bus (and to MSWN's drain bus, at the same height)
     lappend shp [list metal1 [list [expr {[lindex $dw 2] - $vp1}] [lindex $spg 1] [expr {[lindex $spg 0] + $vp1}] [lindex $dw 3]]]
+    if {$MSWN ne ""} {
+        set dnw [T $MSWN d]
+        lappend shp [list metal1 [list [min [lindex $dw 0] [lindex $dnw 0]] [lindex $dw 1] [max [lindex $dw 2] [lindex $dnw 2]] [lindex $dw 3]]]
+    }
     # CKB: MSGN's gate to MSGP's gate (metal2)
     set gn [T $MSGN g]; set gp [T $MSGP g]
     set kx [cx $gp]; set ky [expr {[lindex $gp 1] + $h1}]
@@ -783,6 +812,31 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     lappend shp {*}[via1 $kx $ky] {*}[via1 $nx $ny]
     lappend shp [list metal2 [list [expr {$nx - $h1}] [expr {$ny - $h1}] [expr {$kx + $h1}] [expr {$ny + $h1}]]]
     lappend shp [list metal2 [list [expr {$kx - $h1}] [expr {$ny - $h1}] [expr {$kx + $h1}] [expr {$ky + $h1}]]]
+    # AVDD: one metal2 line from MR1's source bus up to MSW's (and MSWN's on the way), where they overlap
+    set xlo [max [lindex $sr1 0] [lindex $sw 0]]
+    set xhi [min [lindex $sr1 2] [lindex $sw 2]]
+    if {$MSWN ne ""} {
+        set snw [T $MSWN s]
+        set xlo [max $xlo [lindex $snw 0]]
+        set xhi [min $xhi [lindex $snw 2]]
+    }
+    # (at the slice's AVDD via on MSW's source bus, xw, where it can be, else clear of it by a via pitch)
+    set xw [expr {[lindex $sw 2] - $h1}]
+    set xA [min [expr {$xhi - $h1}] [max [expr {$xlo + $h1}] $xw]]
+    if {$xA - $h1 < $xlo} { fail "plan: MR1's and MSW's source buses do not overlap for their AVDD line" }
+    if {$xA != $xw && abs($xw - $xA) < $vp1 + [R via1.sp]} { fail "plan: the AVDD line's via on MSW's source bus is within via.2 of the slice's" }
+    lappend shp {*}[via1 $xA [cy $sr1]] {*}[via1 $xA [cy $sw]]
+    lappend shp [list metal2 [list [expr {$xA - $h1}] [expr {[cy $sr1] - $h1}] [expr {$xA + $h1}] [expr {[cy $sw] + $h1}]]]
+    if {$MSWN ne ""} {
+        lappend shp {*}[via1 $xA [cy $snw]]
+        # CKB: MSWN's gate down to MSGN's gate line (metal2)
+        set gnw [T $MSWN g]
+        set gxw [cx $gnw]; set gyw [cy $gnw]
+        if {$gxw - $h1 - [R m2.sp] < $xA + $h1} { fail "plan: MSWN's gate line is within met2.2 of its AVDD line" }
+        lappend shp {*}[via1 $gxw $gyw]
+        lappend shp [list metal2 [list [expr {$gxw - $h1}] [expr {$ny - $h1}] [expr {$gxw + $h1}] [expr {$gyw + $h1}]]]
+        lappend shp [list metal2 [list [expr {$gxw - $h1}] [expr {$ny - $h1}] $nx [expr {$ny + $h1}]]]
+    }
     # the VDDB n-well tap right of MSGP, joined to its source bus in metal1
     set Wv [max [height [D $MSW]] [height [D $MSGP]]]
     set tW [tap_at nsd VDDB [expr {[lindex [B $MSGP] 2] + $dsp}] [expr {$y6 + ($Wv - $tapH) / 2}]]
@@ -790,14 +844,12 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     set twm [T $tW m]
     lappend shp [list metal1 [list [lindex $twm 0] [lindex $spg 1] [lindex $twm 2] [lindex $twm 3]]]
     lappend shp [list metal1 [list [lindex $spg 0] [lindex $spg 1] [lindex $twm 2] [lindex $spg 3]]]
-    # MSGN's AVSS tap under its source bus
-    set sn [T $MSGN s]
-    set tN2 [tap_at psd AVSS [lindex [D $MSGN] 0] [expr {[lindex $sn 1] - $tapH / 2}] $XN]
+    # the AVSS tap strip, its metal1 carried on right to the slice's AVSS line (xd), clear of the reset
+    # band's CK and AVDD metal2 and of the ring's AVDD via
     lappend shp {*}[dict get $tN2 shapes]
-    # AVDD: MSW's source bus down to the right band's AVDD in metal2
-    set sw [T $MSW s]
-    lappend shp {*}[via1 $vt [cy $sw]] {*}[via1 $vt [cy $sr1]]
-    lappend shp [list metal2 [list [expr {$vt - $h1}] [expr {[cy $sr1] - $h1}] [expr {$vt + $h1}] [expr {[cy $sw] + $h1}]]]
+    set tn2 [T $tN2 m]
+    set xd [max [cx $tn2] [expr {[max $vt [cx [T $aR m]] [expr {$c1x + $h1}]] + 2 * $h1 + [R m2.sp]}]]
+    lappend shp [list metal1 [list [lindex $tn2 0] [lindex $tn2 1] [max [lindex $tn2 2] [expr {$xd + $h1}]] [lindex $tn2 3]]]
     apply $addS reset $shp
     set nwV [list [expr {[lindex [D $MSW] 0] - $enc}] [expr {$y6 - $enc}] [expr {[lindex [B $tW] 2] + $enc}] [expr {$y6 + $Wv + $enc}]]
     apply $add reset nwell $nwV
@@ -807,7 +859,7 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     apply $port reset AVSS metal1 [T $tN2 m]
     # VDDB joint: M6's source bus to MSW's drain bus (slice)
     apply $joint metal1 [list [expr {[lindex $s6 2] - $vp1}] [lindex $s6 1] [expr {[lindex $dw 0] + $vp1}] [lindex $dw 3]]
-    dict set P reset2 [dict create MSW $MSW MSGP $MSGP MSGN $MSGN tapW $tW ckb [list $nx $ny]]
+    dict set P reset2 [dict create MSW $MSW MSGP $MSGP MSGN $MSGN MSWN $MSWN tapW $tW ckb [list $nx $ny] xd $xd]
     dict set P y6 $y6
 
     # ---- bstdrv: a column right of the VDDB n-well, gates at the left (towards the SWG inverter):
@@ -821,6 +873,15 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     # (fy = 1: the drain bus sits below the diffusion by the row's drain offset)
     set doff [expr {[lindex [dict get $rB1P terms d] 1] - $W1P}]
     set yb2 [max [expr {$yb1 + $W1N + $ndn + $enc}] [expr {[lindex [T $B1N d] 3] + $sp1 + $doff + ([lindex [dict get $rB1P terms d] 3] - [lindex [dict get $rB1P terms d] 1])}]]
+    # the driver's n-well (from MB1P's diffusion down by enc) clear of the pair's deep n-well (nwell.7):
+    # the column goes right where the n-well is not above the deep n-well by the rule
+    if {$yb2 - $enc < [lindex $dn 3] + [R dnwell.nwell.sp]} {
+        set xdn [expr {[lindex $dn 2] + [R dnwell.nwell.sp] + $enc}]
+        if {$xdn > $xb} {
+            set xb $xdn
+            set B1N [place_row $rB1N 1 0 $xb $yb1]
+        }
+    }
     set B1P [place_row $rB1P 1 1 $xb $yb2]
     set sB1P [T $B1P s]
     set so2 [expr {-[lindex [dict get $rB2P terms s] 1]}]
@@ -995,11 +1056,12 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     apply $joint metal2 [list [expr {$xw - $h1}] [expr {[cy $sw] - $h1}] [expr {$xw + $h1}] $yh]
     apply $joint metal3 [list $xw [expr {$yh - $hw3}] $xa2 [expr {$yh + $hw3}]]
     if {[lindex [dict get $caps CB capm] 0] - ($xa2 + [area_side m3.area] / 2) < [R capm.m3.sp]} { fail "plan: the AVDD via is within capm.11 of CB" }
-    # AVSS: the driver's and MSGN's taps down to the AVSS metal3 under the tail
+    # AVSS: the driver's tap and the reset's AVSS tap strip (its metal1 carried on to xd) down to the AVSS
+    # metal3 under the tail
     set tm1 [T $tS1 m]
     set xav [expr {[lindex $tm1 2] - $h1}]
     set tn2 [T $tN2 m]
-    set xsn [cx $tn2]
+    set xsn $xd
     apply $jointS [concat [via2 $xav $ay] [via2 $xsn $ay] [via1 $xsn [cy $tn2]]]
     apply $joint metal2 [list [expr {$xav - $h1}] [expr {$ay - $h1}] [expr {$xav + $h1}] [cy $tm1]]
     apply $joint metal2 [list [expr {$xsn - $h1}] [expr {$ay - $h1}] [expr {$xsn + $h1}] [cy $tn2]]

@@ -4,7 +4,9 @@
 # (a) the reset pMOS MR1..MR4 at 4 fingers of w 1.00 l 0.35 um (complete reset at the cold corners):
 #     the slice and its six leaves are drawn;
 # (b) MR1..MR4 at 3 fingers of w 1.35 um (a reset band taller than the latch nMOS): drawn too;
-# (c) MSW at 24 fingers, past the latch-up reach (LU.3) of its one n-well tap: the drawing exits
+# (c) the optional MSWN sized (nfet_01v8_lvt, 4 fingers of w 1.00 l 0.15 um), with MR1..MR4 at 4 fingers
+#     and MSW at 6: the slice and its six leaves are drawn, MSWN in the reset leaf's cell;
+# (d) MSW at 24 fingers, past the latch-up reach (LU.3) of its one n-well tap: the drawing exits
 #     non-zero with one line naming MSW and LU.3, and writes no cell.
 # DRC, LVS and pex of such sizes: write their netlists with lib/hodal/netlist.tcl and run the sign-off's
 # drc, lvs and pex rows on them (views variable). The sizes files are written under
@@ -72,6 +74,18 @@ drawn "MR1..MR4 w 1.00 l 0.35 m 4" "$work/m4" "$work/m4/sizes"
 mapfile -t w135 < <(mr w 1.35 m 3)
 write_sizes "$work/w135/sizes" "${w135[@]}"
 drawn "MR1..MR4 w 1.35 m 3" "$work/w135" "$work/w135/sizes"
+
+mkdir -p "$work/mswn"
+write_sizes "$work/mswn/sizes" "${m4[@]}" "MSW m 6" "MSWN model nfet_01v8_lvt w 1.00 l 0.15 m 4"
+drawn "MSWN w 1.00 l 0.15 m 4 (MR1..MR4 m 4, MSW m 6)" "$work/mswn" "$work/mswn/sizes"
+# the reset leaf's lvt nMOS gates: MSGN's one and MSWN's four
+gates() { awk '/^<< /{l=$2} /^rect/ && l=="nmoslvt"{n++} END{print n+0}' "$1"; }
+if [ -f "$work/mswn/reset.mag" ] && [ -f "$work/m4/reset.mag" ] && \
+   [ "$(gates "$work/mswn/reset.mag")" = $(( $(gates "$work/m4/reset.mag") + 4 )) ]; then
+    pass "MSWN: the reset leaf draws its four gates beside MSGN's"
+else
+    fail "MSWN: the reset leaf does not draw MSWN's four gates"
+fi
 
 write_sizes "$work/msw24/sizes" "MSW m 24"
 if run_slice "$work/msw24" "$work/msw24/sizes"; then
