@@ -76,9 +76,9 @@ namespace eval ::hodal::topo::tbstal {
             {xcb     cb     {VDDB BST VCALP VCALN AVSS}}
         }
     }
-    # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it) and
-    # MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which lifts VDDB quickly after BST falls
-    # (studied in the boost-window study; not drawn yet).
+    # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it; the
+    # floorplan has no place for it yet) and MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which
+    # lifts VDDB quickly after BST falls (the boost-window study's variant mswn).
     variable optional {MCL MSWN}
 }
 
