@@ -605,7 +605,10 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     set rMR3 [apply $mk $sizes reset MR3]; set rMR1 [apply $mk $sizes reset MR1]
     set yr [max [expr {[lindex [T $M2 d] 3] + $sp1 - [lindex [dict get $rMR3 terms s] 1]}] [expr {[lindex $dn 3] + 10 * $g}]]
     set Wr [max [lindex [dict get $rMR3 diff] 3] [lindex [dict get $rMR1 diff] 3]]
-    set y6 [max $y6 [expr {$yr + $Wr + 2 * $enc + [R nwell.sp]}] $y6min]
+    # the reset band's n-well: its devices' diffusion and the enclosure, at least nwell.1 tall (a reset
+    # pMOS of the drawable minimum width, 0.42 um, leaves less)
+    set Hr [max [expr {$Wr + 2 * $enc}] $nww]
+    set y6 [max $y6 [expr {$yr - $enc + $Hr + $enc + [R nwell.sp]}] $y6min]
     lassign [apply $pair $rM6 $rM5 1 0 $a $y6] M6 M5
     foreach r [list $M3 $M4 $M5 $M6] { apply $row latch $r }
     set W4 [height [D $M4]]
@@ -676,7 +679,7 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     dict set P latch [dict create M3 $M3 M4 $M4 M5 $M5 M6 $M6 nwell $nwL drainline $dl]
 
     # ---- reset, right band: MR3 (OUTP) beside M4, MR1 (AOP) outside it, in an AVDD n-well on the ring
-    # (rMR3, rMR1, yr and Wr were computed with the VDDB band's height above)
+    # (rMR3, rMR1, yr, Wr and Hr were computed with the VDDB band's height above)
     set rMR4 [apply $mk $sizes reset MR4]; set rMR2 [apply $mk $sizes reset MR2]
     set x3 [expr {[lindex [D $M4] 2] + $ndn + $enc}]
     lassign [apply $pair $rMR3 $rMR4 0 0 $x3 $yr] MR3 MR4
@@ -690,11 +693,13 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     set jx0 [max [lindex $dr1 0] [lindex $d2 0]]
     set jx1 [min [lindex $dr1 2] [lindex $d2 2]]
     set js {}
-    if {$jx1 - $jx0 < $vp1} {
+    if {$jx1 - $jx0 < $vp1 && [lindex $dr1 2] > [lindex $d2 2]} {
         set jx0 [lindex $dr1 0]
         set jx1 [expr {$jx0 + $vp1}]
         lappend js [list [lindex $d2 2] [lindex $d2 1] $jx1 [lindex $d2 3]]
     }
+    # (a drain bus of one or two fingers within M2's: the joint as wide as the bus)
+    if {$jx1 - $jx0 < [R m1.w]} { fail "plan: MR1's drain bus and M2's share less than met1.1 for their AOP joint" }
     lappend js [list $jx0 [lindex $d2 3] $jx1 [lindex $dr1 1]]
     foreach j $js {
         apply $joint metal1 $j
@@ -726,7 +731,7 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     lappend shp [list metal2 [list [expr {$c3x - $h1}] [expr {$c1y - $h1}] [expr {$c1x + $h1}] [expr {$c1y + $h1}]]]
     apply $addS reset $shp
     apply $addS reset [apply $mirS $shp]
-    set nwR [list [expr {[lindex [D $MR3] 0] - $enc}] [expr {$yr - $enc}] [expr {[lindex [B $tR] 2] + $enc}] [expr {$yr + $Wr + $enc}]]
+    set nwR [list [expr {[lindex [D $MR3] 0] - $enc}] [expr {$yr - $enc}] [expr {[lindex [B $tR] 2] + $enc}] [expr {$yr - $enc + $Hr}]]
     apply $add reset nwell $nwR
     apply $add reset nwell [apply $mirror $nwR]
     # AVDD and CK across the axis in metal3
@@ -812,9 +817,12 @@ proc ::hodal::layout::plan_at {sizes y6min} {
     lappend shp {*}[via1 $kx $ky] {*}[via1 $nx $ny]
     lappend shp [list metal2 [list [expr {$nx - $h1}] [expr {$ny - $h1}] [expr {$kx + $h1}] [expr {$ny + $h1}]]]
     lappend shp [list metal2 [list [expr {$kx - $h1}] [expr {$ny - $h1}] [expr {$kx + $h1}] [expr {$ky + $h1}]]]
-    # AVDD: one metal2 line from MR1's source bus up to MSW's (and MSWN's on the way), where they overlap
-    set xlo [max [lindex $sr1 0] [lindex $sw 0]]
-    set xhi [min [lindex $sr1 2] [lindex $sw 2]]
+    # AVDD: one metal2 line from MR1's AVDD metal1 (its source bus and the run on to the band's tap, so
+    # a narrow bus of one or two fingers still takes the via) up to MSW's source bus (and MSWN's on the
+    # way), where they overlap
+    set ar1 [list [lindex $sr1 0] [lindex $sr1 1] [lindex $trm 2] [lindex $sr1 3]]
+    set xlo [max [lindex $ar1 0] [lindex $sw 0]]
+    set xhi [min [lindex $ar1 2] [lindex $sw 2]]
     if {$MSWN ne ""} {
         set snw [T $MSWN s]
         set xlo [max $xlo [lindex $snw 0]]

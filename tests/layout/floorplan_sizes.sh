@@ -4,10 +4,13 @@
 # (a) the reset pMOS MR1..MR4 at 4 fingers of w 1.00 l 0.35 um (complete reset at the cold corners):
 #     the slice and its six leaves are drawn;
 # (b) MR1..MR4 at 3 fingers of w 1.35 um (a reset band taller than the latch nMOS): drawn too;
-# (c) the optional MSWN sized (nfet_01v8_lvt, 4 fingers of w 1.00 l 0.15 um), with MR1..MR4 at 4 fingers
-#     and MSW at 6: the slice and its six leaves are drawn, MSWN in the reset leaf's cell;
-# (d) MSW at 24 fingers, past the latch-up reach (LU.3) of its one n-well tap: the drawing exits
-#     non-zero with one line naming MSW and LU.3, and writes no cell.
+# (c) MR1..MR4 at one finger of w 0.42 l 0.35 um, the drawable minimum (the sizes of the sign-off's
+#     reset fault, tests/faults/reset_pmos_042.patch): drawn too, the AVDD line on MR1's metal1 run to
+#     its tap and the reset band's n-well nwell.1 tall;
+# (d) the optional MSWN sized (nfet_01v8_lvt, 4 fingers of w 1.00 l 0.15 um), with MR1..MR4 at 4 fingers
+#     and MSW at 6, and left out: both drawn, the reset leaf's cell with MSWN's four gates more;
+# (e) MSW at 24 fingers (MSWN left out), past the latch-up reach (LU.3) of its one n-well tap: the
+#     drawing exits non-zero with one line naming MSW and LU.3, and writes no cell.
 # DRC, LVS and pex of such sizes: write their netlists with lib/hodal/netlist.tcl and run the sign-off's
 # drc, lvs and pex rows on them (views variable). The sizes files are written under
 # build/test-layout-plan from design/tbstal.sizes; nothing is committed.
@@ -27,7 +30,7 @@ fails=0
 pass() { echo "PASS $1"; }
 fail() { echo "FAIL $1"; fails=$((fails + 1)); }
 
-# A copy of the sizes with some devices' fields set: out "DEV key value ..." ...
+# A copy of the sizes with some devices' fields set: out "DEV key value ..." ...; "DEV -" leaves DEV out.
 write_sizes() {
     local out=$1; shift
     cat > "$work/write_sizes.tcl" <<'TCL'
@@ -37,6 +40,7 @@ set s [::hodal::sizes::read design/tbstal.sizes]
 set out [lindex $argv 0]
 foreach spec [lrange $argv 1 end] {
     set dev [lindex $spec 0]
+    if {[lrange $spec 1 end] eq "-"} { dict unset s devices $dev; continue }
     foreach {k v} [lrange $spec 1 end] { dict set s devices $dev $k $v }
 }
 set f [open $out w]
@@ -75,19 +79,27 @@ mapfile -t w135 < <(mr w 1.35 m 3)
 write_sizes "$work/w135/sizes" "${w135[@]}"
 drawn "MR1..MR4 w 1.35 m 3" "$work/w135" "$work/w135/sizes"
 
+mapfile -t w042 < <(mr w 0.42 l 0.35 m 1)
+mkdir -p "$work/w042"
+write_sizes "$work/w042/sizes" "${w042[@]}"
+drawn "MR1..MR4 w 0.42 l 0.35 m 1" "$work/w042" "$work/w042/sizes"
+
 mkdir -p "$work/mswn"
 write_sizes "$work/mswn/sizes" "${m4[@]}" "MSW m 6" "MSWN model nfet_01v8_lvt w 1.00 l 0.15 m 4"
 drawn "MSWN w 1.00 l 0.15 m 4 (MR1..MR4 m 4, MSW m 6)" "$work/mswn" "$work/mswn/sizes"
+mkdir -p "$work/nomswn"
+write_sizes "$work/nomswn/sizes" "${m4[@]}" "MSW m 6" "MSWN -"
+drawn "MSWN left out (MR1..MR4 m 4, MSW m 6)" "$work/nomswn" "$work/nomswn/sizes"
 # the reset leaf's lvt nMOS gates: MSGN's one and MSWN's four
 gates() { awk '/^<< /{l=$2} /^rect/ && l=="nmoslvt"{n++} END{print n+0}' "$1"; }
-if [ -f "$work/mswn/reset.mag" ] && [ -f "$work/m4/reset.mag" ] && \
-   [ "$(gates "$work/mswn/reset.mag")" = $(( $(gates "$work/m4/reset.mag") + 4 )) ]; then
+if [ -f "$work/mswn/reset.mag" ] && [ -f "$work/nomswn/reset.mag" ] && \
+   [ "$(gates "$work/mswn/reset.mag")" = $(( $(gates "$work/nomswn/reset.mag") + 4 )) ]; then
     pass "MSWN: the reset leaf draws its four gates beside MSGN's"
 else
     fail "MSWN: the reset leaf does not draw MSWN's four gates"
 fi
 
-write_sizes "$work/msw24/sizes" "MSW m 24"
+write_sizes "$work/msw24/sizes" "MSW m 24" "MSWN -"
 if run_slice "$work/msw24" "$work/msw24/sizes"; then
     fail "MSW m 24: the drawing exited 0, past LU.3 of its tap"
 else
