@@ -23,8 +23,11 @@ measured on a schematic (architecture, section 10).
 
 Run: `signoff run -j 6 signoff/tbstal.toml` on the tree of commit 7744f31 (the first floorplan), 2026-12-23: 14 min 36 s
 wall, 78 min of processor time. The spec group took 692 s; the faults check stopped after 183 s because
-spec:tpd fails on the clean slice, so the planted fault's re-run of spec:tpd was not made. CI prints each
-sign-off run's wall time (tests/run).
+spec:tpd fails on the clean slice, so the planted fault's re-run of spec:tpd was not made. A second run, `signoff run -j 4 signoff/tbstal.toml` at commit ee5faa6 (the
+compact floorplan and the final sizes), 2026-12-23, while the boost-window study ran on 4 more cores:
+27 min 38 s wall, 105 min of processor time, the spec group 1334 s, the faults check again stopped
+because spec:tpd fails on the clean slice; it ended SIGNOFF OPEN. CI prints each sign-off run's wall
+time (tests/run); a clean-clone run of .ci/run at commit 5dbedd7 took 15 min 20 s on 8 cores.
 
 ## Recount
 

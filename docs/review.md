@@ -11,7 +11,7 @@ plan and the specification (R2-1 to R2-6), with the test or run that covers it a
 | DR1 | `.noise` with AOP/AON held by ideal sources reads zero | the noise bench (sensed hold currents, a zero or non-finite density fails) | open: not built yet (hodal:bench:noise, tbstal:spec:noise) |
 | DR2 | `trnoise` does not repeat for a seed | the noise bench's trrandom gate with the trnoise cross-check | open: not built yet (hodal:bench:noise) |
 | DR3 | VDDB floats and feeds the latch; the ratio formula overstates the peak; the MIM spread narrows the window | the boost-window study (its report, with the run named), run first; the boost bench prints vddb_peak_v and winner_end_v at every corner after extraction in `signoff run signoff/tbstal.toml` | study done: no window found; tpd and boost_peak open (tbstal:spec:tpd, tbstal:spec:boost_peak, hodal:boost:ceiling); the charge-balance model is the sizing tool's (hodal:sizing) |
-| DR4 | an incomplete reset hides when every trial starts from a DC point | the tpd bench judges the second decision of each transient, after a forced decision of the opposite sign, and finds the threshold after a high and after a low decision; the planted fault reset_pmos_042 (reset pMOS cut to 0.42 um) must fail spec:tpd in the sign-off's faults check; the boost bench prints vddb_reset_v | covered for tpd; the reset-complete constraint of the search is the sizing tool's (hodal:sizing) |
+| DR4 | an incomplete reset hides when every trial starts from a DC point | the tpd bench judges the second decision of each transient, after a forced decision of the opposite sign, and finds the threshold after a high and after a low decision; the planted fault reset_pmos_042 (reset pMOS cut to one 0.42 um finger) is in the sign-off's faults check, which cannot judge it while spec:tpd fails on the clean slice, and tests/check/fault_reset.sh shows it failing the 600 ps row at tt on the schematic where the clean slice passes; the boost bench prints vddb_reset_v | covered for tpd; the fault's sign-off judgement is open (tbstal:faults:reset_pmos_042); VDDB's reset is incomplete at the 0.9 V corners after extraction (hodal:boost:ceiling); the reset-complete constraint of the search is the sizing tool's (hodal:sizing) |
 | DR5 | vstep at code 16 on a symmetric slice cannot fail | the vstep bench at codes 0, 16 and 31 | open: not built yet (hodal:bench:vstep, tbstal:spec:vstep) |
 | DR6 | the CK pin's returned charge hides energy | the energy bench with the charge into CK while it rises, and its hand calculation | open: not built yet (hodal:bench:energy, tbstal:spec:energy) |
 | DR7 | the lowest column decides at VCM 0.7 V, where the slow corner has no decision | tpd_vcm_range is printed at VCM 0.7 and 0.9 V at every corner by the tpd bench; the bank's functional bench at three corners | printed (stretch row); the sizing target and the bank bench open (hodal:sizing, hodal:cell:tbstal_bank) |
