@@ -43,6 +43,11 @@ run b2 boost "pk1=1.41 pk200=1.52 wend=0.95"
 check boost-peak-large-input-highest "$(fig b2 vddb_peak_v)" 1.519 1.521
 check boost-peak-1mv-printed "$(fig b2 vddb_peak_1mv_v)" 1.409 1.411
 check boost-winner-end "$(fig b2 winner_end_v)" 0.949 0.951
+# the least winner level is taken whichever output's winner is lower
+run b3 boost "wend=0.93 wendn=0.96"
+check boost-winner-least-outp "$(fig b3 winner_end_v)" 0.929 0.931
+run b4 boost "wend=0.96 wendn=0.93"
+check boost-winner-least-outn "$(fig b4 winner_end_v)" 0.929 0.931
 # a winner too low to reach 0.9 VDD is no decision: tpd prints the phase length
 run low tpd "wend=0.85"
 check tpd-low-winner-fails "$(fig low tpd_ps 1)" 1000 1000
