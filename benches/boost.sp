@@ -1,28 +1,37 @@
-* boost: peak of the boosted latch supply VDDB, and the winner's level at the end of the comparison phase
-* (architecture, section 2.3, and DR3). One bench, one question.
-* Eight clock cycles with the input alternating in sign, at three overdrives: 1 mV (the row's condition,
-* where the latch draws the most regeneration charge from CB), 20 mV and 200 mV (the flash input range:
-* a clear decision draws less charge, so VDDB can peak higher there; the second review, case 3).
-* Figures: vddb_peak_v (the highest VDDB over all cycles at all three overdrives), vddb_peak_1mv_v,
-* vddb_peak_20mv_v, vddb_peak_200mv_v, winner_end_v (the least winner level at the end of a comparison
-* phase over the eight 1 mV cycles), vddb_reset_v (the least VDDB at a clock rising edge after the first,
-* which shows how completely MSW returns VDDB to AVDD in reset, DR4).
+* boost: peaks of the boosted latch supply VDDB in both phases, the winner's end level and VDDB at the edges
 
-* Stimulus parameters (vdd comes from the corner).
+* Stimulus (vdd comes from the corner)
 .param vcm = 0.8            $ input common mode
-.param ovd = 1m             $ overdrive magnitude; set by the control block
 .param cload = 5f           $ each output's load
 .param tedge = 30p          $ clock edges
 .param tper = 2n            $ 500 MHz
-.param kcal = 0.185         $ planned code-16 tap as a share of AVDD (DR10)
-.param rsel = 20k           $ planned worst selector path resistance (DR11)
+.param kcal = 0.185         $ planned code-16 tap as a share of AVDD
+.param rsel = 20k           $ planned worst selector path resistance
+.param vforce = 10m         $ warm-up input
+.param vspan = 12.8m        $ search bracket, +- about zero
+.param gstate = 0.2         $ state update conductance into 1 pF (5 ps)
 
+* Schedule. One transient: warm-up cycles alternating +-10 mV, a bisection of the threshold that takes
+* one step a cycle, then 8 cycles each at 1, 20 and 200 mV about that threshold, alternating in sign.
+* The 1 mV cycles draw the most regeneration charge from CB; the larger inputs draw less, so VDDB can
+* peak higher there.
+.param nwarm = 4            $ warm-up cycles
+.param nsearch = 8          $ bisection steps
+.param nlevel = 8           $ cycles at each overdrive
+.param tsearch0 = {nwarm*tper}
+.param tsearch1 = {(nwarm+nsearch)*tper}
+.param tlevel2 = {(nwarm+nsearch+nlevel)*tper}
+.param tlevel3 = {(nwarm+nsearch+2*nlevel)*tper}
+.csparam tper = {tper}
+.csparam nwarm = {nwarm}
+.csparam nsearch = {nsearch}
+.csparam nlevel = {nlevel}
+.csparam tmax = 10p
+
+* DUT and its supplies
 VAVDD AVDD 0 {vdd}
 VAVSS AVSS 0 0
 VCK CK 0 PULSE(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
-* the input flips sign during each reset phase: positive in the first cycle, negative in the second, ...
-VINP INP 0 PULSE({vcm-ovd/2} {vcm+ovd/2} {0.05*tper} 50p 50p {tper-50p} {2*tper})
-VINN INN 0 PULSE({vcm+ovd/2} {vcm-ovd/2} {0.05*tper} 50p 50p {tper-50p} {2*tper})
 VTAP TAP 0 {kcal*vdd}
 RSELP TAP VCALP {rsel}
 RSELN TAP VCALN {rsel}
@@ -30,28 +39,76 @@ CLP OUTP 0 {cload}
 CLN OUTN 0 {cload}
 xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS tbstal_slice
 
+* Bench phases, and the sign of each cycle's input (set 100 ps after the clock falls)
+VINIT INIT 0 PULSE(1 0 50p 1p 1p 1 1)
+VSRCH SRCH 0 PWL(0 0 {tsearch0} 0 {tsearch0+1p} 1 {tsearch1} 1 {tsearch1+1p} 0)
+VPOST POST 0 PWL(0 0 {tsearch1} 0 {tsearch1+1p} 1)
+VLVL LVL 0 PWL(0 0 {tsearch1+100p} 0 {tsearch1+110p} 1m {tlevel2+100p} 1m {tlevel2+110p} 20m {tlevel3+100p} 20m {tlevel3+110p} 200m)
+VSGN SGN 0 PULSE(1 -1 {tper+100p} 10p 10p {tper-10p} {2*tper})
+
+* Decision sampling 80 to 35 ps before each clock fall, and the copy into the slaves in reset
+VWM WM 0 PULSE(0 1 {tper-80p} 5p 5p 40p {tper})
+VWS WS 0 PULSE(0 1 150p 5p 5p 60p {tper})
+
+* Bisection state: bracket [lo, hi], master sampled at the decision, slave copied in reset
+CMLO MLO 0 1p
+CMHI MHI 0 1p
+CSLO SLO 0 1p
+CSHI SHI 0 1p
+BMLO 0 MLO I = {gstate}*(v(INIT)*(-{vspan} - v(MLO)) + v(WM)*v(SRCH)*(((v(OUTP) > v(OUTN)) ? v(SLO) : (v(SLO)+v(SHI))/2) - v(MLO)))
+BMHI 0 MHI I = {gstate}*(v(INIT)*({vspan} - v(MHI)) + v(WM)*v(SRCH)*(((v(OUTP) > v(OUTN)) ? (v(SLO)+v(SHI))/2 : v(SHI)) - v(MHI)))
+BSLO 0 SLO I = {gstate}*(v(INIT)*(-{vspan} - v(SLO)) + v(WS)*(v(MLO) - v(SLO)))
+BSHI 0 SHI I = {gstate}*(v(INIT)*({vspan} - v(SHI)) + v(WS)*(v(MHI) - v(SHI)))
+
+* Differential input: warm-up, bisection midpoint, then the threshold plus the signed overdrive
+BVIN VIN 0 V = (v(POST) > 0.5) ? (v(SLO)+v(SHI))/2 + v(LVL)*v(SGN) : ((v(SRCH) > 0.5) ? (v(SLO)+v(SHI))/2 : {vforce}*v(SGN))
+BINP INP 0 V = {vcm} + v(VIN)/2
+BINN INN 0 V = {vcm} - v(VIN)/2
+
 .control
 set noaskquit
-let ovds = vector(3)
-let ovds[0] = 1e-3
-let ovds[1] = 20e-3
-let ovds[2] = 200e-3
+let tstop = (nwarm + nsearch + 3*nlevel)*tper + tper/2
+tran 1p $&tstop 0 $&tmax
+
+let last = length(v(slo)) - 1
+let thr_mv = (v(slo)[last] + v(shi)[last])/2*1e3
+print thr_mv
+
+* per overdrive: the highest VDDB in each phase; at 1 mV also the winner's end level
 let peaks = vector(3)
-let lows = vector(2)
+let pcmp = 0
+let prst = 0
+let wmin = 10
+let emin = 10
 let j = 0
 while j < 3
-  let o = ovds[j]
-  alterparam ovd = $&o
-  reset
-  tran 5p 16n
-  meas tran pk max v(xdut.vddb) from=0 to=16n
-  let peaks[j] = pk
-  if j = 0
-    let wmin = 10
-    let rmin = 10
-    let k = 0
-    while k < 8
-      let ts = 2n*k + 1.97n
+  let pk = 0
+  let k = 0
+  while k < nlevel
+    let n = nwarm + nsearch + j*nlevel + k
+    let t0 = n*tper + tper/2
+    let t1 = (n + 1)*tper
+    let t2 = t1 + tper/2
+    meas tran edge find v(xdut.vddb) at=$&t0
+    meas tran pc max v(xdut.vddb) from=$&t0 to=$&t1
+    if edge < emin
+      let emin = edge
+    end
+    if pc > pcmp
+      let pcmp = pc
+    end
+    if pc > pk
+      let pk = pc
+    end
+    meas tran pr max v(xdut.vddb) from=$&t1 to=$&t2
+    if pr > prst
+      let prst = pr
+    end
+    if pr > pk
+      let pk = pr
+    end
+    if j = 0
+      let ts = t1 - 30e-12
       meas tran wp find v(outp) at=$&ts
       meas tran wn find v(outn) at=$&ts
       let w = wp
@@ -61,39 +118,31 @@ while j < 3
       if w < wmin
         let wmin = w
       end
-      if k > 0
-        let tr = 2n*k + 1n
-        meas tran vr find v(xdut.vddb) at=$&tr
-        if vr < rmin
-          let rmin = vr
-        end
-      end
-      let k = k + 1
     end
-    let lows[0] = wmin
-    let lows[1] = rmin
+    let k = k + 1
   end
-  destroy all
+  let peaks[j] = pk
   let j = j + 1
 end
 let vddb_peak_1mv_v = peaks[0]
 let vddb_peak_20mv_v = peaks[1]
 let vddb_peak_200mv_v = peaks[2]
-let vddb_peak_v = peaks[0]
-if peaks[1] > vddb_peak_v
-  let vddb_peak_v = peaks[1]
+let vddb_peak_v = pcmp
+if prst > vddb_peak_v
+  let vddb_peak_v = prst
 end
-if peaks[2] > vddb_peak_v
-  let vddb_peak_v = peaks[2]
-end
-let winner_end_v = lows[0]
-let vddb_reset_v = lows[1]
+let peak_cmp_v = pcmp
+let peak_rst_v = prst
+let winner_end_v = wmin
+let vddb_edge_v = emin
 print vddb_peak_v
+print peak_cmp_v
+print peak_rst_v
 print vddb_peak_1mv_v
 print vddb_peak_20mv_v
 print vddb_peak_200mv_v
 print winner_end_v
-print vddb_reset_v
+print vddb_edge_v
 quit
 .endc
 .end

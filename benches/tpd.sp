@@ -1,32 +1,38 @@
-* tpd: delay of the TB-STAL slice at 1 mV overdrive beyond its own threshold, both signs (architecture, section 2.3)
-* One bench, one question. Each trial is one transient of two clock cycles: the first decision is forced
-* by a 10 mV input of a chosen sign, the second is the judged one, so the reset of the previous cycle is
-* part of what is judged (DR4).
-* 1. The threshold is found twice by bisection: once after a forced high decision and once after a forced
-*    low one (a threshold that remembers the previous decision shows as their difference, memory_mv).
-* 2. tpd is judged at the midpoint of the two thresholds plus 1 mV after a low decision, and minus 1 mV
-*    after a high decision. A decision of the wrong sign, or one that does not reach |OUTP - OUTN| =
-*    0.9 VDD inside the 1 ns comparison phase, or outputs that still hold a decision at the clock edge
-*    (incomplete reset), is printed as tpd_ps = 1000 (the phase length: the delay is at least that),
-*    which fails the row.
-* Figures: tpd_ps (twice: positive, then negative), tpd_amp_ps (twice), thr_after_high_mv,
-* thr_after_low_mv, memory_mv.
+* tpd: delay at 1 mV beyond the comparator's own threshold, at the steady state of the boost
 
-* Stimulus parameters (vdd comes from the corner).
-.param vcm = 0.8            $ input common mode (the row's condition)
+* Stimulus (vdd comes from the corner)
+.param vcm = 0.8            $ input common mode
 .param cload = 5f           $ each output's load (SR latch and wire)
 .param tedge = 30p          $ clock edges
 .param tper = 2n            $ 500 MHz
-.param kcal = 0.185         $ planned code-16 tap of the ladder as a share of AVDD (top tap below 0.3 x AVDD, DR10)
-.param rsel = 20k           $ planned worst selector path resistance in series with each tap (DR11)
-.param vin1 = -10m          $ first (forcing) differential input; set by the search
-.param vin2 = 0             $ second (judged) differential input; set by the search
+.param kcal = 0.185         $ planned code-16 tap of the ladder as a share of AVDD
+.param rsel = 20k           $ planned worst selector path resistance in series with each tap
+.param vforce = 10m         $ forcing input
+.param vspan = 12.8m        $ search bracket, +- about zero
+.param vjudge = 1m          $ overdrive of the judged decisions
+.param gstate = 0.2         $ state update conductance into 1 pF (5 ps)
 
+* Schedule. One transient in patterns of four cycles: forced high (+10 mV), cycle A, forced low
+* (-10 mV), cycle B, so A always follows a high decision and B a low one. After the warm-up, A and B
+* each bisect their own threshold, one step a pattern; the judged patterns then put the midpoint of the
+* two thresholds minus 1 mV into A and plus 1 mV into B, and the last pattern is measured.
+.param nwarm = 2            $ warm-up patterns (8 cycles)
+.param nsearch = 8          $ bisection steps of each search (0.1 mV from +-12.8 mV)
+.param njudge = 2           $ judged patterns
+.param tsearch0 = {4*nwarm*tper}
+.param tsearch1 = {4*(nwarm+nsearch)*tper}
+.csparam tper = {tper}
+.csparam nwarm = {nwarm}
+.csparam nsearch = {nsearch}
+.csparam njudge = {njudge}
+.csparam vspan = {vspan}
+.csparam tmax = 10p         $ maximum time step, measured against 1 ps by tests/check/tpd_step.sh
+.csparam settle_max = 5m    $ largest change of VDDB between two edges for a judged decision
+
+* DUT and its supplies
 VAVDD AVDD 0 {vdd}
 VAVSS AVSS 0 0
 VCK CK 0 PULSE(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
-VINP INP 0 PWL(0 {vcm+vin1/2} {1.05*tper} {vcm+vin1/2} {1.05*tper+50p} {vcm+vin2/2} {2*tper} {vcm+vin2/2})
-VINN INN 0 PWL(0 {vcm-vin1/2} {1.05*tper} {vcm-vin1/2} {1.05*tper+50p} {vcm-vin2/2} {2*tper} {vcm-vin2/2})
 VTAP TAP 0 {kcal*vdd}
 RSELP TAP VCALP {rsel}
 RSELN TAP VCALN {rsel}
@@ -34,91 +40,122 @@ CLP OUTP 0 {cload}
 CLN OUTN 0 {cload}
 xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS tbstal_slice
 
+* Cycle kinds: the input of cycle n is set 100 ps after the clock falls that ends cycle n - 1
+VFH FH 0 PULSE(0 1 100p 10p 10p {tper-10p} {4*tper})
+VTA TA 0 PULSE(0 1 {tper+100p} 10p 10p {tper-10p} {4*tper})
+VFL FL 0 PULSE(0 1 {2*tper+100p} 10p 10p {tper-10p} {4*tper})
+VTB TB 0 PULSE(0 1 {3*tper+100p} 10p 10p {tper-10p} {4*tper})
+
+* Bench phases: initial state, search, judged patterns
+VINIT INIT 0 PULSE(1 0 50p 1p 1p 1 1)
+VSRCH SRCH 0 PWL(0 0 {tsearch0} 0 {tsearch0+1p} 1 {tsearch1} 1 {tsearch1+1p} 0)
+VJDG JDG 0 PWL(0 0 {tsearch1} 0 {tsearch1+1p} 1)
+
+* Decision sampling 80 to 35 ps before the clock falls, and the copy into the slaves in reset
+VWA WA 0 PULSE(0 1 {2*tper-80p} 5p 5p 40p {4*tper})
+VWB WB 0 PULSE(0 1 {4*tper-80p} 5p 5p 40p {4*tper})
+VWS WS 0 PULSE(0 1 150p 5p 5p 60p {tper})
+
+* Bisection state: bracket [lo, hi] of each search, master sampled at the decision, slave copied in reset
+CMLOA MLOA 0 1p
+CMHIA MHIA 0 1p
+CSLOA SLOA 0 1p
+CSHIA SHIA 0 1p
+CMLOB MLOB 0 1p
+CMHIB MHIB 0 1p
+CSLOB SLOB 0 1p
+CSHIB SHIB 0 1p
+BMLOA 0 MLOA I = {gstate}*(v(INIT)*(-{vspan} - v(MLOA)) + v(WA)*v(SRCH)*(((v(OUTP) > v(OUTN)) ? v(SLOA) : (v(SLOA)+v(SHIA))/2) - v(MLOA)))
+BMHIA 0 MHIA I = {gstate}*(v(INIT)*({vspan} - v(MHIA)) + v(WA)*v(SRCH)*(((v(OUTP) > v(OUTN)) ? (v(SLOA)+v(SHIA))/2 : v(SHIA)) - v(MHIA)))
+BMLOB 0 MLOB I = {gstate}*(v(INIT)*(-{vspan} - v(MLOB)) + v(WB)*v(SRCH)*(((v(OUTP) > v(OUTN)) ? v(SLOB) : (v(SLOB)+v(SHIB))/2) - v(MLOB)))
+BMHIB 0 MHIB I = {gstate}*(v(INIT)*({vspan} - v(MHIB)) + v(WB)*v(SRCH)*(((v(OUTP) > v(OUTN)) ? (v(SLOB)+v(SHIB))/2 : v(SHIB)) - v(MHIB)))
+BSLOA 0 SLOA I = {gstate}*(v(INIT)*(-{vspan} - v(SLOA)) + v(WS)*(v(MLOA) - v(SLOA)))
+BSHIA 0 SHIA I = {gstate}*(v(INIT)*({vspan} - v(SHIA)) + v(WS)*(v(MHIA) - v(SHIA)))
+BSLOB 0 SLOB I = {gstate}*(v(INIT)*(-{vspan} - v(SLOB)) + v(WS)*(v(MLOB) - v(SLOB)))
+BSHIB 0 SHIB I = {gstate}*(v(INIT)*({vspan} - v(SHIB)) + v(WS)*(v(MHIB) - v(SHIB)))
+
+* Differential input from the cycle kind and the state
+BVIN VIN 0 V = {vforce}*(v(FH) - v(FL))
++ + v(TA)*((1 - v(JDG))*(v(SLOA)+v(SHIA))/2 + v(JDG)*((v(SLOA)+v(SHIA)+v(SLOB)+v(SHIB))/4 - {vjudge}))
++ + v(TB)*((1 - v(JDG))*(v(SLOB)+v(SHIB))/2 + v(JDG)*((v(SLOA)+v(SHIA)+v(SLOB)+v(SHIB))/4 + {vjudge}))
+BINP INP 0 V = {vcm} + v(VIN)/2
+BINN INN 0 V = {vcm} - v(VIN)/2
+
 .control
 set noaskquit
-* judged phase: CK rises at 1.5 tper and falls at 2 tper
-let tj0 = 3n
-let tj1 = 4n
-let tsamp = 3.97n
+let npat = nwarm + nsearch + njudge
+let tstop = 4*npat*tper
+tran 1p $&tstop 0 $&tmax
 
-* --- threshold after a forced high decision, then after a forced low one ---
-let thr = vector(2)
-let side = 0
-while side < 2
-  if side = 0
-    alterparam vin1 = 10m
-  else
-    alterparam vin1 = -10m
-  end
-  let lo = -15e-3
-  let hi = 15e-3
-  let k = 0
-  while k < 10
-    let mid = (lo + hi)/2
-    alterparam vin2 = $&mid
-    reset
-    tran 5p 4n
-    let dpn = v(outp) - v(outn)
-    meas tran dd find dpn at=$&tsamp
-    if dd > 0
-      let hi = mid
-    else
-      let lo = mid
-    end
-    destroy all
-    let k = k + 1
-  end
-  let thr[side] = (lo + hi)/2
-  let side = side + 1
-end
-let thr_after_high_mv = thr[0]*1e3
-let thr_after_low_mv = thr[1]*1e3
-let memory_mv = (thr[1] - thr[0])*1e3
+* thresholds at the end of the searches
+let last = length(v(sloa)) - 1
+let loa = v(sloa)[last]
+let hia = v(shia)[last]
+let lob = v(slob)[last]
+let hib = v(shib)[last]
+let thr_after_high_mv = (loa + hia)/2*1e3
+let thr_after_low_mv = (lob + hib)/2*1e3
+let memory_mv = thr_after_low_mv - thr_after_high_mv
 print thr_after_high_mv
 print thr_after_low_mv
 print memory_mv
-let vth_mid = (thr[0] + thr[1])/2
-if abs(thr[0]) > 14.9e-3 or abs(thr[1]) > 14.9e-3
-  echo "note: a threshold lies at the edge of the +-15 mV search bracket; the judged inputs below use it as found"
+if abs(thr_after_high_mv) > 0.99*vspan*1e3 or abs(thr_after_low_mv) > 0.99*vspan*1e3
+  echo "note: a threshold lies at the edge of the search bracket; the judged inputs use it as found"
 end
 
-* --- judged decisions: positive after a low one, negative after a high one ---
+* judged decisions: cycle B (positive, after a low decision), then cycle A (negative)
+* tpd_ps is printed as 1000 (the phase length) for a wrong or missing decision, outputs that still hold
+* a decision at the clock edge, or VDDB moved by more than settle_max from the edge one cycle earlier.
+* tpd_measured_ps is the delay before that judgement, printed for the study and never judged.
+let vd = v(avdd)[0]
+let half = vd/2
+let lvl = 0.9*vd
+let dpn = v(outp) - v(outn)
+let amin = (v(xdut.aop) + v(xdut.aon) - abs(v(xdut.aop) - v(xdut.aon)))/2
 let sgn = 1
 while sgn > -2
-  let vjudge = vth_mid + sgn*1m
-  let vforce = -sgn*10m
-  alterparam vin1 = $&vforce
-  alterparam vin2 = $&vjudge
-  reset
-  tran 2p 4n
-  let vd = v(avdd)[0]
-  let half = vd/2
-  let lvl = 0.9*vd
-  let od = sgn*(v(outp) - v(outn))
-  let amin = (v(xdut.aop) + v(xdut.aon) - abs(v(xdut.aop) - v(xdut.aon)))/2
-  meas tran tck when v(ck)=$&half rise=2
-  meas tran dmax max od from=$&tj0 to=$&tj1
-  meas tran od0 find od at=$&tj0
-  if od0 >= lvl
+  if sgn > 0
+    let n = 4*npat - 1
+  else
+    let n = 4*npat - 3
+  end
+  let t0 = n*tper + tper/2
+  let t1 = (n + 1)*tper
+  let tprev = t0 - tper
+  let tfrom = t0 - 10e-12
+  let od = sgn*dpn
+  meas tran tck when v(ck)=$&half rise=1 from=$&tfrom
+  meas tran vddb_edge_v find v(xdut.vddb) at=$&t0
+  meas tran vprev find v(xdut.vddb) at=$&tprev
+  let settle_mv = abs(vddb_edge_v - vprev)*1e3
+  meas tran dmax max od from=$&t0 to=$&t1
+  meas tran d0 find dpn at=$&t0
+  if dmax >= lvl
+    meas tran tx when od=$&lvl rise=1 from=$&t0
+    let tpd_measured_ps = (tx - tck)*1e12
+  else
+    let tpd_measured_ps = 1000
+  end
+  let tpd_ps = tpd_measured_ps
+  if dmax < lvl
+    echo "note: no decision of the right sign reached 0.9 VDD in the comparison phase; tpd_ps is printed as the phase length"
+  end
+  if abs(d0) >= half
     echo "note: the outputs still hold a decision at the clock edge (incomplete reset); tpd_ps is printed as the phase length"
     let tpd_ps = 1000
-  else
-    if dmax >= lvl
-      meas tran tx when od=$&lvl rise=1 from=$&tj0
-      let tpd_ps = (tx - tck)*1e12
-    else
-      echo "note: no decision of the right sign reached 0.9 VDD in the comparison phase; tpd_ps is printed as the phase length"
-      let tpd_ps = 1000
-    end
   end
-  meas tran a0 find amin at=$&tj0
-  meas tran aend min amin from=$&tj0 to=$&tj1
+  if settle_mv > settle_max*1e3
+    echo "note: VDDB moved by more than settle_max between the last two clock edges (no steady state); tpd_ps is printed as the phase length"
+    let tpd_ps = 1000
+  end
+  meas tran a0 find amin at=$&t0
+  meas tran aend min amin from=$&t0 to=$&t1
   if a0 < half
     echo "note: AOP or AON was below VDD/2 at the clock edge (incomplete reset); tpd_amp_ps is printed as the phase length"
     let tpd_amp_ps = 1000
   else
     if aend < half
-      meas tran ta when amin=$&half fall=1 from=$&tj0
+      meas tran ta when amin=$&half fall=1 from=$&t0
       let tpd_amp_ps = (ta - tck)*1e12
     else
       echo "note: neither AOP nor AON fell through VDD/2 in the comparison phase; tpd_amp_ps is printed as the phase length"
@@ -126,8 +163,10 @@ while sgn > -2
     end
   end
   print tpd_ps
+  print tpd_measured_ps
   print tpd_amp_ps
-  destroy all
+  print vddb_edge_v
+  print settle_mv
   let sgn = sgn - 2
 end
 quit
