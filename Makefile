@@ -1,5 +1,4 @@
 # HODAL: the main job, views, layout, tests and sign-off.
-# `make` builds the slice's views from design/tbstal.sizes and prints its sizes and the boost study's table.
 SHELL := /bin/bash
 TCLSH ?= tclsh
 MAGIC ?= magic
@@ -40,6 +39,7 @@ signoff:
 clean:
 	rm -rf build
 
-# The boost-window study (architecture, section 3.1): writes docs/study-boost-window.md.
-study: netlist
+# The steady-state study into docs/study-boost-window.md; its ratio runs need the extracted slice.
+study: netlist layout
+	@signoff extract signoff/tbstal.toml tbstal_slice > build/extract.out 2>&1 || { echo "study: signoff extract failed (build/extract.out)" >&2; exit 1; }
 	@$(TCLSH) lib/hodal/study_boost.tcl -j $(or $(JOBS),4) docs/study-boost-window.md

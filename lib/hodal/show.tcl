@@ -1,4 +1,4 @@
-# Prints a sizes file as a table and the table of the boost-window study's report (the main job, `make`).
+# Prints a sizes file as a table and the steady-state study's verdict (the main job, `make`).
 #     tclsh lib/hodal/show.tcl SIZES STUDY.md
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
@@ -12,7 +12,11 @@ dict for {name d} [dict get $s devices] {
 }
 if {![file readable $study]} { puts stderr "show: $study: no study report (run `make study`)"; exit 1 }
 set f [open $study]; set t [read $f]; close $f
-puts "\nBoost-window study ($study):"
+puts "\nSteady-state study ($study):"
+set verdict 0
 foreach line [split $t \n] {
-    if {[string match "Run:*" $line] || [string match "|*" $line] || [string match "Verdict*" $line]} { puts "  $line" }
+    if {[string match "## Verdict*" $line]} { set verdict 1; continue }
+    if {[string match "Run:*" $line] || [string match "### *" $line] || [string match "Worst tpd*" $line] || ($verdict && $line ne "")} {
+        puts "  [string trimleft $line #]"
+    }
 }

@@ -1,60 +1,44 @@
-# The boost-window study (architecture, section 3.1; DR3; the second review, case 1): can one boost
-# circuit and CB give tpd <= 600 ps at ss_0v9_m40 with the low MIM model and a VDDB peak <= 1.5 V at
-# ff_1v1_m40 and ff_1v1_125 with the high MIM model, and at ss_1v1_m40, where the slow devices meet the
-# highest supply?  Each variant is design/tbstal.sizes with some sizes changed; its netlists are written
-# into build/study/boost/VARIANT and simulated at schematic level by the sign-off command's `sim`.
+# The steady-state boost study: need map, extraction ratio, latch levers, reset order, limiters.
 #
-#     tclsh lib/hodal/study_boost.tcl [-j N] OUT.md
-#
-# Writes OUT.md (through a temporary name) with the table and the run that made it.
+#     tclsh lib/hodal/study_boost.tcl [--report-only] [--only SECTION] [-j N] OUT.md
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 source [file join $here netlist.tcl]
 source [file join $here figures.tcl]
+package require md5
 
 namespace eval ::hodal::study {
-    # variant name, what it is, edits {DEVICE KEY VALUE ...} on top of design/tbstal.sizes
-    # variant name, what it is, edits {DEVICE KEY VALUE ...} on top of design/tbstal.sizes; the edit
-    # `probe hold V` replaces the boost by VDDB held at V by an ideal source (a probe of what the latch can
-    # do with a given VDDB: it is never a signed-off block, and its peak columns show only the held value).
-    variable variants {
-        {cb3p0   "plain boost, CB 3.0 um side"            {CB w 3.00 CB l 3.00}}
-        {cb3p5   "plain boost, CB 3.5 um side"            {CB w 3.50 CB l 3.50}}
-        {cb4p0   "plain boost, CB 4.0 um side"            {CB w 4.00 CB l 4.00}}
-        {cb5p0   "plain boost, CB 5.0 um side (the chosen sizes)" {CB w 5.00 CB l 5.00}}
-        {cb6p0   "plain boost, CB 6.0 um side"            {CB w 6.00 CB l 6.00}}
-        {cl6m8   "CB 6.0 um + clamp MCL 8 x 1/0.35 (gate on AVDD)"  {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 8}}
-        {cl6m24  "CB 6.0 um + clamp MCL 24 x 1/0.35 (gate on AVDD)" {CB w 6.00 CB l 6.00 MCL model pfet_01v8_lvt MCL w 1.00 MCL l 0.35 MCL m 24}}
-        {pairrvt "CB 5.0 um, pair of regular-Vt nfet_01v8 (the plan's device kind)" {CB w 5.00 CB l 5.00 M1 model nfet_01v8 M2 model nfet_01v8}}
-        {pair8   "CB 5.0 um, pair and tail 8 fingers"     {CB w 5.00 CB l 5.00 M1 m 8 M2 m 8 MT m 8}}
-        {latch4  "CB 5.0 um, latch M3..M6 4 fingers"      {CB w 5.00 CB l 5.00 M3 m 4 M4 m 4 M5 m 4 M6 m 4}}
-        {mb1n2   "CB 5.0 um, first driver nMOS MB1N 2 fingers" {CB w 5.00 CB l 5.00 MB1N m 2}}
-        {mr4     "CB 5.0 um, reset pMOS MR1..MR4 4 fingers" {CB w 5.00 CB l 5.00 MR1 m 4 MR2 m 4 MR3 m 4 MR4 m 4}}
-        {mswn    "CB 5.0 um, MR 4 fingers, MSW 6 fingers and the nMOS MSWN 4 fingers" {CB w 5.00 CB l 5.00 MR1 m 4 MR2 m 4 MR3 m 4 MR4 m 4 MSW m 6 MSWN model nfet_01v8_lvt MSWN w 1.00 MSWN l 0.15 MSWN m 4}}
-        {mswn45  "as mswn, CB 4.5 um side"                {CB w 4.50 CB l 4.50 MR1 m 4 MR2 m 4 MR3 m 4 MR4 m 4 MSW m 6 MSWN model nfet_01v8_lvt MSWN w 1.00 MSWN l 0.15 MSWN m 4}}
-        {hold1p4 "probe: VDDB held at 1.4 V"              {CB w 5.00 CB l 5.00 probe hold 1.4}}
-        {hold1p5 "probe: VDDB held at 1.5 V"              {CB w 5.00 CB l 5.00 probe hold 1.5}}
-        {hold1p6 "probe: VDDB held at 1.6 V"              {CB w 5.00 CB l 5.00 probe hold 1.6}}
+    variable corners {
+        tt tt_0v9_m40 tt_0v9_125 tt_1v1_m40 tt_1v1_125
+        ss_0v9_m40 ss_0v9_125 ss_1v1_m40 ss_1v1_125
+        ff_0v9_m40 ff_0v9_125 ff_1v1_m40 ff_1v1_125
+        sf_0v9_m40 sf_0v9_125 sf_1v1_m40 sf_1v1_125
+        fs_0v9_m40 fs_0v9_125 fs_1v1_m40 fs_1v1_125
     }
-    # bench, corner: the runs of each variant
-    variable runs {
-        {tpd   ss_0v9_m40}
-        {tpd   fs_0v9_m40}
-        {tpd   fs_0v9_125}
-        {tpd   sf_0v9_m40}
-        {tpd   tt}
-        {boost ss_0v9_m40}
-        {boost ff_1v1_m40}
-        {boost ff_1v1_125}
-        {boost ss_1v1_m40}
-    }
-    # MIM model of the kit: capacitance per area and the side growth, at the three capacitor corners
-    # (parameters sw_cap_mim_ca and sw_cap_mim_dw of the kit's continuous models).
+    variable ratio_corners {tt ss_0v9_m40 fs_0v9_125}
+    variable lever_corners {ss_0v9_m40 fs_0v9_125}
+    variable levels {1.20 1.25 1.30 1.35 1.40 1.45 1.50}
+    variable lever_hold 1.40
+
+    # MIM model of the kit: capacitance per area and side growth at the three capacitor corners
+    # (sw_cap_mim_ca and sw_cap_mim_dw of the kit's continuous models).
     variable mim {low {1.78e-15 0.055} nom {2.00e-15 0.150} high {2.23e-15 0.245}}
+
+    # Latch levers: name, what, sizes edits, probes
+    variable levers {
+        {base     "today's latch"                               {} {}}
+        {m34x1    "latch nMOS M3, M4 1 finger (ratio 1:2 to M5, M6)" {M3 m 1 M4 m 1} {}}
+        {m34x4    "latch nMOS M3, M4 4 fingers (ratio 2:1)"     {M3 m 4 M4 m 4} {}}
+        {m56x4    "latch pMOS M5, M6 4 fingers (ratio 1:2)"     {M5 m 4 M6 m 4} {}}
+        {fbb200   "latch nMOS body held 0.2 V above AVSS"       {} {{body 0.2}}}
+        {fbb300   "latch nMOS body held 0.3 V above AVSS"       {} {{body 0.3}}}
+        {l34p18   "latch nMOS L 0.18 um"                        {M3 l 0.18 M4 l 0.18} {}}
+        {l56p50   "latch pMOS L 0.50 um"                        {M5 l 0.50 M6 l 0.50} {}}
+    }
 }
 
-# The hand formula of a MIM's capacitance in fF: ca (w + dw) (l + dw).
+# A MIM's capacitance in fF by the kit's formula: ca (w + dw) (l + dw).
 proc ::hodal::study::mim_ff {w l corner} {
     variable mim
     lassign [dict get $mim $corner] ca dw
@@ -64,7 +48,6 @@ proc ::hodal::study::mim_ff {w l corner} {
 proc ::hodal::study::variant_sizes {base edits} {
     set devs [dict get $base devices]
     foreach {dev key val} $edits {
-        if {$dev eq "probe"} continue
         dict set devs $dev $key $val
     }
     dict set base devices $devs
@@ -72,7 +55,7 @@ proc ::hodal::study::variant_sizes {base edits} {
 }
 
 proc ::hodal::study::write_sizes {sizes path} {
-    set text "# Written by lib/hodal/study_boost.tcl: a variant of design/tbstal.sizes for the boost-window study.\n"
+    set text "# Written by lib/hodal/study_boost.tcl: a variant of design/tbstal.sizes for the steady-state study.\n"
     append text "cell [dict get $sizes cell]\ndevices \{\n"
     dict for {name d} [dict get $sizes devices] {
         append text "    $name \{$d\}\n"
@@ -81,67 +64,211 @@ proc ::hodal::study::write_sizes {sizes path} {
     ::hodal::sizes::write_atomic $path $text
 }
 
+proc ::hodal::study::slurp {path} {
+    set f [open $path]; set t [read $f]; close $f
+    return $t
+}
+
+# Probe `hold V`: an ideal source holds VDDB at V inside the slice (a study probe, never a signed-off
+# netlist). CB stays on VDDB, so the schematic and the extracted slice are held alike.
+proc ::hodal::study::probe_hold {path v} {
+    if {![string is double -strict $v]} { ::hodal::sizes::fail "probe hold: '$v' is no voltage" }
+    set t [slurp $path]
+    if {![regsub -line {^(\.ends tbstal_slice)\s*$} $t "* study probe: VDDB held by an ideal source\nVHOLD VDDB 0 $v\n\\1" t]} {
+        ::hodal::sizes::fail "$path: no tbstal_slice to hold VDDB in"
+    }
+    ::hodal::sizes::write_atomic $path "* PROBE of the steady-state study: not a signed-off netlist\n$t"
+}
+
+# Probe `body V`: the latch nMOS bodies on a node held V above AVSS, as in a well of their own.
+proc ::hodal::study::probe_body {path v} {
+    if {![string is double -strict $v]} { ::hodal::sizes::fail "probe body: '$v' is no voltage" }
+    set t [slurp $path]
+    set n 0
+    set out {}
+    foreach line [split $t \n] {
+        if {[regexp {^(XM[34](?:_\d+)? \S+ \S+ \S+ )AVSS( .*)$} $line -> a b]} {
+            set line "${a}VBLN$b"
+            incr n
+        }
+        if {[regexp {^\.ends latch} $line]} {
+            lappend out "* study probe: latch nMOS bodies held above AVSS" "VBLN VBLN AVSS $v"
+        }
+        lappend out $line
+    }
+    if {$n == 0} { ::hodal::sizes::fail "$path: no latch nMOS M3 or M4 on AVSS" }
+    ::hodal::sizes::write_atomic $path "* PROBE of the steady-state study: not a signed-off netlist\n[join $out \n]"
+}
+
+# --- variants and their runs ---
+
+# name -> dict: section about edits probes view runs
+proc ::hodal::study::variants {} {
+    variable corners
+    variable ratio_corners
+    variable lever_corners
+    variable levels
+    variable levers
+    variable lever_hold
+    set all [dict create]
+    set both {}
+    foreach c $corners { lappend both [list tpd $c] [list boost $c] }
+    set tpds {}
+    foreach c $corners { lappend tpds [list tpd $c] }
+
+    dict set all today [dict create section reset about "today's slice: driver and reset as in design/tbstal.sizes" \
+        edits {} probes {} view schematic runs $both]
+    foreach kind {lvt rvt} {
+        set edits [expr {$kind eq "rvt" ? {M1 model nfet_01v8 M2 model nfet_01v8} : {}}]
+        foreach v $levels {
+            dict set all hold_${kind}_$v [dict create section needmap about "VDDB held at $v V, $kind pair" \
+                edits $edits probes [list [list hold $v]] view schematic runs $tpds kind $kind level $v]
+        }
+    }
+    set rc {}
+    foreach c $ratio_corners { lappend rc [list tpd $c] }
+    dict set all ratio_held_ext [dict create section ratio about "extracted slice, VDDB held at $lever_hold V" \
+        edits {} probes [list [list hold $lever_hold]] view extracted runs $rc]
+    dict set all ratio_today_ext [dict create section ratio about "extracted slice as drawn" \
+        edits {} probes {} view extracted runs $rc]
+    set lc {}
+    foreach c $lever_corners { lappend lc [list tpd $c] }
+    foreach l $levers {
+        lassign $l name about edits probes
+        dict set all lever_${name}_held [dict create section levers about "$about, VDDB held at $lever_hold V" \
+            edits $edits probes [concat $probes [list [list hold $lever_hold]]] view schematic runs $lc lever $name hold 1]
+        dict set all lever_${name}_boost [dict create section levers about "$about, today's boost" \
+            edits $edits probes $probes view schematic runs $lc lever $name hold 0]
+    }
+    foreach {file section} {reset.tcl reset candidates.tcl limiter} {
+        set path [file join [file dirname [info script]] study $file]
+        if {![file exists $path]} continue
+        foreach v [source $path] {
+            lassign $v name about edits probes
+            dict set all $name [dict create section $section about $about edits $edits probes $probes view schematic runs $both]
+        }
+    }
+    return $all
+}
+
+# Netlists of one variant into DIR/cells.
+proc ::hodal::study::build_variant {base name v dir} {
+    file mkdir $dir/cells
+    write_sizes [variant_sizes $base [dict get $v edits]] $dir/tbstal.sizes
+    ::hodal::netlist::write_tbstal $dir/tbstal.sizes $dir/cells
+    if {[dict get $v view] eq "extracted"} {
+        set ext build/extracted/tbstal_slice.spice
+        if {![file readable $ext]} { ::hodal::sizes::fail "$ext: no extracted slice (run `make layout` and `signoff extract signoff/tbstal.toml tbstal_slice`)" }
+        file copy -force $ext $dir/cells/tbstal_slice.spice
+    }
+    foreach p [dict get $v probes] {
+        lassign $p kind val
+        switch -- $kind {
+            hold { probe_hold $dir/cells/tbstal_slice.spice $val }
+            body { probe_body $dir/cells/latch.spice $val }
+            default {
+                if {[info procs ::hodal::study::probe_$kind] eq ""} { ::hodal::sizes::fail "variant $name: unknown probe '$kind'" }
+                probe_$kind $dir/cells $val
+            }
+        }
+    }
+}
+
+# A run's key: the netlists, the deck, the configuration and the corner.
+proc ::hodal::study::run_key {dir bench corner} {
+    set text "$bench $corner\n"
+    foreach f [lsort [glob -nocomplain $dir/cells/*.spice]] { append text [slurp $f] }
+    append text [slurp benches/$bench.sp] [slurp signoff/tbstal.toml]
+    ::md5::md5 -hex $text
+}
+
+proc ::hodal::study::run_command {dir bench corner} {
+    set at [expr {$bench eq "tpd" ? "--at vcm=0.8" : ""}]
+    return "signoff sim -j 1 signoff/tbstal.toml $bench --corner $corner --schematic $at -D views=$dir/cells --out $dir/$bench-$corner > $dir/$bench-$corner.out 2>&1"
+}
+
+proc ::hodal::study::log_of {dir bench corner} {
+    set logs [glob -nocomplain $dir/$bench-$corner/spec/$bench/*/run.log]
+    if {[llength $logs] != 1} { ::hodal::sizes::fail "$dir/$bench-$corner: [llength $logs] run logs where one was expected (see $dir/$bench-$corner.out)" }
+    lindex $logs 0
+}
+
+# The figures of one run.
+proc ::hodal::study::figures {dir bench corner} {
+    set figs [::hodal::figures::read_log [log_of $dir $bench $corner]]
+    set row [dict create]
+    if {$bench eq "tpd"} {
+        dict set row tpd [::hodal::figures::worst $figs tpd_ps max]
+        dict set row raw [::hodal::figures::worst $figs tpd_measured_ps max]
+        dict set row edge [::hodal::figures::worst $figs vddb_edge_v min]
+        dict set row settle [::hodal::figures::worst $figs settle_mv max]
+        dict set row memory [::hodal::figures::worst $figs memory_mv absmax]
+    } else {
+        foreach name {vddb_peak_v peak_cmp_v peak_rst_v} { dict set row $name [::hodal::figures::worst $figs $name max] }
+        foreach name {winner_end_v vddb_edge_v} { dict set row $name [::hodal::figures::worst $figs $name min] }
+    }
+    return $row
+}
+
+# --- running ---
+
 proc ::hodal::study::main {argv} {
-    variable variants
-    variable runs
     set jobs 4
     set rerun 1
-    if {[lindex $argv 0] eq "--report-only"} {
-        # rewrite the report from the runs already in build/study/boost, without simulating again
-        set rerun 0
-        set argv [lrange $argv 1 end]
+    set only {}
+    while {[string match -* [lindex $argv 0]]} {
+        switch -- [lindex $argv 0] {
+            --report-only { set rerun 0; set argv [lrange $argv 1 end] }
+            --only { set only [lindex $argv 1]; set argv [lrange $argv 2 end] }
+            -j {
+                set jobs [lindex $argv 1]
+                set argv [lrange $argv 2 end]
+                if {![string is integer -strict $jobs] || $jobs < 1} { ::hodal::sizes::fail "-j takes a whole number of jobs" }
+            }
+            default { ::hodal::sizes::fail "unknown option '[lindex $argv 0]'" }
+        }
     }
-    if {[lindex $argv 0] eq "-j"} {
-        set jobs [lindex $argv 1]
-        set argv [lrange $argv 2 end]
-        if {![string is integer -strict $jobs] || $jobs < 1} { ::hodal::sizes::fail "-j takes a whole number of jobs" }
-    }
-    if {[llength $argv] != 1} { ::hodal::sizes::fail "usage: tclsh lib/hodal/study_boost.tcl \[--report-only\] \[-j N\] OUT.md" }
+    if {[llength $argv] != 1} { ::hodal::sizes::fail "usage: tclsh lib/hodal/study_boost.tcl \[--report-only\] \[--only SECTION\] \[-j N\] OUT.md" }
     set out [lindex $argv 0]
     if {[auto_execok signoff] eq ""} { ::hodal::sizes::fail "signoff: no such command on the PATH" }
     set base [::hodal::sizes::read design/tbstal.sizes]
-    set root build/study/boost
+    set root build/study/steady
     file mkdir $root
-    if {!$rerun} {
-        set stamp $root/run.txt
-        if {![file readable $stamp]} { ::hodal::sizes::fail "$stamp: no earlier run to report on" }
-        set f [open $stamp]; set run [string trim [read $f]]; close $f
-        ::hodal::sizes::write_atomic $out [report [collect $root] $run]
-        puts "study: wrote $out from the runs of $run"
-        return
-    }
-    set cmds {}
-    foreach v $variants {
-        lassign $v name about edits
-        set dir $root/$name
-        file mkdir $dir/cells
-        write_sizes [variant_sizes $base $edits] $dir/tbstal.sizes
-        ::hodal::netlist::write_tbstal $dir/tbstal.sizes $dir/cells
-        foreach {dev key val} $edits {
-            if {$dev eq "probe" && $key eq "hold"} { probe_hold $dir/cells/tbstal_slice.spice $val }
+    set all [variants]
+    if {$only ne "" && $only ni {needmap ratio levers reset limiter}} { ::hodal::sizes::fail "--only: no section '$only'" }
+    if {$rerun} {
+        set cmds {}
+        set fresh 0
+        dict for {name v} $all {
+            if {$only ne "" && [dict get $v section] ne $only} continue
+            set dir $root/$name
+            build_variant $base $name $v $dir
+            foreach r [dict get $v runs] {
+                lassign $r bench corner
+                set key [run_key $dir $bench $corner]
+                set stamp $dir/$bench-$corner.key
+                if {[file exists $stamp] && [string trim [slurp $stamp]] eq $key && ![catch {log_of $dir $bench $corner}]} { incr fresh; continue }
+                file delete -force $dir/$bench-$corner $stamp
+                lappend cmds "[run_command $dir $bench $corner]; echo $key > $stamp; echo done $name $bench $corner"
+            }
         }
-        foreach r $runs {
-            lassign $r bench corner
-            file delete -force $dir/$bench-$corner
-            lappend cmds "signoff sim -j 1 signoff/tbstal.toml $bench --corner $corner --schematic -D views=$dir/cells --out $dir/$bench-$corner > $dir/$bench-$corner.out 2>&1; echo done $name $bench $corner"
+        puts "study: [llength $cmds] runs on $jobs cores ($fresh up to date)"
+        if {[llength $cmds]} {
+            set list $root/jobs.txt
+            ::hodal::sizes::write_atomic $list [join $cmds \n]\n
+            # One shell a run, N at a time; each run is one ngspice thread.
+            set pipe [open "| xargs -P $jobs -I CMD sh -c CMD < $list 2>@1" r]
+            set n 0
+            while {[gets $pipe line] >= 0} {
+                incr n
+                puts "study: $n/[llength $cmds] $line"
+            }
+            close $pipe
         }
+        ::hodal::sizes::write_atomic $root/run.txt "[run_stamp]\n"
     }
-    puts "study: [llength $cmds] runs of [llength $variants] variants on $jobs cores"
-    set list [file join $root jobs.txt]
-    set f [open $list w]
-    puts $f [join $cmds \n]
-    close $f
-    # One shell a run, N at a time; each run is one ngspice thread.
-    set pipe [open "| xargs -P $jobs -I CMD sh -c CMD < $list 2>@1" r]
-    set n 0
-    while {[gets $pipe line] >= 0} {
-        incr n
-        puts "study: $n/[llength $cmds] $line"
-    }
-    close $pipe
-    set run [run_stamp]
-    ::hodal::sizes::write_atomic $root/run.txt $run\n
-    ::hodal::sizes::write_atomic $out [report [collect $root] $run]
+    if {![file readable $root/run.txt]} { ::hodal::sizes::fail "$root/run.txt: no earlier run to report on" }
+    ::hodal::sizes::write_atomic $out [report [collect $root $all] $all [string trim [slurp $root/run.txt]]]
     puts "study: wrote $out"
 }
 
@@ -153,108 +280,218 @@ proc ::hodal::study::run_stamp {} {
     return "commit $commit$dirty, $date"
 }
 
-# The table's rows, from each variant's run logs.
-proc ::hodal::study::collect {root} {
-    variable variants
-    variable runs
-    set rows {}
-    foreach v $variants {
-        lassign $v name about edits
-        set dir $root/$name
-        set sizes [::hodal::sizes::read $dir/tbstal.sizes]
-        set cb [dict get $sizes devices CB]
-        set row [dict create name $name about $about probe [expr {"probe" in $edits}] \
-            cb_low [mim_ff [dict get $cb w] [dict get $cb l] low] \
-            cb_high [mim_ff [dict get $cb w] [dict get $cb l] high]]
-        foreach r $runs {
+# variant -> bench -> corner -> figures; a run that is missing or failed is an error.
+proc ::hodal::study::collect {root all} {
+    set res [dict create]
+    dict for {name v} $all {
+        foreach r [dict get $v runs] {
             lassign $r bench corner
-            set log $dir/$bench-$corner/spec/$bench/$corner/run.log
-            set figs [::hodal::figures::read_log $log]
-            if {$bench eq "tpd"} {
-                dict set row tpd_$corner [::hodal::figures::worst $figs tpd_ps max]
-                dict set row mem_$corner [::hodal::figures::worst $figs memory_mv absmax]
-            } else {
-                dict set row peak_$corner [::hodal::figures::worst $figs vddb_peak_v max]
-                dict set row win_$corner [::hodal::figures::worst $figs winner_end_v min]
-                dict set row rst_$corner [::hodal::figures::worst $figs vddb_reset_v min]
-            }
+            dict set res $name $bench $corner [figures $root/$name $bench $corner]
         }
-        lappend rows $row
     }
-    return $rows
+    return $res
 }
 
-# The probe `hold V`: CB's top plate is moved off VDDB and an ideal source holds VDDB at V.
-proc ::hodal::study::probe_hold {path v} {
-    if {![string is double -strict $v]} { ::hodal::sizes::fail "probe hold: '$v' is no voltage" }
-    set f [open $path]; set t [read $f]; close $f
-    if {![regsub -line {^(xcb )VDDB } $t {\1VDDB_OPEN } t]} { ::hodal::sizes::fail "$path: no CB instance to move for the probe" }
-    regsub -line {^(\.ends tbstal_slice)$} $t "* probe of the boost-window study: VDDB held by an ideal source\nVHOLD VDDB 0 $v\n\\1" t
-    set t "* PROBE (boost-window study): not a signed-off netlist\n$t"
-    ::hodal::sizes::write_atomic $path $t
-}
+# --- report ---
 
-# Whether a variant meets both sides of the window.
-proc ::hodal::study::meets {row} {
-    if {[dict exists $row probe] && [dict get $row probe]} { return 0 }
-    set ok [expr {[dict get $row tpd_ss_0v9_m40] <= 600}]
-    foreach c {ff_1v1_m40 ff_1v1_125 ss_1v1_m40 ss_0v9_m40} {
-        if {[dict get $row peak_$c] > 1.5} { set ok 0 }
+# Whether a variant meets both binding rows at every corner: corner -> {tpd {..} boost {..}}.
+proc ::hodal::study::meets {bycorner} {
+    if {[dict size $bycorner] == 0} { return 0 }
+    dict for {c r} $bycorner {
+        if {![dict exists $r tpd tpd] || ![dict exists $r boost vddb_peak_v]} { return 0 }
+        if {[dict get $r tpd tpd] > 600 || [dict get $r boost vddb_peak_v] > 1.5} { return 0 }
     }
-    return $ok
+    return 1
 }
 
-proc ::hodal::study::report {rows run} {
+# The worst figure over corners, with the corner: how is max or min.
+proc ::hodal::study::worst_corner {bycorner bench name how} {
+    set best {}
+    set at {}
+    dict for {c r} $bycorner {
+        set v [dict get $r $bench $name]
+        if {$best eq "" || ($how eq "max" && $v > $best) || ($how eq "min" && $v < $best)} {
+            set best $v
+            set at $c
+        }
+    }
+    list $best $at
+}
+
+# Extracted over schematic tpd at one corner.
+proc ::hodal::study::ratio {sch ext} {
+    if {$sch <= 0 || $sch >= 1000 || $ext >= 1000} { return {} }
+    expr {double($ext) / $sch}
+}
+
+# The least held VDDB whose tpd meets the target, or {} if none of the levels does.
+proc ::hodal::study::least_level {tpds levels target} {
+    foreach v $levels tpd $tpds {
+        if {$tpd <= $target} { return $v }
+    }
+    return {}
+}
+
+proc ::hodal::study::fmt {v {f %.0f}} {
+    if {$v eq ""} { return "-" }
+    format $f $v
+}
+
+proc ::hodal::study::corner_table {res name} {
+    variable corners
+    set t "| corner | tpd ps | tpd as measured ps | VDDB at edge V | settle mV | peak comparison V | peak reset V | winner end V | least VDDB at edge V |\n"
+    append t "|---|---|---|---|---|---|---|---|---|\n"
+    foreach c $corners {
+        set p [dict get $res $name tpd $c]
+        set b [dict get $res $name boost $c]
+        append t [format "| %s | %.0f | %.0f | %.3f | %.1f | %.3f | %.3f | %.3f | %.3f |\n" $c \
+            [dict get $p tpd] [dict get $p raw] [dict get $p edge] [dict get $p settle] \
+            [dict get $b peak_cmp_v] [dict get $b peak_rst_v] [dict get $b winner_end_v] [dict get $b vddb_edge_v]]
+    }
+    return $t
+}
+
+proc ::hodal::study::summary {res name} {
+    variable corners
+    set bc [dict create]
+    foreach c $corners {
+        dict set bc $c tpd [dict get $res $name tpd $c]
+        dict set bc $c boost [dict get $res $name boost $c]
+    }
+    lassign [worst_corner $bc tpd tpd max] tw tc
+    lassign [worst_corner $bc boost vddb_peak_v max] pw pc
+    set ntpd 0
+    set npk 0
+    foreach c $corners {
+        if {[dict get $bc $c tpd tpd] > 600} { incr ntpd }
+        if {[dict get $bc $c boost vddb_peak_v] > 1.5} { incr npk }
+    }
+    dict create meets [meets $bc] tpd_worst $tw tpd_at $tc peak_worst $pw peak_at $pc tpd_misses $ntpd peak_misses $npk
+}
+
+proc ::hodal::study::report {res all run} {
+    variable corners
+    variable ratio_corners
+    variable lever_corners
+    variable levels
+    variable levers
+    variable lever_hold
     set t "<!-- Generated by lib/hodal/study_boost.tcl (make study): do not edit; the prose is in the generator. -->\n"
-    append t "# Boost-window study\n\n"
-    append t "Run: `make study` at $run, schematic netlists, one ngspice thread a run.\n\n"
-    append t "The question of the architecture, section 3.1 (DR3), widened by the second review (case 1): one boost\n"
-    append t "circuit and CB must give tpd at most 600 ps at ss_0v9_m40 with the low MIM model and a VDDB peak at most\n"
-    append t "1.5 V at ff_1v1_m40 and ff_1v1_125 with the high MIM model and at ss_1v1_m40 (nominal MIM), where the\n"
-    append t "slow devices meet the highest supply. Each variant is the slice of design/tbstal.sizes with the sizes\n"
-    append t "named in its row changed. tpd is the tpd bench's worse sign (1000 ps: no decision of the right sign\n"
-    append t "inside the comparison phase); peaks are the boost bench's highest VDDB over 8 cycles at 1, 20 and\n"
-    append t "200 mV; winner is the least winner level at the end of a comparison phase at 1 mV; reset is the least\n"
-    append t "VDDB at a clock edge (how completely MSW restored it). CB in fF is the hand formula of the kit's MIM\n"
-    append t "model, ca (w + dw)(l + dw), at the low and high capacitor corners.\n\n"
-    append t "| variant | what | CB low/high fF | tpd ss_0v9_m40 ps | memory ss_0v9_m40 mV | tpd fs_0v9_m40 ps | tpd fs_0v9_125 ps | tpd sf_0v9_m40 ps | tpd tt ps | winner ss_0v9_m40 V | reset ss_0v9_m40 V | peak ss_0v9_m40 V | peak ff_1v1_m40 V | peak ff_1v1_125 V | peak ss_1v1_m40 V | window |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
-    set any 0
-    foreach r $rows {
-        set ok [meets $r]
-        if {$ok} { set any 1 }
-        append t [format "| %s | %s | %.1f / %.1f | %.0f | %.2f | %.0f | %.0f | %.0f | %.0f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %s |\n" \
-            [dict get $r name] [dict get $r about] [dict get $r cb_low] [dict get $r cb_high] \
-            [dict get $r tpd_ss_0v9_m40] [dict get $r mem_ss_0v9_m40] [dict get $r tpd_fs_0v9_m40] [dict get $r tpd_fs_0v9_125] \
-            [dict get $r tpd_sf_0v9_m40] [dict get $r tpd_tt] [dict get $r win_ss_0v9_m40] [dict get $r rst_ss_0v9_m40] \
-            [dict get $r peak_ss_0v9_m40] [dict get $r peak_ff_1v1_m40] [dict get $r peak_ff_1v1_125] [dict get $r peak_ss_1v1_m40] \
-            [expr {[dict get $r probe] ? "probe" : ($ok ? "yes" : "no")}]]
+    append t "# Steady-state boost study\n\n"
+    append t "Run: `make study` at $run. Schematic netlists unless a table says extracted, one ngspice thread a run.\n"
+    append t "Every figure is read at the steady state of the boost: the tpd bench is one 500 MS/s transient that\n"
+    append t "bisects the threshold from its own decisions and judges the last of 48 cycles, and the boost bench\n"
+    append t "finds the threshold in the same way and then runs 8 cycles each at 1, 20 and 200 mV about it. tpd is\n"
+    append t "the worse of the two signs at VCM 0.8 V, as the bench prints it (1000 ps: no decision in the phase,\n"
+    append t "or VDDB still moving by more than 5 mV from one edge to the next); \"as measured\" is the delay before\n"
+    append t "that judgement.\n\n"
+
+    # need map
+    append t "## Need map\n\n"
+    append t "tpd in ps with VDDB held by an ideal source at each level (a probe, never a signed-off block), for\n"
+    append t "the lvt input pair of today's slice and for the nfet_01v8 pair that the device stack names, at the\n"
+    append t "same sizes.\n\n"
+    set hdr "| corner |"
+    set sep "|---|"
+    foreach kind {lvt rvt} {
+        foreach v $levels { append hdr " $kind $v |"; append sep "---|" }
     }
-    append t "\n"
-    if {$any} {
-        append t "Verdict of this run: at least one variant meets both sides of the window (window = yes).\n"
-    } else {
-        append t "Verdict of this run: no variant meets both sides of the window.\n"
-    }
-    set probes {}
-    foreach r $rows {
-        if {[dict get $r probe]} { lappend probes [format "%s: %.0f ps at ss_0v9_m40, %.0f and %.0f ps at fs_0v9_m40 and fs_0v9_125" [dict get $r about] [dict get $r tpd_ss_0v9_m40] [dict get $r tpd_fs_0v9_m40] [dict get $r tpd_fs_0v9_125]] }
-    }
-    if {[llength $probes]} {
-        append t "\nWhat the latch can do with VDDB held (the probes): [join $probes {; }]. The boost_peak row holds\n"
-        append t "VDDB at most 1.5 V at every corner, ss_0v9_m40 included, so a held 1.5 V is the most any boost may give there.\n"
-    }
-    append t "\nRead with the table: a plain ratio boost raises the peak with AVDD, so the CB that keeps ss_1v1_m40 at\n"
-    append t "1.5 V leaves too little boost at 0.9 V; the clamp with its gate on AVDD sets a fixed step above AVDD\n"
-    append t "(the slow pMOS threshold at -40 C), which does not separate ss_1v1_m40 from ss_0v9_m40 (the second\n"
-    append t "review, case 1). The corners with slow nMOS are the slowest: ss, and fs, which in the kit's model\n"
-    append t "sections has slow nMOS and fast pMOS (the corner-sense test reads one device of each at 0.9 V). There\n"
-    append t "the pair, the tail and the latch nMOS weaken together.\n"
-    foreach r $rows {
-        if {[dict get $r name] eq "hold1p5" && [dict get $r tpd_fs_0v9_m40] > 600} {
-            append t [format "Even VDDB held at 1.5 V (the limit) leaves fs_0v9_m40 at %.0f ps in this latch: the tpd row needs\n" [dict get $r tpd_fs_0v9_m40]]
-            append t "more than a boost circuit there.\n"
+    append t "$hdr\n$sep\n"
+    foreach c $corners {
+        set line "| $c |"
+        foreach kind {lvt rvt} {
+            foreach v $levels { append line " [fmt [dict get $res hold_${kind}_$v tpd $c tpd]] |" }
         }
+        append t "$line\n"
+    }
+
+    # extraction ratio
+    set ratios [dict create]
+    append t "\n## Extraction ratio\n\n"
+    append t "Extracted over schematic tpd of today's slice (R and C, the layout of design/tbstal.sizes), with VDDB\n"
+    append t "held at $lever_hold V so that the ratio is the layout's cost to the latch at a given VDDB, and as drawn\n"
+    append t "with its own boost (as measured, before the steady-state judgement).\n\n"
+    append t "| corner | held, schematic ps | held, extracted ps | ratio | as drawn, schematic ps | as drawn, extracted ps | ratio |\n|---|---|---|---|---|---|---|\n"
+    foreach c $ratio_corners {
+        set hs [dict get $res hold_lvt_$lever_hold tpd $c raw]
+        set he [dict get $res ratio_held_ext tpd $c raw]
+        set ts [dict get $res today tpd $c raw]
+        set te [dict get $res ratio_today_ext tpd $c raw]
+        set r [ratio $hs $he]
+        if {$r ne ""} { dict set ratios $c $r }
+        append t [format "| %s | %.0f | %.0f | %s | %.0f | %.0f | %s |\n" $c $hs $he [fmt $r %.2f] $ts $te [fmt [ratio $ts $te] %.2f]]
+    }
+    set rmax 0
+    dict for {c r} $ratios { if {$r > $rmax} { set rmax $r } }
+    append t "\nThe need below divides 600 ps by the held ratio of its corner where it was measured, and by the\n"
+    append t [format "largest measured ratio, %.2f, at every other corner.\n\n" $rmax]
+    append t "| corner | ratio used | schematic target ps | least VDDB, lvt pair V | least VDDB, nfet_01v8 pair V |\n|---|---|---|---|---|\n"
+    set need [dict create]
+    foreach c $corners {
+        set r [expr {[dict exists $ratios $c] ? [dict get $ratios $c] : $rmax}]
+        set target [expr {$r > 0 ? 600.0 / $r : 600.0}]
+        set line [format "| %s | %.2f | %.0f |" $c $r $target]
+        foreach kind {lvt rvt} {
+            set tpds {}
+            foreach v $levels { lappend tpds [dict get $res hold_${kind}_$v tpd $c tpd] }
+            set l [least_level $tpds $levels $target]
+            dict set need $kind $c $l
+            append line [expr {$l eq "" ? " above [lindex $levels end] |" : " $l |"}]
+        }
+        append t "$line\n"
+    }
+    foreach kind {lvt rvt} {
+        set worst 0
+        set miss {}
+        dict for {c l} [dict get $need $kind] {
+            if {$l eq ""} { lappend miss $c } elseif {$l > $worst} { set worst $l }
+        }
+        set what [expr {$kind eq "lvt" ? "lvt pair" : "nfet_01v8 pair"}]
+        if {[llength $miss]} {
+            append t "\nWith the $what, no held level up to [lindex $levels end] V meets the target at [join $miss {, }].\n"
+        } else {
+            append t "\nWith the $what, every corner meets its target with VDDB held at $worst V or less.\n"
+        }
+    }
+
+    # latch levers
+    append t "\n## Latch levers\n\n"
+    append t "tpd in ps at the two slowest corners, with VDDB held at $lever_hold V and with today's boost. A body\n"
+    append t "bias is a held source on the latch nMOS bodies, as in a well of their own (a probe).\n\n"
+    append t "| lever | what |"
+    foreach c $lever_corners { append t " held $c |" }
+    foreach c $lever_corners { append t " boost $c |" }
+    append t "\n|---|---|[string repeat ---| [expr {2 * [llength $lever_corners]}]]\n"
+    foreach l $levers {
+        lassign $l name about
+        set line "| $name | $about |"
+        foreach h {held boost} {
+            foreach c $lever_corners { append line " [fmt [dict get $res lever_${name}_$h tpd $c tpd]] |" }
+        }
+        append t "$line\n"
+    }
+
+    # reset order and limiters
+    set chosen {}
+    foreach {section title} {reset "Reset order and driver" limiter "Limiter candidates"} {
+        set names {}
+        dict for {name v} $all { if {[dict get $v section] eq $section} { lappend names $name } }
+        if {![llength $names]} continue
+        append t "\n## $title\n"
+        foreach name $names {
+            set s [summary $res $name]
+            append t "\n### $name: [dict get $all $name about]\n\n"
+            append t [format "Worst tpd %.0f ps at %s (%d of 21 corners over 600 ps); highest VDDB %.3f V at %s (%d of 21 over 1.5 V).\n\n" \
+                [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s peak_worst] [dict get $s peak_at] [dict get $s peak_misses]]
+            append t [corner_table $res $name]
+            if {[dict get $s meets]} { lappend chosen $name }
+        }
+    }
+    append t "\n## Verdict\n\n"
+    if {[llength $chosen]} {
+        append t "Variants that meet tpd and boost_peak at all 21 corners on the schematic: [join $chosen {, }].\n"
+    } else {
+        append t "No variant meets both tpd and boost_peak at all 21 corners on the schematic.\n"
     }
     return $t
 }

@@ -146,28 +146,55 @@ test figures-not-printed {asking for a figure not printed fails} {
     lindex [err {::hodal::figures::worst {a {1}} b max}] 0
 } HODAL
 
-# --- the study's hand formula of a MIM and its window verdict ---
+# --- the study's hand formula of a MIM, its verdict and its probes ---
 test mim-hand-formula {a 5 um square MIM at nominal: 2 fF/um2 x 5.15 x 5.15 = 53.0 fF} {
     format %.1f [::hodal::study::mim_ff 5 5 nom]
 } 53.0
-test window-edges {tpd 600 and peaks 1.5 meet the window; 600.1 ps or 1.501 V do not} {
-    set r {tpd_ss_0v9_m40 600 peak_ff_1v1_m40 1.5 peak_ff_1v1_125 1.5 peak_ss_1v1_m40 1.5 peak_ss_0v9_m40 1.4}
-    list [::hodal::study::meets $r] [::hodal::study::meets [dict replace $r tpd_ss_0v9_m40 600.1]] \
-        [::hodal::study::meets [dict replace $r peak_ss_1v1_m40 1.501]]
-} {1 0 0}
+proc corner_row {tpd peak} { dict create tpd [dict create tpd $tpd] boost [dict create vddb_peak_v $peak] }
+test verdict-edges {600 ps and 1.5 V meet both rows; 600.1 ps or 1.501 V at one corner do not} {
+    set ok [dict create tt [corner_row 300 1.2] ss_0v9_m40 [corner_row 600 1.5]]
+    list [::hodal::study::meets $ok] \
+        [::hodal::study::meets [dict replace $ok ss_0v9_m40 [corner_row 600.1 1.4]]] \
+        [::hodal::study::meets [dict replace $ok tt [corner_row 300 1.501]]] \
+        [::hodal::study::meets {}]
+} {1 0 0 0}
+test worst-corner-orders {the worst corner is found whichever comes first} {
+    set a [dict create tt [corner_row 300 1.2] ss [corner_row 700 1.6]]
+    set b [dict create ss [corner_row 700 1.6] tt [corner_row 300 1.2]]
+    list [::hodal::study::worst_corner $a tpd tpd max] [::hodal::study::worst_corner $b tpd tpd max] \
+        [::hodal::study::worst_corner $a boost vddb_peak_v min] [::hodal::study::worst_corner $b boost vddb_peak_v min]
+} {{700 ss} {700 ss} {1.2 tt} {1.2 tt}}
+test least-level {the least held level that meets the target, at the limit and just past it} {
+    set levels {1.20 1.25 1.30}
+    list [::hodal::study::least_level {900 600 500} $levels 600] [::hodal::study::least_level {900 600.1 500} $levels 600] \
+        [::hodal::study::least_level {900 800 700} $levels 600] [::hodal::study::least_level {500 900 900} $levels 600]
+} {1.25 1.30 {} 1.20}
+test ratio-undecided {an extraction ratio with no decision on either side is not a number} {
+    list [format %.2f [::hodal::study::ratio 400 500]] [::hodal::study::ratio 400 1000] [::hodal::study::ratio 1000 1000] [::hodal::study::ratio 0 500]
+} {1.25 {} {} {}}
 
-test probe-hold {the held-VDDB probe moves CB off VDDB and adds the source; the sizes skip the probe edit} {
+test probe-hold {the held-VDDB probe adds the source inside the slice and says it is a probe; the sizes keep no probe} {
     set out [file join $tmp probe]; file mkdir $out
-    set v [::hodal::study::variant_sizes [::hodal::sizes::read [file join $root design tbstal.sizes]] {CB w 4.00 probe hold 1.5}]
+    set v [::hodal::study::variant_sizes [::hodal::sizes::read [file join $root design tbstal.sizes]] {CB w 4.00}]
     ::hodal::study::write_sizes $v [file join $out p.sizes]
     ::hodal::netlist::write_tbstal [file join $out p.sizes] $out
     ::hodal::study::probe_hold [file join $out tbstal_slice.spice] 1.5
     set f [open [file join $out tbstal_slice.spice]]; set t [read $f]; close $f
-    list [regexp -line {^xcb VDDB_OPEN BST } $t] [regexp -line {^VHOLD VDDB 0 1.5$} $t] [dict get $v devices CB w] [dict exists $v devices probe]
-} {1 1 4.00 0}
-test probe-hold-bad {a probe voltage that is no number, or a netlist without CB, fails} {
-    set p [put nocb.spice ".subckt tbstal_slice A\n.ends tbstal_slice\n"]
+    list [regexp -line {^xcb VDDB BST } $t] [regexp {VHOLD VDDB 0 1.5\n\.ends tbstal_slice} $t] [string match "* PROBE*" $t] [dict get $v devices CB w]
+} {1 1 1 4.00}
+test probe-hold-bad {a probe voltage that is no number, or a netlist without the slice, fails} {
+    set p [put noslice.spice ".subckt other A\n.ends other\n"]
     list [lindex [err {::hodal::study::probe_hold $p x}] 0] [lindex [err {::hodal::study::probe_hold $p 1.5}] 0]
 } {HODAL HODAL}
+test probe-body {the body probe moves every latch nMOS finger's body off AVSS and holds it} {
+    set out [file join $tmp probe]
+    ::hodal::study::probe_body [file join $out latch.spice] 0.3
+    set f [open [file join $out latch.spice]]; set t [read $f]; close $f
+    list [regexp -all -line {^XM[34]_\d+ \S+ \S+ \S+ VBLN } $t] [regexp -all -line {^XM[34]_\d+ \S+ \S+ \S+ AVSS } $t] \
+        [regexp -line {^VBLN VBLN AVSS 0.3$} $t] [regexp -all -line {^XM[56]_\d+ \S+ \S+ VDDB VDDB } $t]
+} {4 0 1 4}
+test probe-body-bad {a netlist without latch nMOS on AVSS fails} {
+    lindex [err {::hodal::study::probe_body [put nolatch.spice ".subckt latch A\n.ends latch\n"] 0.2}] 0
+} HODAL
 
 cleanupTests

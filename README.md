@@ -5,10 +5,12 @@ boosted stacked analog latch, TB-STAL) on SKY130, proved on the comparator it si
 in front of it. It is for detector-readout groups whose charge-sensitive amplifier and CR-RC shaper feed a
 small flash converter at 1.0 V, with the comparators beside the channel's digital logic.
 
-This step holds the first central cells: a hand-sized TB-STAL slice (the sizes the tool will write later,
-in the same form), its netlists, its Magic Tcl layout, the tpd and boost benches, the boost-window study,
-and the sign-off configuration. The sizing tool itself (`hodal size`) is a later step of the plan; every
-part not built yet is a row of the open-item list, `signoff/pending`.
+The project holds the first central cells: a hand-sized TB-STAL slice (the sizes the tool will write
+later, in the same form), its netlists, its Magic Tcl layout, the tpd and boost benches, which judge
+every decision at the steady state of the boost, the steady-state boost study, and the sign-off
+configuration. docs/design.md explains the slice, its ports, conditions and figures. The sizing tool
+itself (`hodal size`) is a later step; every part not built yet is a row of the open-item list,
+`signoff/pending`.
 
 ## Tools it needs
 
@@ -24,12 +26,14 @@ part not built yet is a row of the open-item list, `signoff/pending`.
 On a fresh machine:
 
     make          # the main job: rebuild the slice's views from design/tbstal.sizes (netlists and layout),
-                  # then print its sizes and the boost-window study's table
+                  # then print its sizes and the steady-state study's verdict
     make test     # the tests and the sign-off run (tests/run); prints the open items and 'N passed, N failed'
 
 Also: `make views` (netlists and layout from the sizes file, without re-sizing), `make layout` (the
-layout into build/layout), `make signoff` (the sign-off run alone), `make study` (re-runs the boost-window
-study and rewrites its report).
+layout into build/layout), `make signoff` (the sign-off run alone), `make study` (the steady-state study:
+builds the layout and the extracted slice, runs the study's variants on `JOBS` cores, default 4, and
+rewrites docs/study-boost-window.md; runs whose netlists, deck and configuration have not changed are
+kept).
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints each sign-off run's wall time, prints the
 open items (`signoff/pending`) and closes with `N passed, N failed`.
@@ -39,13 +43,13 @@ open items (`signoff/pending`) and closes with `N passed, N failed`.
 | path | what |
 |---|---|
 | design/tbstal.sizes | the slice's sizes, a Tcl dict read as data |
-| lib/hodal/ | sizes reader, netlist writer, figures reader, the TB-STAL topology, the boost-window study |
+| lib/hodal/ | sizes reader, netlist writer, figures reader, the TB-STAL topology, the steady-state study and its variants |
 | cells/ | netlists written from the sizes file (generated; `make views`) |
 | layout/ | Magic Tcl: rules, drawing procedures, one script a leaf cell, the slice tiler |
 | benches/ | ngspice decks: tpd, boost |
 | signoff/ | the sign-off configuration, the locked limits (copies of the lock, never edited) and the open-item list |
 | tests/ | unit tests, layout tests, bench tests on a behavioural stand-in, planted faults, the test runner |
-| docs/ | the boost-window study, the budget, the review table |
+| docs/ | the slice's design and figures, the steady-state study, the budget, the review table |
 
 ## Specification
 
