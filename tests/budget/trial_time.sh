@@ -1,39 +1,43 @@
 #!/usr/bin/env bash
-# Benchmark, printed and not a test: the time of one two-comparison trial (one 4 ns transient of the tpd
-# bench's stimulus) on the schematic netlist and on the R+C-extracted slice, at tt, one ngspice thread.
-# The models' loading is left out: each deck runs N trials in one process and reads ngspice's own
-# cumulative analysis time after each.
-#     bash tests/budget/trial_time.sh [N]
+# Benchmark, printed and not a test: the wall time of one whole tpd bench run and one boost bench run at
+# tt, one ngspice thread, on the schematic netlists and, where `make layout` has built build/layout, on the
+# R+C-extracted slice. Each deck is the one `signoff sim` writes (models, corner and cells as sign-off runs
+# them), run again under the timer; the same deck stopping before the transient times the loading.
+#     bash tests/budget/trial_time.sh
 set -eu
 cd "$(dirname "$0")/../.."
-n=${1:-5}
-[[ "$n" =~ ^[1-9][0-9]*$ ]] || { echo "trial_time: N must be a whole number of trials"; exit 2; }
 for tool in ngspice signoff; do command -v $tool >/dev/null || { echo "trial_time: $tool is not on the PATH"; exit 1; }; done
 w=build/budget; rm -rf "$w"; mkdir -p "$w"
-signoff extract signoff/tbstal.toml tbstal_slice > "$w/extract.out" 2>&1 || { echo "trial_time: signoff extract failed (see $w/extract.out)"; exit 1; }
-[ -s build/extracted/tbstal_slice.spice ] || { echo "trial_time: no extracted netlist"; exit 1; }
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$w/.spiceinit"
-deck() {  # VIEW TRIALS: a deck running TRIALS trials
-    echo "* one-trial timing on the $1 netlist"
-    echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    echo ".temp 27"
-    echo ".param vdd=1.0"
-    if [ "$1" = schematic ]; then cat cells/{inpair,tail,latch,reset,bstdrv,cb,tbstal_slice}.spice
-    else cat build/extracted/tbstal_slice.spice; fi
-    sed -n '/^\* Stimulus parameters/,/^xdut/p' benches/tpd.sp
-    printf '.control\nalterparam vin1 = -10m\nalterparam vin2 = 1m\nlet k = 0\nwhile k < %s\n  reset\n  tran 5p 4n\n  destroy all\n  let k = k + 1\nend\nquit\n.endc\n.end\n' "$2"
-}
-wall() {  # DECK: wall seconds of one ngspice run
+export OMP_NUM_THREADS=1
+
+views=(schematic)
+if [ -s build/layout/tbstal_slice.mag ]; then views+=(extracted)
+else echo "trial_time: no build/layout (make layout): the extracted slice is not timed"; fi
+
+wall() {  # DIR DECK: wall seconds of one ngspice run
     local t0 t1
     t0=$(date +%s.%N)
-    (cd "$w" && OMP_NUM_THREADS=1 ngspice -b "$1" > "$1.out" 2>&1) || { echo "trial_time: ngspice failed on $1 (see $w/$1.out)" >&2; exit 1; }
+    (cd "$1" && ngspice -b "$2" > "$2.out" 2>&1) || { echo "trial_time: ngspice failed on $1/$2" >&2; exit 1; }
     t1=$(date +%s.%N)
-    awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.3f", b-a}'
+    awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.1f", b-a}'
 }
-for view in schematic extracted; do
-    deck $view 1 > "$w/$view-1.sp"
-    deck $view $((n+1)) > "$w/$view-n.sp"
-    t1=$(wall $view-1.sp); tn=$(wall $view-n.sp)
-    per=$(awk -v a="$t1" -v b="$tn" -v n="$n" 'BEGIN{printf "%.3f", (b-a)/n}')
-    echo "trial_time: $view: $per s a trial ((wall of $((n+1)) trials $tn s - wall of 1 trial $t1 s) / $n; one core)"
+
+# The decks: one signoff sim a view and bench (signoff runs the benches of one call side by side), one
+# run at tt and the bench's own common mode. Without --schematic, signoff extracts the slice from
+# build/layout first.
+for view in "${views[@]}"; do
+    opt=(); [ "$view" = schematic ] && opt=(--schematic)
+    for bench in tpd boost; do
+        t0=$(date +%s)
+        signoff sim -j 1 signoff/tbstal.toml "$bench" --corner tt --at vcm=0.8 "${opt[@]}" --out "$w/$view-$bench" > "$w/$view-$bench.out" 2>&1 \
+            || { echo "trial_time: signoff sim failed on the $view $bench (see $w/$view-$bench.out)"; exit 1; }
+        t1=$(date +%s)
+        d=$(ls -d "$w/$view-$bench/spec/$bench"/*/ 2>/dev/null | head -n 1)
+        [ -n "$d" ] && [ -s "$d/run.sp" ] || { echo "trial_time: no $bench deck from signoff sim (see $w/$view-$bench.out)"; exit 1; }
+        cp "$d/run.sp" "$d/timed.sp"
+        sed -e '/^\.control/,/^\.endc/c\.control\nquit\n.endc' "$d/run.sp" > "$d/load.sp"
+        tl=$(wall "$d" load.sp); tr=$(wall "$d" timed.sp)
+        grep -qE '^(tpd_ps|vddb_peak_v) = ' "$d/timed.sp.out" || { echo "trial_time: $view $bench printed no figure (see $d/timed.sp.out)"; exit 1; }
+        echo "trial_time: $view $bench: $tr s a whole run (of which $tl s loading the models and netlist; one core); signoff sim $((t1 - t0)) s$([ "$view" = extracted ] && echo " with the extraction")"
+    done
 done
