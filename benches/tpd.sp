@@ -26,7 +26,7 @@
 .csparam nsearch = {nsearch}
 .csparam njudge = {njudge}
 .csparam vspan = {vspan}
-.csparam tmax = 10p         $ maximum time step, measured against 1 ps by tests/check/tpd_step.sh
+.csparam tmax = 10p         $ maximum time step, measured against 1 ps by tests/budget/tpd_step.sh
 .csparam settle_max = 5m    $ largest change of VDDB between two edges for a judged decision
 
 * DUT and its supplies
@@ -99,13 +99,15 @@ let memory_mv = thr_after_low_mv - thr_after_high_mv
 print thr_after_high_mv
 print thr_after_low_mv
 print memory_mv
+let bracket_edge = 0
 if abs(thr_after_high_mv) > 0.99*vspan*1e3 or abs(thr_after_low_mv) > 0.99*vspan*1e3
-  echo "note: a threshold lies at the edge of the search bracket; the judged inputs use it as found"
+  let bracket_edge = 1
 end
 
 * judged decisions: cycle B (positive, after a low decision), then cycle A (negative)
 * tpd_ps is printed as 1000 (the phase length) for a wrong or missing decision, outputs that still hold
-* a decision at the clock edge, or VDDB moved by more than settle_max from the edge one cycle earlier.
+* a decision at the clock edge, VDDB moved by more than settle_max from the edge one cycle earlier, or a
+* threshold at the edge of the search bracket.
 * tpd_measured_ps is the delay before that judgement, printed for the study and never judged.
 let vd = v(avdd)[0]
 let half = vd/2
@@ -142,6 +144,10 @@ while sgn > -2
   end
   if abs(d0) >= half
     echo "note: the outputs still hold a decision at the clock edge (incomplete reset); tpd_ps is printed as the phase length"
+    let tpd_ps = 1000
+  end
+  if bracket_edge > 0
+    echo "note: a threshold lies at the edge of the search bracket, so no input is known to be 1 mV beyond it; tpd_ps is printed as the phase length"
     let tpd_ps = 1000
   end
   if settle_mv > settle_max*1e3

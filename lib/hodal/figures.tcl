@@ -14,8 +14,12 @@ proc ::hodal::figures::read_log {path} {
     set n 0
     foreach line [split $text \n] {
         incr n
-        # ngspice prints a figure as 'name = 1.234e+02'; measure echo lines carry 'at=' or are tabulated.
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} continue
+        # print writes 'name = 1.234e+02' with single spaces; measure lines are padded and are not figures
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (.*)$} $line -> name value]} continue
+        set value [string trim $value]
+        if {[llength [split $value]] != 1} {
+            ::hodal::sizes::fail "$path:$n: figure $name has no single value ('$value')"
+        }
         if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
             ::hodal::sizes::fail "$path:$n: figure $name has no finite value ('$value')"
         }

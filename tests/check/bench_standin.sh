@@ -37,10 +37,19 @@ check tpd-threshold-negative "$(fig offm3 thr_after_low_mv)" -3.1 -2.9
 check tpd-threshold-negative-after-high "$(fig offm3 thr_after_high_mv)" -3.1 -2.9
 
 # a wrong-sign decision is printed as the phase length (1000 ps), which fails the 600 ps row. Both
-# searches run to the bracket's edge on a reversed comparator, so one of the two judged decisions still
-# has the right sign; the worst of the two is judged.
+# searches run to the bracket's edge on a reversed comparator, and a threshold at the edge fails both signs.
 run swap tpd "swap=1"
 check tpd-wrong-sign-fails "$(most swap tpd_ps)" 1000 1000
+check tpd-wrong-sign-pos-fails "$(fig swap tpd_ps 1)" 1000 1000
+check tpd-wrong-sign-neg-fails "$(fig swap tpd_ps 2)" 1000 1000
+
+# a threshold beyond the bracket fails both signs; one just inside it is judged
+run off20 tpd "off=20m"
+check tpd-bracket-edge-pos-fails "$(fig off20 tpd_ps 1)" 1000 1000
+check tpd-bracket-edge-neg-fails "$(fig off20 tpd_ps 2)" 1000 1000
+run off12 tpd "off=12.5m"
+check tpd-bracket-inside-pos "$(fig off12 tpd_ps 1)" 395 405
+check tpd-bracket-inside-neg "$(fig off12 tpd_ps 2)" 395 405
 
 # a delay just past the 600 ps limit reads past it
 run d601 tpd "td=601p"
