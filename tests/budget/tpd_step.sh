@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Measurement, printed and not a test: the tpd bench's delay at a coarse maximum time step against 1 ps.
-# Runs the tpd bench at tt and ss_0v9_m40 on the schematic netlists (cells/) once with tmax = 1p and once
-# with each STEP, and prints tpd_measured_ps of both signs and the difference in percent.
+# The tpd bench's delay at coarse maximum time steps against 1 ps (a measurement, not a test).
 #     bash tests/budget/tpd_step.sh [STEP...]     (default: 10p)
 set -u
 cd "$(dirname "$0")/../.."

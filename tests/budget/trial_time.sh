@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Benchmark, printed and not a test: the wall time of one whole tpd bench run and one boost bench run at
-# tt, one ngspice thread, on the schematic netlists and, where `make layout` has built build/layout, on the
-# R+C-extracted slice. Each deck is the one `signoff sim` writes (models, corner and cells as sign-off runs
-# them), run again under the timer; the same deck stopping before the transient times the loading.
+# Wall time of one tpd and one boost bench run at tt, schematic and extracted (a benchmark, not a test).
 #     bash tests/budget/trial_time.sh
 set -eu
 cd "$(dirname "$0")/../.."

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the tpd and boost benches' measurements on a behavioural stand-in of the slice whose delay,
-# threshold, sign and VDDB are known (tests/check/standin/ideal_slice.spice). The benches run unchanged;
-# the stand-in replaces the cell. Prints PASS/FAIL a case.
+# The benches' measurements on a behavioural stand-in of known delay, threshold and VDDB.
 set -u
 cd "$(dirname "$0")/../.."
 command -v ngspice >/dev/null || { echo "FAIL bench-standin ngspice is not on the PATH"; exit 1; }

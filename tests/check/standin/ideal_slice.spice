@@ -1,6 +1,5 @@
-* Stand-in of the slice for testing the benches' measurements (never a signed-off block): a behavioural
-* comparator whose outputs reset high while CK is low and, a fixed delay after CK rises, the loser falls.
-* Parameters:
+* Behavioural stand-in of the slice for the bench tests, never a signed-off block
+* The outputs reset high while CK is low, and a fixed delay after CK rises the loser falls. Parameters:
 *   td              delay from CK's 50% point to the outputs' difference at 0.9 AVDD
 *   tcyc, tedge     the bench's clock period and edges
 *   tr              the outputs' edges
