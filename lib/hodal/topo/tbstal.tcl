@@ -41,6 +41,10 @@ namespace eval ::hodal::topo::tbstal {
                 {MSGN SWG CKB AVSS AVSS}
                 {MCL AVDD AVDD VDDB VDDB}
                 {MSWN VDDB CKB AVDD AVSS}
+                {MSFP CKS CK AVDD AVDD}
+                {MSFN CKS CK AVSS AVSS}
+                {MSGD SWG CKS AVSS AVSS}
+                {MSGU AVDD CK SWG AVSS}
             }
             about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD; MSWN (if sized) helps MSW lift VDDB after BST falls"
         }
@@ -51,6 +55,9 @@ namespace eval ::hodal::topo::tbstal {
                 {MB1N CKB CK AVSS AVSS}
                 {MB2P BST CKB AVDD AVDD}
                 {MB2N BST CKB AVSS AVSS}
+                {MBFP CKF CK AVDD AVDD}
+                {MBFN CKF CK AVSS AVSS}
+                {MBD BST CKF AVSS AVSS}
             }
             about "boost driver: two inverters on AVDD from CK to the bottom plate BST; CKB also drives the SWG inverter, which turns MSW off as BST rises"
         }
@@ -78,8 +85,16 @@ namespace eval ::hodal::topo::tbstal {
     }
     # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it; the
     # floorplan has no place for it yet) and MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which
-    # lifts VDDB quickly after BST falls (the boost-window study's variant mswn).
-    variable optional {MCL MSWN}
+    # lifts VDDB quickly after BST falls (the boost-window study's variant mswn). The reset order (the
+    # study-reset branch): a small inverter from CK in bstdrv (MBFP, MBFN; net CKF) gates the BST pull-down
+    # MBD, and one in reset (MSFP, MSFN; net CKS) gates the SWG pull-down MSGD, so that BST falls and MSW
+    # turns on from CK itself as the reset pMOS turn on, not after the heavy CKB net has risen. MSGU, an
+    # nMOS from AVDD to SWG with its gate on CK, lifts MSW's gate from AVDD (to CK less a threshold) as CK
+    # rises, before BST does, so that less of the boost leaks back through MSW while MSGP, on VDDB, is slow.
+    variable optional {MCL MSWN MBFP MBFN MBD MSFP MSFN MSGD MSGU}
+    # Optional devices that only work together: a sizes file names all of a group or none of it (a
+    # pull-down without its inverter would leave its gate net floating).
+    variable groups {{MBFP MBFN MBD} {MSFP MSFN MSGD}}
 }
 
 proc ::hodal::topo::tbstal::leafnames {} {
