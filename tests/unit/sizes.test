@@ -112,6 +112,57 @@ test netlist-optional-clamp {the optional clamp MCL appears only when sized} {
     regexp -all -line {^XMCL_\d AVDD AVDD VDDB VDDB } $r
 } 2
 
+# The reset order (study-reset): the optional fast inverters from CK, the BST and SWG pull-downs they gate,
+# and the SWG lift MSGU. Today's sizes name none of them and write today's netlists (netlist-committed);
+# a sizes file that names them writes them on their own nets, inside the leaves, with the ports unchanged.
+proc reset_order_sizes {} {
+    set t [good_sizes]
+    set add "devices \{
+    MBFP {model pfet_01v8_lvt w 1.00 l 0.35 m 2}
+    MBFN {model nfet_01v8_lvt w 1.00 l 0.15 m 2}
+    MBD  {model nfet_01v8_lvt w 1.00 l 0.15 m 3}
+    MSFP {model pfet_01v8_lvt w 1.00 l 0.35 m 2}
+    MSFN {model nfet_01v8_lvt w 1.00 l 0.15 m 1}
+    MSGD {model nfet_01v8_lvt w 1.00 l 0.15 m 2}
+    MSGU {model nfet_01v8_lvt w 1.00 l 0.15 m 1}"
+    regsub {devices \{} $t $add t
+    return $t
+}
+test netlist-reset-order-absent {today's sizes write no reset-order device and no net CKF or CKS} {
+    set out [file join $tmp cro0]; file mkdir $out
+    ::hodal::netlist::write_tbstal [file join $root design tbstal.sizes] $out
+    set n 0
+    foreach cell {bstdrv reset} {
+        set f [open [file join $out $cell.spice]]; set t [read $f]; close $f
+        incr n [regexp -all -line {^XM(BF|BD|SF|SGD|SGU)} $t]
+        incr n [regexp -all {\m(CKF|CKS)\M} $t]
+    }
+    set n
+} 0
+test netlist-reset-order-nets {a sizes file with the reset-order devices writes them on the intended nets; the leaves' ports and the slice (below its header line) unchanged} {
+    set out [file join $tmp cro1]; file mkdir $out
+    ::hodal::netlist::write_tbstal [put ro.sizes [reset_order_sizes]] $out
+    set f [open [file join $out bstdrv.spice]]; set b [read $f]; close $f
+    set f [open [file join $out reset.spice]]; set r [read $f]; close $f
+    set f [open [file join $out tbstal_slice.spice]]; set s [read $f]; close $f
+    set f [open [file join $root cells tbstal_slice.spice]]; set s0 [read $f]; close $f
+    list [regexp -all -line {^XMBFP_\d CKF CK AVDD AVDD sky130_fd_pr__pfet_01v8_lvt } $b] \
+         [regexp -all -line {^XMBFN_\d CKF CK AVSS AVSS sky130_fd_pr__nfet_01v8_lvt } $b] \
+         [regexp -all -line {^XMBD_\d BST CKF AVSS AVSS sky130_fd_pr__nfet_01v8_lvt } $b] \
+         [regexp -all -line {^XMSFP_\d CKS CK AVDD AVDD sky130_fd_pr__pfet_01v8_lvt } $r] \
+         [regexp -all -line {^XMSFN CKS CK AVSS AVSS sky130_fd_pr__nfet_01v8_lvt } $r] \
+         [regexp -all -line {^XMSGD_\d SWG CKS AVSS AVSS sky130_fd_pr__nfet_01v8_lvt } $r] \
+         [regexp -all -line {^XMSGU AVDD CK SWG AVSS sky130_fd_pr__nfet_01v8_lvt } $r] \
+         [regexp -line {^\.subckt bstdrv CK CKB BST AVDD AVSS$} $b] \
+         [regexp -line {^\.subckt reset AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS$} $r] \
+         [expr {[lrange [split $s \n] 1 end] eq [lrange [split $s0 \n] 1 end]}]
+} {2 2 3 2 1 2 1 1 1 1}
+test netlist-reset-order-group {a fast inverter without its pull-down (or the reverse) fails and names the group} {
+    set t [reset_order_sizes]
+    regsub -line {^\s*MBD\s.*$} $t {} t
+    string match "*MBFP, MBFN, MBD go together; the file names only MBFP, MBFN*" [lindex [err {::hodal::netlist::write_tbstal [put ro2.sizes $t] $tmp}] 1]
+} 1
+
 test netlist-junctions-one {one finger of 1 um: both strips are end strips, as Magic extracts them (ad 0.285, pd 2.57)} {
     ::hodal::netlist::junctions 1.0 1
 } {0.285 2.57}
