@@ -9,6 +9,7 @@ source [file join $here figures.tcl]
 package require md5
 
 namespace eval ::hodal::study {
+    variable libdir [file join $here study]
     variable corners {
         tt tt_0v9_m40 tt_0v9_125 tt_1v1_m40 tt_1v1_125
         ss_0v9_m40 ss_0v9_125 ss_1v1_m40 ss_1v1_125
@@ -140,8 +141,9 @@ proc ::hodal::study::variants {} {
         dict set all lever_${name}_boost [dict create section levers about "$about, today's boost" \
             edits $edits probes $probes view schematic runs $lc lever $name hold 0]
     }
+    variable libdir
     foreach {file section} {reset.tcl reset candidates.tcl limiter} {
-        set path [file join [file dirname [info script]] study $file]
+        set path [file join $libdir $file]
         if {![file exists $path]} continue
         foreach v [source $path] {
             lassign $v name about edits probes

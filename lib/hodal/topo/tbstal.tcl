@@ -85,8 +85,8 @@ namespace eval ::hodal::topo::tbstal {
     }
     # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it; the
     # floorplan has no place for it yet) and MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which
-    # lifts VDDB quickly after BST falls (the boost-window study's variant mswn). The reset order (the
-    # study-reset branch): a small inverter from CK in bstdrv (MBFP, MBFN; net CKF) gates the BST pull-down
+    # lifts VDDB quickly after BST falls (the boost-window study's variant mswn). The reset order: a small
+    # inverter from CK in bstdrv (MBFP, MBFN; net CKF) gates the BST pull-down
     # MBD, and one in reset (MSFP, MSFN; net CKS) gates the SWG pull-down MSGD, so that BST falls and MSW
     # turns on from CK itself as the reset pMOS turn on, not after the heavy CKB net has risen. MSGU, an
     # nMOS from AVDD to SWG with its gate on CK, lifts MSW's gate from AVDD (to CK less a threshold) as CK
