@@ -41,6 +41,7 @@ namespace eval ::hodal::topo::tbstal {
                 {MSGN SWG CKB AVSS AVSS}
                 {MCL AVDD AVDD VDDB VDDB}
                 {MSWN VDDB CKB AVDD AVSS}
+                {MCLR AVDD VRB VDDB VDDB}
             }
             about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD; MSWN (if sized) helps MSW lift VDDB after BST falls"
         }
@@ -79,7 +80,9 @@ namespace eval ::hodal::topo::tbstal {
     # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it; the
     # floorplan has no place for it yet) and MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which
     # lifts VDDB quickly after BST falls (the boost-window study's variant mswn).
-    variable optional {MCL MSWN}
+    # MCLR is the limiter study's clamp with its gate on a reference VRB. VRB is no pin of the reset leaf
+    # today, so a variant that sizes MCLR also adds the pin (lib/hodal/study/candidates.tcl).
+    variable optional {MCL MSWN MCLR}
 }
 
 proc ::hodal::topo::tbstal::leafnames {} {
