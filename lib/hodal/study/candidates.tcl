@@ -5,7 +5,7 @@ namespace eval ::hodal::study::candidates {
     # variant name, what it is, edits {DEVICE KEY VALUE ...} on top of design/tbstal.sizes.
     # The pseudo-device `study` adds top-level study models: `study reference V` feeds the clamp gate VRB
     # from a reference at V, `study rail V` moves MSW, MSWN and the driver onto a regulated rail
-    # VDDR = min(AVDD, V) with six more slices on it. A name ending in q has the review's quick fix of the
+    # VDDR = min(AVDD, V) with six more slices on it (`study railbst V`: the first driver inverter stays on AVDD). A name ending in q has the review's quick fix of the
     # reset-phase peak (the first driver inverter four times wider), a stand-in for the new reset driver.
     variable variants {
         {plain40   "plain boost, CB 4.0 um side"  {CB w 4.00 CB l 4.00}}
@@ -26,6 +26,13 @@ namespace eval ::hodal::study::candidates {
         {rail90c55q "CB 5.5 um, MSW, MSWN and driver on VDDR = min(AVDD, 0.90 V), quick fix" {CB w 5.50 CB l 5.50 MB1P m 24 MB1N m 24 study rail 0.90}}
         {rail90c60q "CB 6.0 um, MSW, MSWN and driver on VDDR = min(AVDD, 0.90 V), quick fix" {CB w 6.00 CB l 6.00 MB1P m 24 MB1N m 24 study rail 0.90}}
         {rail95c55q "CB 5.5 um, MSW, MSWN and driver on VDDR = min(AVDD, 0.95 V), quick fix" {CB w 5.50 CB l 5.50 MB1P m 24 MB1N m 24 study rail 0.95}}
+        {clr100c6q "CB 6.0 um, clamp MCLR 16 x 1/0.35 with its gate on VRB 1.00 V, quick fix" {CB w 6.00 CB l 6.00 MB1P m 24 MB1N m 24 MCLR model pfet_01v8_lvt MCLR w 1.00 MCLR l 0.35 MCLR m 16 study reference 1.00}}
+        {railb90c60q "CB 6.0 um, MSW, MSWN and BST inverter on VDDR = min(AVDD, 0.90 V), quick fix" {CB w 6.00 CB l 6.00 MB1P m 24 MB1N m 24 study railbst 0.90}}
+        {railb90c60s12q "as railb90c60q, MSW 12 fingers" {CB w 6.00 CB l 6.00 MB1P m 24 MB1N m 24 MSW m 12 study railbst 0.90}}
+        {railb90c65q "CB 6.5 um, MSW, MSWN and BST inverter on VDDR = min(AVDD, 0.90 V), quick fix" {CB w 6.50 CB l 6.50 MB1P m 24 MB1N m 24 study railbst 0.90}}
+        {railb90c70q "CB 7.0 um, MSW, MSWN and BST inverter on VDDR = min(AVDD, 0.90 V), quick fix" {CB w 7.00 CB l 7.00 MB1P m 24 MB1N m 24 study railbst 0.90}}
+        {clr90c6   "CB 6.0 um, clamp MCLR 16 x 1/0.35 with its gate on VRB 0.90 V" {CB w 6.00 CB l 6.00 MCLR model pfet_01v8_lvt MCLR w 1.00 MCLR l 0.35 MCLR m 16 study reference 0.90}}
+        {railb90c70 "CB 7.0 um, MSW, MSWN and BST inverter on VDDR = min(AVDD, 0.90 V)" {CB w 7.00 CB l 7.00 study railbst 0.90}}
     }
 
     # Regulator of the rail (study model of a bank cell): a pass pMOS with an error amplifier. Its output
@@ -53,7 +60,8 @@ proc ::hodal::study::candidates::write {dir base edits} {
         if {$dev ne "study"} continue
         switch -- $key {
             reference { reference $dir/cells $val }
-            rail      { rail $dir/cells $val }
+            rail      { rail $dir/cells $val {MB1P MB2P} }
+            railbst   { rail $dir/cells $val {MB2P} }
             default   { ::hodal::sizes::fail "study: unknown model '$key'" }
         }
     }
@@ -112,7 +120,8 @@ proc ::hodal::study::candidates::reference {cells v} {
 }
 
 # `study rail V`: MSW, MSWN and both driver inverters on VDDR, fed by a model of the bank's regulator.
-proc ::hodal::study::candidates::rail {cells v} {
+# `study railbst V` leaves the first inverter on AVDD, so that CKB swings to AVDD and rises fast.
+proc ::hodal::study::candidates::rail {cells v drivers} {
     variable rout
     variable cdec
     variable others
@@ -120,7 +129,7 @@ proc ::hodal::study::candidates::rail {cells v} {
     add_pin $cells reset VDDR
     add_pin $cells bstdrv VDDR
     rewire [file join $cells reset.spice] {MSW MSWN} AVDD VDDR
-    rewire [file join $cells bstdrv.spice] {MB1P MB2P} AVDD VDDR
+    rewire [file join $cells bstdrv.spice] $drivers AVDD VDDR
     models $cells [list \
         "* study models: the bank's regulated rail, its decoupling and the six other slices on it" \
         "BREG AVDD VREG I = (min(V(AVDD,AVSS), $v) + V(AVSS) - V(VREG))/$rout \$ study model: regulator to min(AVDD, VRB) through its output impedance, drawn from AVDD" \
