@@ -31,6 +31,8 @@ namespace eval ::hodal::study::candidates {
         {railb90c60s12q "as railb90c60q, MSW 12 fingers" {CB w 6.00 CB l 6.00 MB1P m 24 MB1N m 24 MSW m 12 study railbst 0.90}}
         {railb90c65q "CB 6.5 um, MSW, MSWN and BST inverter on VDDR = min(AVDD, 0.90 V), quick fix" {CB w 6.50 CB l 6.50 MB1P m 24 MB1N m 24 study railbst 0.90}}
         {railb90c70q "CB 7.0 um, MSW, MSWN and BST inverter on VDDR = min(AVDD, 0.90 V), quick fix" {CB w 7.00 CB l 7.00 MB1P m 24 MB1N m 24 study railbst 0.90}}
+        {railb90c70r30q "as railb90c70q, regulator output impedance 30 Ohm" {CB w 7.00 CB l 7.00 MB1P m 24 MB1N m 24 study rout 30 study railbst 0.90}}
+        {railb90c65r30q "as railb90c65q, regulator output impedance 30 Ohm" {CB w 6.50 CB l 6.50 MB1P m 24 MB1N m 24 study rout 30 study railbst 0.90}}
         {clr90c6   "CB 6.0 um, clamp MCLR 16 x 1/0.35 with its gate on VRB 0.90 V" {CB w 6.00 CB l 6.00 MCLR model pfet_01v8_lvt MCLR w 1.00 MCLR l 0.35 MCLR m 16 study reference 0.90}}
         {railb90c70 "CB 7.0 um, MSW, MSWN and BST inverter on VDDR = min(AVDD, 0.90 V)" {CB w 7.00 CB l 7.00 study railbst 0.90}}
     }
@@ -56,12 +58,19 @@ proc ::hodal::study::candidates::write {dir base edits} {
     file mkdir $dir/cells
     ::hodal::study::write_sizes [sizes $base $edits] $dir/tbstal.sizes
     ::hodal::netlist::write_tbstal $dir/tbstal.sizes $dir/cells
+    # `study rout R` sets the regulator's output impedance for this variant alone.
+    variable rout
+    set impedance $rout
+    foreach {dev key val} $edits {
+        if {$dev eq "study" && $key eq "rout"} { set impedance $val }
+    }
     foreach {dev key val} $edits {
         if {$dev ne "study"} continue
         switch -- $key {
             reference { reference $dir/cells $val }
-            rail      { rail $dir/cells $val {MB1P MB2P} }
-            railbst   { rail $dir/cells $val {MB2P} }
+            rail      { rail $dir/cells $val {MB1P MB2P} $impedance }
+            railbst   { rail $dir/cells $val {MB2P} $impedance }
+            rout      {}
             default   { ::hodal::sizes::fail "study: unknown model '$key'" }
         }
     }
@@ -121,8 +130,7 @@ proc ::hodal::study::candidates::reference {cells v} {
 
 # `study rail V`: MSW, MSWN and both driver inverters on VDDR, fed by a model of the bank's regulator.
 # `study railbst V` leaves the first inverter on AVDD, so that CKB swings to AVDD and rises fast.
-proc ::hodal::study::candidates::rail {cells v drivers} {
-    variable rout
+proc ::hodal::study::candidates::rail {cells v drivers rout} {
     variable cdec
     variable others
     if {![string is double -strict $v]} { ::hodal::sizes::fail "study rail: '$v' is no voltage" }
