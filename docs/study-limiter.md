@@ -1,8 +1,9 @@
 # Limiter study: a VDDB ceiling that separates the 0.9 V and 1.1 V corners
 
 Runs of 2026-12-23, schematic netlists, one ngspice thread a run. Each variant's netlists were written by
-lib/hodal/study/candidates.tcl (commit 1bbe9c1; the screening variants' lines are unchanged since ac915ca)
-from design/tbstal.sizes, with the benches and the sign-off configuration of commit 851e633. Each figure
+lib/hodal/study/candidates.tcl from design/tbstal.sizes. The runs started from the worktree between commits
+ac915ca and 64fa2e9, and the file as committed in 64fa2e9 writes the same netlists for every variant run
+(checked by writing them again and comparing). Benches and sign-off configuration are those of 851e633. Each figure
 comes from one of these commands, with V the variant and C the corner:
 
     OMP_NUM_THREADS=1 signoff sim -j 1 signoff/tbstal.toml tpd --corner C --schematic --at vcm=0.8 -D views=build/limit/V/cells --out build/limit/V/tpd-C
@@ -78,10 +79,11 @@ The rail variants with the first inverter on VDDR leave VDDB short of its precha
 (vddb_edge_v 0.68 to 0.72 V at ss_0v9_m40), so the tpd bench finds no steady state there. Keeping MB1 on
 AVDD (railb) mends that at the quick-fix driver. In a debug run of rail90c55q at ss_1v1_m40 (the boost
 deck with a wrdata line added, run by ngspice alone) VDDR swung between 0.816 and 0.896 V over a cycle, and
-BST rose from 0.88 to 1.13 V after CK fell, before the BST inverter's nMOS pulled it down. The rising CKB
-couples through the large gate of MB2P into BST while BST floats. That is the reset-phase peak. No
-limiter here acts on it, and the rail makes it worse, since VDDB sits above VDDR by the whole boost when
-the kick comes.
+BST rose from 0.88 to 1.13 V after CK fell, before the BST inverter's nMOS pulled it down, and VDDB with it
+to 1.57 V. The likely path is the rising CKB coupling through the large gate of MB2P into BST while neither
+MB2 device holds it. That was not checked further. It is the reset-phase peak, and no limiter here acts on
+it. At ss_1v1_m40 it stands about 0.27 V above the comparison peak in the rail variants (railb90c70q) and
+about 0.05 V above it in the plain boost (plain60q).
 
 ## The chosen sizes at 21 corners
 
@@ -251,7 +253,7 @@ The study deck lib/hodal/study/energy.sp runs 24 cycles at 500 MS/s with +1 mV a
 zero (no threshold search) and counts the last 16. It integrates V I at AVDD and adds VDD times the charge
 that the CK pin draws from each rise to the fall that follows (what returns on the falling edge is no
 credit). The ladder tap's share (bench source through 20 kOhm into the p-well islands) is printed too and
-is below 0.01 fJ. In the rail variants AVDD also pays this slice's share of the regulator's pass current,
+is below 0.01 fJ in magnitude. In the rail variants AVDD also pays this slice's share of the regulator's pass current,
 since the model draws it from AVDD and returns the six other slices' share there. The regulator's own
 quiescent current is not in the figure. Each 10 uA of it adds 10 uA x 1.0 V x 2 ns / 7 = 2.9 fJ a slice.
 
@@ -284,10 +286,11 @@ No candidate meets both rows at all 21 corners.
 - Plain boost (plain60q). tpd is met at all 21 corners (worst 570 ps at fs_0v9_125), but the peak is missed
   at tt and all ten 1.1 V corners in both phases, by up to 278 mV (comparison) and 326 mV (reset) at
   ss_1v1_m40. No CB of the sweep meets both. CB 4.0 um still gives 1.549 / 1.665 V at ss_1v1_m40, and
-  below 5.5 um fs_0v9_125 misses tpd. With today's driver (plain60) ss_0v9_m40, ss_0v9_125 and sf_0v9_m40
+  at 5.5 um and below fs_0v9_125 misses tpd (606 ps at 5.5 um). With today's driver (plain60) ss_0v9_m40, ss_0v9_125 and sf_0v9_m40
   are judged 1000 ps because VDDB does not settle (vddb_edge_v 0.61 to 0.72 V).
-- Clamp on VRB (clr90c6q). It lowers the 1.1 V peaks by 0.13 to 0.2 V and the reset peak with them, but not
-  enough (five corners still above 1.5 V in the comparison phase, up to 1.616 V at ss_1v1_m40), and it takes
+- Clamp on VRB (clr90c6q). It lowers the 1.1 V comparison peaks by 0.12 to 0.24 V against plain60q and the reset
+  peaks with them, but not enough. Five corners, all the 1.1 V ones at -40 C, stay above 1.5 V in the
+  comparison phase (up to 1.616 V at ss_1v1_m40) and three in the reset phase (up to 1.618 V at sf_1v1_m40), and it takes
   the boost that fs_0v9_125 needs (743 ps). VRB 0.85 to 1.0 V and MCLR 8 or 16 fingers move the same trade
   along one line. The pMOS threshold spread puts the weakest clamp at the highest peak and the strongest
   at the slowest decision, so this clamp cannot separate the corners.
@@ -297,8 +300,9 @@ No candidate meets both rows at all 21 corners.
   264 mV (fs_1v1_m40), all from the CKB kick into BST described above, which the new reset order and driver
   must remove. Its margins are thin (4 ps and 6 mV) and depend on the regulator model. With 30 Ohm in
   place of 100 Ohm, the same sizes gave 552 ps at fs_0v9_125 and 1.506 V at sf_1v1_m40, and CB 6.5 um gave
-  567 ps and 1.483 V there (six corners run). With today's driver (railb90c70) VDDB does not settle at
-  five corners and fs_0v9_125 takes 723 ps.
+  567 ps and 1.483 V there (six corners run). With today's driver (railb90c70) it misses tpd at seven
+  corners. VDDB does not settle at ss_0v9_125, ss_1v1_m40, ss_1v1_125, sf_0v9_125 and sf_1v1_125, and
+  ss_0v9_m40 and fs_0v9_125 take 610 and 723 ps.
 
 Of the three, only the regulated rail holds the comparison-phase peak and tpd together. It also has the
 least energy of the three at either driver (363.0 fJ with the quick fix). It meets both rows only if the
