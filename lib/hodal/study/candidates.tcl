@@ -1,12 +1,13 @@
-# Limiter candidates for the VDDB ceiling (the second review, case 1), as variants of design/tbstal.sizes.
-# Read after lib/hodal/study_boost.tcl, whose variant_sizes and write_sizes it uses.
+# Limiter candidates for the VDDB ceiling (the second review, case 1), read after study_boost.tcl.
 
 namespace eval ::hodal::study::candidates {
     # variant name, what it is, edits {DEVICE KEY VALUE ...} on top of design/tbstal.sizes.
-    # The pseudo-device `study` adds top-level study models: `study reference V` feeds the clamp gate VRB
-    # from a reference at V, `study rail V` moves MSW, MSWN and the driver onto a regulated rail
-    # VDDR = min(AVDD, V) with six more slices on it (`study railbst V`: the first driver inverter stays on AVDD). A name ending in q has the review's quick fix of the
-    # reset-phase peak (the first driver inverter four times wider), a stand-in for the new reset driver.
+    # The pseudo-device `study` adds top-level study models. `study reference V` feeds the clamp gate VRB
+    # from a reference at V. `study rail V` moves MSW, MSWN and both driver inverters onto a regulated rail
+    # VDDR = min(AVDD, V) with six more slices on it, and `study railbst V` moves only the BST inverter of
+    # the two. `study rout R` changes the regulator's output impedance. A name ending in q has the review's
+    # quick fix of the reset-phase peak (the first driver inverter four times wider), a stand-in for the
+    # new reset driver.
     variable variants {
         {plain40   "plain boost, CB 4.0 um side"  {CB w 4.00 CB l 4.00}}
         {plain45   "plain boost, CB 4.5 um side"  {CB w 4.50 CB l 4.50}}

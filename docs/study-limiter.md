@@ -287,13 +287,15 @@ No candidate meets both rows at all 21 corners.
   at tt and all ten 1.1 V corners in both phases, by up to 278 mV (comparison) and 326 mV (reset) at
   ss_1v1_m40. No CB of the sweep meets both. CB 4.0 um still gives 1.549 / 1.665 V at ss_1v1_m40, and
   at 5.5 um and below fs_0v9_125 misses tpd (606 ps at 5.5 um). With today's driver (plain60) ss_0v9_m40, ss_0v9_125 and sf_0v9_m40
-  are judged 1000 ps because VDDB does not settle (vddb_edge_v 0.61 to 0.72 V).
+  are judged 1000 ps because VDDB does not settle (vddb_edge_v 0.61 to 0.72 V), and fs_0v9_125 takes 661 ps.
 - Clamp on VRB (clr90c6q). It lowers the 1.1 V comparison peaks by 0.12 to 0.24 V against plain60q and the reset
   peaks with them, but not enough. Five corners, all the 1.1 V ones at -40 C, stay above 1.5 V in the
   comparison phase (up to 1.616 V at ss_1v1_m40) and three in the reset phase (up to 1.618 V at sf_1v1_m40), and it takes
   the boost that fs_0v9_125 needs (743 ps). VRB 0.85 to 1.0 V and MCLR 8 or 16 fingers move the same trade
   along one line. The pMOS threshold spread puts the weakest clamp at the highest peak and the strongest
-  at the slowest decision, so this clamp cannot separate the corners.
+  at the slowest decision, so this clamp cannot separate the corners. With today's driver (clr90c6) it misses
+  tpd at four 0.9 V corners (no settled VDDB at ss_0v9_m40 and sf_0v9_m40, 609 ps at ss_0v9_125, 804 ps at
+  fs_0v9_125) and the peak at four corners in the comparison phase and two in the reset phase.
 - Regulated rail (railb90c70q). It separates the supplies in the comparison phase: tpd is met at all 21
   corners (worst 596 ps at fs_0v9_125) and peak_cmp_v at all 21 (worst 1.494 V at sf_1v1_m40, against
   1.778 V for the plain boost at ss_1v1_m40). It misses the reset-phase peak at 14 corners, by up to
