@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 source [file join $here netlist.tcl]
 source [file join $here figures.tcl]
+source [file join $here study candidates.tcl]
 package require md5
 
 namespace eval ::hodal::study {
@@ -21,6 +22,7 @@ namespace eval ::hodal::study {
     variable lever_corners {ss_0v9_m40 fs_0v9_125}
     variable levels {1.20 1.25 1.30 1.35 1.40 1.45 1.50}
     variable lever_hold 1.40
+    variable decks {tpd benches/tpd.sp boost benches/boost.sp energy lib/hodal/study/energy.sp}
 
     # MIM model of the kit: capacitance per area and side growth at the three capacitor corners
     # (sw_cap_mim_ca and sw_cap_mim_dw of the kit's continuous models).
@@ -118,7 +120,7 @@ proc ::hodal::study::variants {} {
     foreach c $corners { lappend tpds [list tpd $c] }
 
     dict set all today [dict create section reset about "today's slice: driver and reset as in design/tbstal.sizes" \
-        edits {} probes {} view schematic runs $both]
+        edits {} probes {} view schematic runs [concat $both {{energy tt}}]]
     foreach kind {lvt rvt} {
         set edits [expr {$kind eq "rvt" ? {M1 model nfet_01v8 M2 model nfet_01v8} : {}}]
         foreach v $levels {
@@ -142,12 +144,12 @@ proc ::hodal::study::variants {} {
             edits $edits probes $probes view schematic runs $lc lever $name hold 0]
     }
     variable libdir
-    foreach {file section} {reset.tcl reset candidates.tcl limiter} {
+    foreach {file section} {reset.tcl reset limiters.tcl limiter} {
         set path [file join $libdir $file]
         if {![file exists $path]} continue
         foreach v [source $path] {
             lassign $v name about edits probes
-            dict set all $name [dict create section $section about $about edits $edits probes $probes view schematic runs $both]
+            dict set all $name [dict create section $section about $about edits $edits probes $probes view schematic runs [concat $both {{energy tt}}]]
         }
     }
     return $all
@@ -156,8 +158,7 @@ proc ::hodal::study::variants {} {
 # Netlists of one variant into DIR/cells.
 proc ::hodal::study::build_variant {base name v dir} {
     file mkdir $dir/cells
-    write_sizes [variant_sizes $base [dict get $v edits]] $dir/tbstal.sizes
-    ::hodal::netlist::write_tbstal $dir/tbstal.sizes $dir/cells
+    ::hodal::study::candidates::write $dir $base [dict get $v edits]
     if {[dict get $v view] eq "extracted"} {
         set ext build/extracted/tbstal_slice.spice
         if {![file readable $ext]} { ::hodal::sizes::fail "$ext: no extracted slice (run `make layout` and `signoff extract signoff/tbstal.toml tbstal_slice`)" }
@@ -178,15 +179,26 @@ proc ::hodal::study::build_variant {base name v dir} {
 
 # A run's key: the netlists, the deck, the configuration and the corner.
 proc ::hodal::study::run_key {dir bench corner} {
+    variable decks
     set text "$bench $corner\n"
     foreach f [lsort [glob -nocomplain $dir/cells/*.spice]] { append text [slurp $f] }
-    append text [slurp benches/$bench.sp] [slurp signoff/tbstal.toml]
+    append text [slurp [dict get $decks $bench]] [slurp signoff/tbstal.toml]
     ::md5::md5 -hex $text
 }
 
-proc ::hodal::study::run_command {dir bench corner} {
+# The energy deck is the study's own, so its runs take a copy of the configuration that adds it.
+proc ::hodal::study::energy_config {root} {
+    variable decks
+    set text "# Written by lib/hodal/study_boost.tcl: signoff/tbstal.toml with the study's energy deck.\n"
+    append text [slurp signoff/tbstal.toml]
+    append text "\n\[\[bench\]\]\nname = \"energy\"\ndeck = \"[dict get $decks energy]\"\ncell = \"tbstal_slice\"\n"
+    ::hodal::sizes::write_atomic $root/energy.toml $text
+}
+
+proc ::hodal::study::run_command {root dir bench corner} {
     set at [expr {$bench eq "tpd" ? "--at vcm=0.8" : ""}]
-    return "signoff sim -j 1 signoff/tbstal.toml $bench --corner $corner --schematic $at -D views=$dir/cells --out $dir/$bench-$corner > $dir/$bench-$corner.out 2>&1"
+    set config [expr {$bench eq "energy" ? "$root/energy.toml" : "signoff/tbstal.toml"}]
+    return "signoff sim -j 1 $config $bench --corner $corner --schematic $at -D views=$dir/cells --out $dir/$bench-$corner > $dir/$bench-$corner.out 2>&1"
 }
 
 proc ::hodal::study::log_of {dir bench corner} {
@@ -205,6 +217,8 @@ proc ::hodal::study::figures {dir bench corner} {
         dict set row edge [::hodal::figures::worst $figs vddb_edge_v min]
         dict set row settle [::hodal::figures::worst $figs settle_mv max]
         dict set row memory [::hodal::figures::worst $figs memory_mv absmax]
+    } elseif {$bench eq "energy"} {
+        foreach name {energy_fj energy_avdd_fj energy_ck_fj ck_charge_fc} { dict set row $name [::hodal::figures::worst $figs $name max] }
     } else {
         foreach name {vddb_peak_v peak_cmp_v peak_rst_v} { dict set row $name [::hodal::figures::worst $figs $name max] }
         foreach name {winner_end_v vddb_edge_v} { dict set row $name [::hodal::figures::worst $figs $name min] }
@@ -237,6 +251,7 @@ proc ::hodal::study::main {argv} {
     set root build/study/steady
     file mkdir $root
     set all [variants]
+    energy_config $root
     if {$only ne "" && $only ni {needmap ratio levers reset limiter}} { ::hodal::sizes::fail "--only: no section '$only'" }
     if {$rerun} {
         set cmds {}
@@ -251,7 +266,7 @@ proc ::hodal::study::main {argv} {
                 set stamp $dir/$bench-$corner.key
                 if {[file exists $stamp] && [string trim [slurp $stamp]] eq $key && ![catch {log_of $dir $bench $corner}]} { incr fresh; continue }
                 file delete -force $dir/$bench-$corner $stamp
-                lappend cmds "[run_command $dir $bench $corner]; echo $key > $stamp; echo done $name $bench $corner"
+                lappend cmds "[run_command $root $dir $bench $corner]; echo $key > $stamp; echo done $name $bench $corner"
             }
         }
         puts "study: [llength $cmds] runs on $jobs cores ($fresh up to date)"

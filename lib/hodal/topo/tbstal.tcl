@@ -45,6 +45,7 @@ namespace eval ::hodal::topo::tbstal {
                 {MSFN CKS CK AVSS AVSS}
                 {MSGD SWG CKS AVSS AVSS}
                 {MSGU AVDD CK SWG AVSS}
+                {MCLR AVDD VRB VDDB VDDB}
             }
             about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD; MSWN (if sized) helps MSW lift VDDB after BST falls"
         }
@@ -86,12 +87,14 @@ namespace eval ::hodal::topo::tbstal {
     # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it; the
     # floorplan has no place for it yet) and MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which
     # lifts VDDB quickly after BST falls (the boost-window study's variant mswn). The reset order: a small
-    # inverter from CK in bstdrv (MBFP, MBFN; net CKF) gates the BST pull-down
-    # MBD, and one in reset (MSFP, MSFN; net CKS) gates the SWG pull-down MSGD, so that BST falls and MSW
-    # turns on from CK itself as the reset pMOS turn on, not after the heavy CKB net has risen. MSGU, an
-    # nMOS from AVDD to SWG with its gate on CK, lifts MSW's gate from AVDD (to CK less a threshold) as CK
-    # rises, before BST does, so that less of the boost leaks back through MSW while MSGP, on VDDB, is slow.
-    variable optional {MCL MSWN MBFP MBFN MBD MSFP MSFN MSGD MSGU}
+    # inverter from CK in bstdrv (MBFP, MBFN; net CKF) gates the BST pull-down MBD, and one in reset (MSFP,
+    # MSFN; net CKS) gates the SWG pull-down MSGD, so that BST falls and MSW turns on from CK itself as the
+    # reset pMOS turn on, not after the heavy CKB net has risen. MSGU, an nMOS from AVDD to SWG with its
+    # gate on CK, lifts MSW's gate from AVDD (to CK less a threshold) as CK rises, before BST does, so that
+    # less of the boost leaks back through MSW while MSGP, on VDDB, is slow. MCLR is the limiter study's
+    # clamp with its gate on a reference VRB; VRB is no pin of the reset leaf, so a variant that sizes MCLR
+    # also adds the pin (lib/hodal/study/candidates.tcl).
+    variable optional {MCL MSWN MBFP MBFN MBD MSFP MSFN MSGD MSGU MCLR}
     # Optional devices that only work together: a sizes file names all of a group or none of it (a
     # pull-down without its inverter would leave its gate net floating).
     variable groups {{MBFP MBFN MBD} {MSFP MSFN MSGD}}

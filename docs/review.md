@@ -1,8 +1,9 @@
 # Review table
 
-Each finding of the design review of the plan (DR1 to DR11), and each case of the second review of the
-plan and the specification (R2-1 to R2-6), with the test or run that covers it and its state. A state of
-"open" names the row of the open-item list (signoff/pending) that holds it.
+Each finding of the design review (DR1 to DR11 on the plan, DR12 to DR20 after the first signed-off
+slice), and each case of the second review of the plan and the specification (R2-1 to R2-6), with the
+test or run that covers it and its state. A state of "open" names the row of the open-item list
+(signoff/pending) that holds it.
 
 ## Design review
 
@@ -19,6 +20,20 @@ plan and the specification (R2-1 to R2-6), with the test or run that covers it a
 | DR9 | the tail and the dummies in the calibration islands put MT's bulk on VCALP/VCALN | the tail leaf draws MT in the AVSS substrate outside the deep n-well; LVS of `tail` and `tbstal_slice` is clean with MT's body on AVSS | covered for MT; dummies are not drawn yet (hodal:layout:abba) |
 | DR10 | a top tap near 0.45 AVDD forward-biases the bodies at ff 125 C | the benches feed the bodies at the planned code-16 tap, 0.185 x AVDD, in a span kept under 0.3 x AVDD; the ladder and selector benches | partly: the ladder and selector are not built (hodal:cell:ladder33, hodal:cell:sel5, hodal:bench:ladder-taps) |
 | DR11 | the selector in the slice made a trial ten times slower | the slice holds no selector; the trial time on the schematic and on the R+C-extracted slice is measured and the budget recounted (the budget, its trial-time section) | covered; CI prints each sign-off run's wall time |
+
+## Design review after the first signed-off slice
+
+| id | finding, in short | test or run that covers it | state |
+|---|---|---|---|
+| DR12 | VDDB recovers over several cycles, so a two-cycle trial judges a faster comparator than the one in use | the tpd bench is one 500 MS/s transient that judges the last of 48 cycles and prints vddb_edge_v and settle_mv, printing tpd_ps as 1000 when settle_mv is over 5 mV; stand-in cases (tests/check/bench_standin.sh): a slow supply that a two-cycle trial passes and the bench fails, a drift of 5.2 mV a cycle that fails and one of 4.8 mV that is judged; the sign-off run's tpd at 21 corners after extraction | @DR12@ |
+| DR13 | the highest VDDB at 1.1 V comes in the reset phase, from a slow driver | the boost bench prints peak_cmp_v and peak_rst_v (stand-in cases with either phase higher); the study's reset section at 21 corners | @DR13@ |
+| DR14 | fs_0v9_125 is the slowest hot corner but the search bound only ss_0v9_m40 | the study's need map and every variant at all 21 corners | @DR14@ |
+| DR15 | the first layout added 60% to tpd at tt; the slow corners allow far less | the study's extraction ratio at tt, ss_0v9_m40 and fs_0v9_125 and the need map divided by it | @DR15@ |
+| DR16 | steady-state trials restarted from the operating point would take about 1000 core-minutes | both benches are one continuous transient each, with bench elements setting each cycle's input; the budget page's recount from measured run times; CI prints each sign-off run's wall time | @DR16@ |
+| DR17 | the slice's input pair is nfet_01v8_lvt where the device stack names nfet_01v8 | the study's need map for both pair kinds | @DR17@ |
+| DR18 | the chip's calibration search stops up to a code step away | the calibration bench running the chip's procedure with the noise source on | open: not built yet (hodal:bench:cal) |
+| DR19 | a one-slice bench with an ideal regulated rail hides seven slices' draw | the study's regulated-rail candidate, fed through the regulator's impedance and decoupling with six more slices' current | @DR19@ |
+| DR20 | the vstep step lands in reset, so the settle rule fails every stepped trial | the vstep bench, judging settle_mv at the edge before the step | open: not built yet (hodal:bench:vstep) |
 
 ## Second review (cases read from the plan, before any was simulated)
 
