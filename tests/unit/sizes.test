@@ -248,4 +248,26 @@ test probe-body-bad {a netlist without latch nMOS on AVSS fails} {
     lindex [err {::hodal::study::probe_body [put nolatch.spice ".subckt latch A\n.ends latch\n"] 0.2}] 0
 } HODAL
 
+test study-rail {the rail model moves MSW, MSWN and the BST inverter's pMOS onto VDDR, adds the pins and marks the netlist} {
+    set dir [file join $tmp rail]; file delete -force $dir
+    set base [::hodal::sizes::read [file join $root design tbstal.sizes]]
+    ::hodal::study::candidates::write $dir $base {CB w 6.00 CB l 6.00 study railbst 0.90}
+    set r [open [file join $dir cells reset.spice]]; set rt [read $r]; close $r
+    set b [open [file join $dir cells bstdrv.spice]]; set bt [read $b]; close $b
+    set t [open [file join $dir cells tbstal_slice.spice]]; set tt [read $t]; close $t
+    list [regexp -all -line {^XMSW_\d+ VDDB SWG VDDR VDDB } $rt] [regexp -all -line {^XMSWN_\d+ VDDB CKB VDDR AVSS } $rt] \
+        [regexp -all -line {^XMB2P_\d+ BST CKB VDDR VDDR } $bt] [regexp -all -line {^XMB1P_\d+ CKB CK AVDD AVDD } $bt] \
+        [regexp -line {^xreset .* VDDR reset$} $tt] [regexp -line {^FOTHERS VREG AVDD VSENSE 6 } $tt] [string match "* STUDY VARIANT*" $tt]
+} {6 4 16 6 1 1 1}
+test study-reference {the referenced clamp gets its pin and source; a bad level or model fails} {
+    set dir [file join $tmp reference]; file delete -force $dir
+    set base [::hodal::sizes::read [file join $root design tbstal.sizes]]
+    ::hodal::study::candidates::write $dir $base {MCLR model pfet_01v8_lvt MCLR w 1.00 MCLR l 0.35 MCLR m 2 study reference 0.85}
+    set r [open [file join $dir cells reset.spice]]; set rt [read $r]; close $r
+    set t [open [file join $dir cells tbstal_slice.spice]]; set tt [read $t]; close $t
+    list [regexp -all -line {^XMCLR_\d+ AVDD VRB VDDB VDDB } $rt] [regexp -line {^\.subckt reset .* VRB$} $rt] [regexp -line {^VRB VRB AVSS 0.85 } $tt] \
+        [lindex [err {::hodal::study::candidates::write [file join $tmp ref2] $base {study reference x}}] 0] \
+        [lindex [err {::hodal::study::candidates::write [file join $tmp ref3] $base {study ceiling 1.0}}] 0]
+} {2 1 1 HODAL HODAL}
+
 cleanupTests
