@@ -368,6 +368,13 @@ proc ::hodal::study::corner_table {res name} {
     return $t
 }
 
+# A corner's supply from its name: tt is 1.0 V, the others name 0v9 or 1v1.
+proc ::hodal::study::corner_vdd {corner} {
+    if {$corner eq "tt"} { return 1.0 }
+    if {![regexp {_([01])v([0-9])_} $corner -> a b]} { ::hodal::sizes::fail "corner '$corner': no supply in its name" }
+    return "$a.$b"
+}
+
 proc ::hodal::study::summary {res name} {
     variable corners
     set bc [dict create]
@@ -379,11 +386,19 @@ proc ::hodal::study::summary {res name} {
     lassign [worst_corner $bc boost vddb_peak_v max] pw pc
     set ntpd 0
     set npk 0
+    set nedge 0
+    set lag 0
+    set lagat {}
     foreach c $corners {
         if {[dict get $bc $c tpd tpd] > 600} { incr ntpd }
         if {[dict get $bc $c boost vddb_peak_v] > 1.5} { incr npk }
+        set short [expr {([corner_vdd $c] - [dict get $bc $c boost vddb_edge_v]) * 1e3}]
+        if {$short > 10} { incr nedge }
+        if {$lagat eq "" || $short > $lag} { set lag $short; set lagat $c }
     }
-    dict create meets [meets $bc] tpd_worst $tw tpd_at $tc peak_worst $pw peak_at $pc tpd_misses $ntpd peak_misses $npk
+    set energy [expr {[dict exists $res $name energy tt] ? [dict get $res $name energy tt energy_fj] : ""}]
+    dict create meets [meets $bc] tpd_worst $tw tpd_at $tc peak_worst $pw peak_at $pc tpd_misses $ntpd \
+        peak_misses $npk edge_misses $nedge edge_short $lag edge_at $lagat energy $energy
 }
 
 proc ::hodal::study::report {res all run} {
@@ -490,6 +505,7 @@ proc ::hodal::study::report {res all run} {
 
     # reset order and limiters
     set chosen {}
+    set summaries [dict create]
     foreach {section title} {reset "Reset order and driver" limiter "Limiter candidates"} {
         set names {}
         dict for {name v} $all { if {[dict get $v section] eq $section} { lappend names $name } }
@@ -498,17 +514,47 @@ proc ::hodal::study::report {res all run} {
         foreach name $names {
             set s [summary $res $name]
             append t "\n### $name: [dict get $all $name about]\n\n"
-            append t [format "Worst tpd %.0f ps at %s (%d of 21 corners over 600 ps); highest VDDB %.3f V at %s (%d of 21 over 1.5 V).\n\n" \
-                [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s peak_worst] [dict get $s peak_at] [dict get $s peak_misses]]
+            append t [format "Worst tpd %.0f ps at %s (%d of 21 corners over 600 ps); highest VDDB %.3f V at %s (%d of 21 over 1.5 V); VDDB at a rising edge at most %.1f mV below AVDD, at %s (%d of 21 corners more than 10 mV below); energy at tt %s fJ.\n\n" \
+                [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s peak_worst] [dict get $s peak_at] [dict get $s peak_misses] \
+                [dict get $s edge_short] [dict get $s edge_at] [dict get $s edge_misses] [fmt [dict get $s energy] %.0f]]
+            dict set summaries $name $s
             append t [corner_table $res $name]
             if {[dict get $s meets]} { lappend chosen $name }
         }
     }
     append t "\n## Verdict\n\n"
-    if {[llength $chosen]} {
-        append t "Variants that meet tpd and boost_peak at all 21 corners on the schematic: [join $chosen {, }].\n"
+    set held {}
+    dict for {name sm} $summaries {
+        if {[dict get $all $name section] eq "reset" && [dict get $sm edge_misses] == 0} { lappend held $name }
+    }
+    if {[llength $held]} {
+        append t "Reset order: VDDB ends within 10 mV of AVDD at every rising edge at all 21 corners with [join $held {, }].\n"
     } else {
-        append t "No variant meets both tpd and boost_peak at all 21 corners on the schematic.\n"
+        append t "Reset order: no reset variant holds VDDB within 10 mV of AVDD at every rising edge at all 21 corners.\n"
+    }
+    set best {}
+    foreach name $chosen {
+        set e [dict get $summaries $name energy]
+        if {$best eq "" || ($e ne "" && $e < [dict get $summaries $best energy])} { set best $name }
+    }
+    if {$best ne ""} {
+        append t "Limiter: [join $chosen {, }] meet tpd and boost_peak at all 21 corners on the schematic; the chosen\n"
+        append t "circuit is $best, with the least energy at tt: [dict get $all $best about].\n"
+        append t "Its sizes are design/tbstal.sizes with these edits: `[dict get $all $best edits]`.\n"
+    } else {
+        append t "Limiter: no variant meets both tpd and boost_peak at all 21 corners on the schematic.\n"
+        dict for {name sm} $summaries {
+            if {[dict get $all $name section] ne "limiter"} continue
+            append t [format "%s misses tpd at %d and boost_peak at %d corners (worst %.0f ps at %s, %.3f V at %s).\n" $name \
+                [dict get $sm tpd_misses] [dict get $sm peak_misses] [dict get $sm tpd_worst] [dict get $sm tpd_at] [dict get $sm peak_worst] [dict get $sm peak_at]]
+        }
+    }
+    set slow {}
+    dict for {c l} [dict get $need lvt] { if {$l eq ""} { lappend slow $c } }
+    if {[llength $slow]} {
+        append t "\nAfter extraction the layout costs the latch as much as the ratios above: with the lvt pair, even VDDB\n"
+        append t "held at [lindex $levels end] V misses its target at [join $slow {, }]. So no boost circuit within the\n"
+        append t "1.5 V row meets tpd there with today's layout; the second cut must lower the extraction ratio first.\n"
     }
     return $t
 }

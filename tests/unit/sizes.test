@@ -270,4 +270,9 @@ test study-reference {the referenced clamp gets its pin and source; a bad level 
         [lindex [err {::hodal::study::candidates::write [file join $tmp ref3] $base {study ceiling 1.0}}] 0]
 } {2 1 1 HODAL HODAL}
 
+test corner-vdd {a corner's supply comes from its name; a name without one fails} {
+    list [::hodal::study::corner_vdd tt] [::hodal::study::corner_vdd ss_0v9_m40] [::hodal::study::corner_vdd ff_1v1_125] \
+        [lindex [err {::hodal::study::corner_vdd nokit_fast}] 0]
+} {1.0 0.9 1.1 HODAL}
+
 cleanupTests

@@ -1,50 +1,58 @@
 # Budget
 
-The sign-off's cost is counted in two-comparison trials (one 4 ns transient of the tpd bench: a forcing
-decision and the judged one). This page measures one trial and recounts the budget of the architecture,
-section 10, from it (DR11).
+The sign-off's cost is counted in bench runs. Each bench is one continuous transient at 500 MS/s: the
+tpd bench runs 48 cycles (96 ns) and finds both thresholds and both judged delays in it, and the boost
+bench runs 36 cycles (72 ns). This page measures one run of each and recounts the budget from them.
 
-## One trial
+## One run
 
-Run: `bash tests/budget/trial_time.sh 5` at commit 656e8e8, 2026-12-23, one ngspice thread, on this
-session's 8-core machine while one other job (a layout run on up to 3 cores) was running. The script
-times a deck of 6 trials and a deck of 1 in separate ngspice processes and divides the difference by 5,
-so the models' loading is left out.
+Run: `bash tests/budget/trial_time.sh` at commit 5111237, 2026-12-23, one ngspice thread, at tt, on this
+session's 8-core machine while up to eight other ngspice runs were going. The script times the deck that
+`signoff sim` writes, and the same deck stopped before the transient for the loading.
 
-| netlist | seconds a trial | note |
-|---|---|---|
-| schematic (cells/*.spice, with the writer's junction estimates) | 0.61, 0.62, 1.04 (three runs) | an earlier run, before the netlist writer estimated the junctions, gave 0.17 s |
-| R+C-extracted slice (`signoff extract`, 1365 resistors, 366 capacitors) | 2.5 to 2.7 (three runs) | the 77.6 x 28.3 um first floorplan gave 2.5 s too |
+| netlist | tpd run s | boost run s | loading s |
+|---|---|---|---|
+| schematic (cells/*.spice) | 35.5 | 26.3 | 1.0 to 1.7 |
+| R+C-extracted slice | 146.7 | 170.8 | 1.0 to 1.7 |
 
-The extracted trial is about 4 times the schematic one and about 13 times the 0.2 s that the review
-measured on a schematic (architecture, section 10).
+The study's runs on the schematic took 20 to 35 s each on the same loaded machine. The first slice's
+two-cycle trial took 0.6 to 1.0 s on the schematic and 2.5 to 2.7 s extracted, so one continuous tpd
+run costs about as much as the 22 restarted trials it replaces, and it judges the 48th cycle instead of
+the second.
+
+## Time step
+
+Run: `bash tests/budget/tpd_step.sh 10p 5p 2p` at commit ca034c4, 2026-12-23, schematic. tpd as measured
+at a maximum step against 1 ps, both signs alike:
+
+| corner | 10 ps | 5 ps | 2 ps | 1 ps |
+|---|---|---|---|---|
+| tt | 293.61 (-0.45%) | 294.76 (-0.06%) | 295.03 (+0.03%) | 294.95 |
+| ss_0v9_m40 | 587.60 (-0.30%) | 588.61 (-0.12%) | 589.16 (-0.03%) | 589.34 |
+
+10 ps is within 2% at both corners, so both benches step at most 10 ps.
 
 ## The sign-off run of this step
 
-Run: `signoff run -j 6 signoff/tbstal.toml` on the tree of commit 7744f31 (the first floorplan), 2026-12-23: 14 min 36 s
-wall, 78 min of processor time. The spec group took 692 s; the faults check stopped after 183 s because
-spec:tpd fails on the clean slice, so the planted fault's re-run of spec:tpd was not made. A second run, `signoff run -j 4 signoff/tbstal.toml` at commit ee5faa6 (the
-compact floorplan and the final sizes), 2026-12-23, while the boost-window study ran on 4 more cores:
-27 min 38 s wall, 105 min of processor time, the spec group 1334 s, the faults check again stopped
-because spec:tpd fails on the clean slice; it ended SIGNOFF OPEN. CI prints each sign-off run's wall
-time (tests/run); a clean-clone run of .ci/run at commit 5dbedd7 took 15 min 20 s on 8 cores.
+@SIGNOFF@
 
 ## Recount
 
-Trials at 2.6 s each (extracted):
+Runs of the extracted slice at about 130 s each (the loaded machine's 107 to 171 s):
 
-| part | trials | core-minutes |
+| part | runs | core-minutes |
 |---|---|---|
-| tpd: 21 corners x 3 input common modes (the row at 0.8 V and the stretch row tpd_vcm_range at 0.7 and 0.9 V) x 22 trials (two bisections of 10 and two judged trials) | 1386 | 60 |
-| boost: 21 corners x 3 overdrives x one 16 ns transient (4 trials' worth) | 252 | 11 |
-| the fault reset_pmos_042, re-running spec:tpd once it can be judged | 1386 | 60 |
-| this step, all | 3024 | 131: 16 min on 8 cores, 66 min on 2 |
-| the plan's later benches: vstep 21 x 90, cal 60 samples x 45, noise 2 x 900 cycles, kickback and energy | about 5500 | 240 |
-| the plan's other faults: two more tpd faults and one calibration fault (40 samples x 45) | about 4600 | 200 |
-| the whole plan at these counts | about 13000 | 570: 71 min on 8 cores, 4.8 h on 2 |
+| tpd: 21 corners x 3 input common modes (the row at 0.8 V and the stretch row tpd_vcm_range at 0.7 and 0.9 V) | 63 | 137 |
+| boost: 21 corners | 21 | 46 |
+| the fault reset_pmos_042, re-running spec:tpd once it can be judged | 63 | 137 |
+| this step, all | 147 | 320: 40 min on 8 cores |
+| the plan's later benches: vstep (21 corners x 3 codes x 3 supply levels, a continuous search each: 189), cal (60 samples x about 5 searches: 300), noise (2 x 900 cycles at tt, about 38 runs' worth), kickback (21) and energy (1) | about 550 | about 1200 |
+| the plan's other faults: two more tpd faults (63 runs each) and one calibration fault (40 samples x about 2 searches) | about 210 | about 450 |
+| the whole plan at these counts | about 900 | about 1970: 4.1 h on 8 cores |
 
-The whole plan at these counts does not fit the CI budget on 2 cores (100 minutes) by a factor of about 3.
-Levers, for the steps that add the benches: judge the stretch row tpd_vcm_range on fewer trials (it is a
-third of every tpd run and of every tpd fault's re-run), stop the threshold bisections at 0.1 mV (8 steps,
-not 10), keep the calibration bisections at the 0.5 mV the specification allows, and reduce the extracted
-network's resistor count where a net's resistance does not matter.
+Without the fault's re-run, which the sign-off makes only once spec:tpd passes on the clean slice, this
+step's sign-off is 84 runs, about 180 core-minutes or 23 minutes on 8 cores. The whole plan at these
+counts is far over the CI budget of 45 minutes on 8 cores. The levers: one transient that walks vstep's
+codes and supply steps in turn, the way the tpd bench walks its searches; the calibration search as one
+transient a sample, its code set by bench elements from the decisions; tpd_vcm_range on the schematic
+until the extracted rows pass; fewer extracted resistors where a net's resistance does not matter.

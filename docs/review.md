@@ -11,8 +11,8 @@ test or run that covers it and its state. A state of "open" names the row of the
 |---|---|---|---|
 | DR1 | `.noise` with AOP/AON held by ideal sources reads zero | the noise bench (sensed hold currents, a zero or non-finite density fails) | open: not built yet (hodal:bench:noise, tbstal:spec:noise) |
 | DR2 | `trnoise` does not repeat for a seed | the noise bench's trrandom gate with the trnoise cross-check | open: not built yet (hodal:bench:noise) |
-| DR3 | VDDB floats and feeds the latch; the ratio formula overstates the peak; the MIM spread narrows the window | the boost-window study (its report, with the run named), run first; the boost bench prints vddb_peak_v and winner_end_v at every corner after extraction in `signoff run signoff/tbstal.toml` | study done: no window found; tpd and boost_peak open (tbstal:spec:tpd, tbstal:spec:boost_peak, hodal:boost:ceiling); the charge-balance model is the sizing tool's (hodal:sizing) |
-| DR4 | an incomplete reset hides when every trial starts from a DC point | the tpd bench judges the second decision of each transient, after a forced decision of the opposite sign, and finds the threshold after a high and after a low decision; the planted fault reset_pmos_042 (reset pMOS cut to one 0.42 um finger) is in the sign-off's faults check, which cannot judge it while spec:tpd fails on the clean slice, and tests/check/fault_reset.sh shows it failing the 600 ps row at tt on the schematic where the clean slice passes; the boost bench prints vddb_reset_v | covered for tpd; the fault's sign-off judgement is open (tbstal:faults:reset_pmos_042); VDDB's reset is incomplete at the 0.9 V corners after extraction (hodal:boost:ceiling); the reset-complete constraint of the search is the sizing tool's (hodal:sizing) |
+| DR3 | VDDB floats and feeds the latch; the ratio formula overstates the peak; the MIM spread narrows the window | the steady-state study (its report, with the run named); the boost bench prints vddb_peak_v and winner_end_v at every corner after extraction in `signoff run signoff/tbstal.toml` | study done: no window found; tpd and boost_peak open (tbstal:spec:tpd, tbstal:spec:boost_peak, hodal:boost:ceiling); the charge-balance model is the sizing tool's (hodal:sizing) |
+| DR4 | an incomplete reset hides when every trial starts from a DC point | the tpd bench judges every decision after a forced decision of the opposite sign, 48 cycles into one transient, and finds the threshold after a high and after a low decision; the planted fault reset_pmos_042 (reset pMOS cut to one 0.42 um finger) is in the sign-off's faults check, which cannot judge it while spec:tpd fails on the clean slice, and tests/check/fault_reset.sh shows it failing the 600 ps row at tt on the schematic where the clean slice passes; both benches print vddb_edge_v | covered for tpd; the fault's sign-off judgement is open (tbstal:faults:reset_pmos_042); VDDB's reset is incomplete at the 0.9 V corners after extraction (hodal:boost:ceiling); the reset-complete constraint of the search is the sizing tool's (hodal:sizing) |
 | DR5 | vstep at code 16 on a symmetric slice cannot fail | the vstep bench at codes 0, 16 and 31 | open: not built yet (hodal:bench:vstep, tbstal:spec:vstep) |
 | DR6 | the CK pin's returned charge hides energy | the energy bench with the charge into CK while it rises, and its hand calculation | open: not built yet (hodal:bench:energy, tbstal:spec:energy) |
 | DR7 | the lowest column decides at VCM 0.7 V, where the slow corner has no decision | tpd_vcm_range is printed at VCM 0.7 and 0.9 V at every corner by the tpd bench; the bank's functional bench at three corners | printed (stretch row); the sizing target and the bank bench open (hodal:sizing, hodal:cell:tbstal_bank) |
@@ -39,9 +39,9 @@ test or run that covers it and its state. A state of "open" names the row of the
 
 | id | case, in short | what was run, and what was done | state |
 |---|---|---|---|
-| R2-1 | a VDDB-to-AVDD clamp cannot serve 0.9 V and 1.1 V at the slow corner: ss_1v1_m40 peaks highest | the boost-window study runs the boost bench at ss_1v1_m40 too, and the sign-off runs it at every corner: ss_1v1_m40 is the highest peak of the plain boost, and the clamp variants with the gate on AVDD do not bring it under 1.5 V while ss_0v9_m40 keeps its boost; the case held | open (hodal:boost:ceiling, tbstal:spec:boost_peak) |
+| R2-1 | a VDDB-to-AVDD clamp cannot serve 0.9 V and 1.1 V at the slow corner: ss_1v1_m40 peaks highest | the first boost-window study ran the boost bench at ss_1v1_m40 too, and the sign-off runs it at every corner: ss_1v1_m40 is the highest peak of the plain boost, and the clamp variants with the gate on AVDD do not bring it under 1.5 V while ss_0v9_m40 keeps its boost; the case held | open (hodal:boost:ceiling, tbstal:spec:boost_peak) |
 | R2-2 | a threshold that remembers the previous decision is hidden from every row | the tpd bench finds the threshold after a forced high and after a forced low decision, prints both and memory_mv, judges tpd at their midpoint plus and minus 1 mV after a decision of the opposite sign, and prints a wrong-sign decision as the phase length (1000 ps), which fails; the stand-in tests show a wrong sign failing and the thresholds found where they are; the fault reset_pmos_042 shows a remembering slice failing | fixed for tpd; the calibration bench must judge the larger residual of the two (hodal:bench:cal) |
-| R2-3 | boost_peak is measured at the overdrive that loads VDDB most | the boost bench runs 8 alternating cycles at 1, 20 and 200 mV and judges the highest VDDB; the stand-in tests confirm the highest is picked whichever overdrive gives it | fixed |
+| R2-3 | boost_peak is measured at the overdrive that loads VDDB most | the boost bench runs 8 alternating cycles at 1, 20 and 200 mV about the threshold it finds in the same transient, and judges the highest VDDB of both phases; the stand-in tests confirm the highest is picked whichever overdrive or phase gives it, and the threshold found where the stand-in has it | fixed |
 | R2-4 | the calibration bench picks the better neighbour code, which the chip cannot | the calibration bench is to judge the code the decisions alone select, and the sizing to hold one code step under 2 mV | not built yet (hodal:review2:cal-neighbour) |
 | R2-5 | the extreme-corner range rows cannot fail | a project goal at each extreme corner, least range minus 3 sigma minus the mean, from 40 samples | not built yet (hodal:review2:cal-extremes-goal) |
 | R2-6 | the shaper cannot reach full scale at 0.9 V | a rail with headroom for the output stage, a full-scale peaking run, a peak-amplitude row | not built yet (hodal:shaper_ota) |
