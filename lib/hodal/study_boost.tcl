@@ -149,7 +149,11 @@ proc ::hodal::study::variants {} {
         if {![file exists $path]} continue
         foreach v [source $path] {
             lassign $v name about edits probes
-            dict set all $name [dict create section $section about $about edits $edits probes $probes view schematic runs [concat $both {{energy tt}}]]
+            set rail {}
+            foreach {dev key val} $edits {
+                if {$dev eq "study" && $key in {rail railbst}} { set rail $val }
+            }
+            dict set all $name [dict create section $section about $about edits $edits probes $probes view schematic runs [concat $both {{energy tt}}] rail $rail]
         }
     }
     return $all
@@ -375,7 +379,13 @@ proc ::hodal::study::corner_vdd {corner} {
     return "$a.$b"
 }
 
-proc ::hodal::study::summary {res name} {
+# A variant's rail at one corner: AVDD, or min(AVDD, VRB) for a regulated rail.
+proc ::hodal::study::rail_level {rail corner} {
+    set vdd [corner_vdd $corner]
+    expr {$rail ne "" && $rail < $vdd ? $rail : $vdd}
+}
+
+proc ::hodal::study::summary {res name {rail {}}} {
     variable corners
     set bc [dict create]
     foreach c $corners {
@@ -392,7 +402,7 @@ proc ::hodal::study::summary {res name} {
     foreach c $corners {
         if {[dict get $bc $c tpd tpd] > 600} { incr ntpd }
         if {[dict get $bc $c boost vddb_peak_v] > 1.5} { incr npk }
-        set short [expr {([corner_vdd $c] - [dict get $bc $c boost vddb_edge_v]) * 1e3}]
+        set short [expr {([rail_level $rail $c] - [dict get $bc $c boost vddb_edge_v]) * 1e3}]
         if {$short > 10} { incr nedge }
         if {$lagat eq "" || $short > $lag} { set lag $short; set lagat $c }
     }
@@ -511,10 +521,24 @@ proc ::hodal::study::report {res all run} {
         dict for {name v} $all { if {[dict get $v section] eq $section} { lappend names $name } }
         if {![llength $names]} continue
         append t "\n## $title\n"
+        if {$section eq "reset"} {
+            append t "\nIn the reset-order variants a small inverter from CK (MBFP, MBFN) drives only the BST pull-down MBD,\n"
+            append t "and another (MSFP, MSFN) only the pull-down MSGD of MSW's gate, so BST falls and MSW turns on from CK\n"
+            append t "itself as the reset pMOS turn on. MSGU lifts MSW's gate from AVDD as CK rises.\n"
+        } else {
+            append t "\nEach candidate runs on the reset order rsto8. The clamp's reference VRB and the regulated rail are\n"
+            append t "study models in the variant's netlist: VRB is an ideal source, and the rail is a current source from\n"
+            append t "AVDD holding min(AVDD, VRB) through 100 Ohm (the pass device's 1/gm, where the loop has no gain left\n"
+            append t "at the clock rate) with 2 pF of decoupling and six more slices' rail current mirrored onto it. The\n"
+            append t "sizes come from a screening on the schematic, 2026-12-23, of 27 sizings with the first driver\n"
+            append t "inverter four times wider in place of the reset order (CB 4.0 to 7.0 um, VRB 0.85 to 1.00 V, MCLR 8\n"
+            append t "or 16 fingers; the limiter branch, commits ac915ca to abbc537), and of the rail's CB at 7.0, 7.5 and\n"
+            append t "8.0 um with rsto8 at six corners. A rail's VDDB is judged against the rail, not AVDD.\n"
+        }
         foreach name $names {
-            set s [summary $res $name]
+            set s [summary $res $name [expr {[dict exists $all $name rail] ? [dict get $all $name rail] : {}}]]
             append t "\n### $name: [dict get $all $name about]\n\n"
-            append t [format "Worst tpd %.0f ps at %s (%d of 21 corners over 600 ps); highest VDDB %.3f V at %s (%d of 21 over 1.5 V); VDDB at a rising edge at most %.1f mV below AVDD, at %s (%d of 21 corners more than 10 mV below); energy at tt %s fJ.\n\n" \
+            append t [format "Worst tpd %.0f ps at %s (%d of 21 corners over 600 ps); highest VDDB %.3f V at %s (%d of 21 over 1.5 V); VDDB at a rising edge at most %.1f mV below its rail, at %s (%d of 21 corners more than 10 mV below); energy at tt %s fJ.\n\n" \
                 [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s peak_worst] [dict get $s peak_at] [dict get $s peak_misses] \
                 [dict get $s edge_short] [dict get $s edge_at] [dict get $s edge_misses] [fmt [dict get $s energy] %.0f]]
             dict set summaries $name $s
@@ -529,6 +553,10 @@ proc ::hodal::study::report {res all run} {
     }
     if {[llength $held]} {
         append t "Reset order: VDDB ends within 10 mV of AVDD at every rising edge at all 21 corners with [join $held {, }].\n"
+        foreach name $held {
+            append t [format "%s costs %s fJ a comparison at tt, against %s fJ for today's slice: most of it is the CK charge of its fast inverters.\n" \
+                $name [fmt [dict get $summaries $name energy]] [fmt [dict get $summaries today energy]]]
+        }
     } else {
         append t "Reset order: no reset variant holds VDDB within 10 mV of AVDD at every rising edge at all 21 corners.\n"
     }
@@ -543,10 +571,21 @@ proc ::hodal::study::report {res all run} {
         append t "Its sizes are design/tbstal.sizes with these edits: `[dict get $all $best edits]`.\n"
     } else {
         append t "Limiter: no variant meets both tpd and boost_peak at all 21 corners on the schematic.\n"
+        set closest {}
+        set fewest {}
+        dict for {name sm} $summaries {
+            if {[dict get $all $name section] ne "limiter"} continue
+            set n [expr {[dict get $sm tpd_misses] + [dict get $sm peak_misses]}]
+            if {$fewest eq "" || $n < $fewest} { set fewest $n; set closest $name }
+        }
         dict for {name sm} $summaries {
             if {[dict get $all $name section] ne "limiter"} continue
             append t [format "%s misses tpd at %d and boost_peak at %d corners (worst %.0f ps at %s, %.3f V at %s).\n" $name \
                 [dict get $sm tpd_misses] [dict get $sm peak_misses] [dict get $sm tpd_worst] [dict get $sm tpd_at] [dict get $sm peak_worst] [dict get $sm peak_at]]
+        }
+        if {$closest ne ""} {
+            append t "The closest, with the fewest misses, is $closest: [dict get $all $closest about]. Its sizes are\n"
+            append t "design/tbstal.sizes with these edits: `[dict get $all $closest edits]`.\n"
         }
     }
     set slow {}

@@ -275,4 +275,9 @@ test corner-vdd {a corner's supply comes from its name; a name without one fails
         [lindex [err {::hodal::study::corner_vdd nokit_fast}] 0]
 } {1.0 0.9 1.1 HODAL}
 
+test rail-level {a variant's rail is the lower of AVDD and the regulated level, either way round} {
+    list [::hodal::study::rail_level {} ss_1v1_m40] [::hodal::study::rail_level 0.90 ss_1v1_m40] \
+        [::hodal::study::rail_level 0.95 ss_0v9_m40] [::hodal::study::rail_level 0.90 tt]
+} {1.1 0.9 0.9 0.9}
+
 cleanupTests
