@@ -34,7 +34,11 @@ at a maximum step against 1 ps, both signs alike:
 
 ## The sign-off run of this step
 
-@SIGNOFF@
+Run: `signoff run -j 2 signoff/tbstal.toml` at commit 213089c, 2026-12-23, while the study ran on five
+to six more cores. The spec group, 84 runs of the extracted slice, took 5962 s of wall time on two
+cores, about 140 s of one core a run; drc, lvs and pex took under 30 s; the faults check stopped because
+spec:tpd fails on the clean slice. It ended SIGNOFF OPEN. CI runs the same on all cores and prints its
+wall time (tests/run).
 
 ## Recount
 

@@ -25,14 +25,14 @@ test or run that covers it and its state. A state of "open" names the row of the
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
-| DR12 | VDDB recovers over several cycles, so a two-cycle trial judges a faster comparator than the one in use | the tpd bench is one 500 MS/s transient that judges the last of 48 cycles and prints vddb_edge_v and settle_mv, printing tpd_ps as 1000 when settle_mv is over 5 mV; stand-in cases (tests/check/bench_standin.sh): a slow supply that a two-cycle trial passes and the bench fails, a drift of 5.2 mV a cycle that fails and one of 4.8 mV that is judged; the sign-off run's tpd at 21 corners after extraction | @DR12@ |
-| DR13 | the highest VDDB at 1.1 V comes in the reset phase, from a slow driver | the boost bench prints peak_cmp_v and peak_rst_v (stand-in cases with either phase higher); the study's reset section at 21 corners | @DR13@ |
-| DR14 | fs_0v9_125 is the slowest hot corner but the search bound only ss_0v9_m40 | the study's need map and every variant at all 21 corners | @DR14@ |
-| DR15 | the first layout added 60% to tpd at tt; the slow corners allow far less | the study's extraction ratio at tt, ss_0v9_m40 and fs_0v9_125 and the need map divided by it | @DR15@ |
-| DR16 | steady-state trials restarted from the operating point would take about 1000 core-minutes | both benches are one continuous transient each, with bench elements setting each cycle's input; the budget page's recount from measured run times; CI prints each sign-off run's wall time | @DR16@ |
-| DR17 | the slice's input pair is nfet_01v8_lvt where the device stack names nfet_01v8 | the study's need map for both pair kinds | @DR17@ |
+| DR12 | VDDB recovers over several cycles, so a two-cycle trial judges a faster comparator than the one in use | the tpd bench is one 500 MS/s transient that judges the last of 48 cycles and prints vddb_edge_v and settle_mv, printing tpd_ps as 1000 when settle_mv is over 5 mV; stand-in cases (tests/check/bench_standin.sh): a slow supply that a two-cycle trial passes and the bench fails, a drift of 5.2 mV a cycle that fails and one of 4.8 mV that is judged; the sign-off run's tpd at 21 corners after extraction | covered by the benches; tpd is unmet at steady state after extraction at 10 of 21 corners, 7 of them because VDDB is not at steady state or no decision comes (tbstal:spec:tpd); the reset order that holds VDDB within 10 mV of its rail at every edge on the schematic is in the study, not yet in the slice (hodal:slice:second-cut) |
+| DR13 | the highest VDDB at 1.1 V comes in the reset phase, from a slow driver | the boost bench prints peak_cmp_v and peak_rst_v (stand-in cases with either phase higher); the study's reset section at 21 corners | covered by the bench and the study: the reset order rsto8 brings each 1.1 V corner's reset-phase peak under its comparison-phase peak on the schematic; after extraction today's highest peaks are still in the reset phase (tbstal:spec:boost_peak, hodal:slice:second-cut) |
+| DR14 | fs_0v9_125 is the slowest hot corner but the search bound only ss_0v9_m40 | the study's need map and every variant at all 21 corners | covered in the study; the search's corners are the sizing tool's (hodal:sizing) |
+| DR15 | the first layout added 60% to tpd at tt; the slow corners allow far less | the study's extraction ratio at tt, ss_0v9_m40 and fs_0v9_125 and the need map divided by it | measured: 1.45 at tt, 1.57 at ss_0v9_m40 and 1.35 at fs_0v9_125 with VDDB held at 1.40 V; with that ratio even a held 1.50 V misses at ss_0v9_m40, ss_0v9_125 and fs_0v9_m40, so the second cut's layout must lower it (hodal:slice:second-cut) |
+| DR16 | steady-state trials restarted from the operating point would take about 1000 core-minutes | both benches are one continuous transient each, with bench elements setting each cycle's input; the budget page's recount from measured run times; CI prints each sign-off run's wall time | covered; the recount shows the whole plan about 4 h on 8 cores at these counts, so later benches need the same continuous form (the budget page) |
+| DR17 | the slice's input pair is nfet_01v8_lvt where the device stack names nfet_01v8 | the study's need map for both pair kinds | open: the nfet_01v8 pair misses more corners than the lvt pair at every held level (hodal:stack:pair-kind) |
 | DR18 | the chip's calibration search stops up to a code step away | the calibration bench running the chip's procedure with the noise source on | open: not built yet (hodal:bench:cal) |
-| DR19 | a one-slice bench with an ideal regulated rail hides seven slices' draw | the study's regulated-rail candidate, fed through the regulator's impedance and decoupling with six more slices' current | @DR19@ |
+| DR19 | a one-slice bench with an ideal regulated rail hides seven slices' draw | the study's regulated-rail candidate, fed through the regulator's impedance and decoupling with six more slices' current | covered in the study with a model of the regulator; the regulator cell and its ripple bench are open (hodal:cell:regulator) |
 | DR20 | the vstep step lands in reset, so the settle rule fails every stepped trial | the vstep bench, judging settle_mv at the edge before the step | open: not built yet (hodal:bench:vstep) |
 
 ## Second review (cases read from the plan, before any was simulated)
