@@ -553,9 +553,10 @@ proc ::hodal::study::report {res all run} {
     }
     if {[llength $held]} {
         append t "Reset order: VDDB ends within 10 mV of AVDD at every rising edge at all 21 corners with [join $held {, }].\n"
-        foreach name $held {
-            append t [format "%s costs %s fJ a comparison at tt, against %s fJ for today's slice: most of it is the CK charge of its fast inverters.\n" \
-                $name [fmt [dict get $summaries $name energy]] [fmt [dict get $summaries today energy]]]
+        foreach name [concat today $held] {
+            set e [dict get $res $name energy tt]
+            append t [format "%s draws %.0f fJ a comparison at tt, %.0f fJ from AVDD and %.0f fJ on CK.\n" \
+                $name [dict get $e energy_fj] [dict get $e energy_avdd_fj] [dict get $e energy_ck_fj]]
         }
     } else {
         append t "Reset order: no reset variant holds VDDB within 10 mV of AVDD at every rising edge at all 21 corners.\n"

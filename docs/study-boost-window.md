@@ -314,8 +314,9 @@ Worst tpd 603 ps at fs_0v9_125 (1 of 21 corners over 600 ps); highest VDDB 1.538
 ## Verdict
 
 Reset order: VDDB ends within 10 mV of AVDD at every rising edge at all 21 corners with rsto8, rsto10.
-rsto8 costs 455 fJ a comparison at tt, against 269 fJ for today's slice: most of it is the CK charge of its fast inverters.
-rsto10 costs 468 fJ a comparison at tt, against 269 fJ for today's slice: most of it is the CK charge of its fast inverters.
+today draws 269 fJ a comparison at tt, 203 fJ from AVDD and 66 fJ on CK.
+rsto8 draws 455 fJ a comparison at tt, 343 fJ from AVDD and 113 fJ on CK.
+rsto10 draws 468 fJ a comparison at tt, 355 fJ from AVDD and 113 fJ on CK.
 Limiter: no variant meets both tpd and boost_peak at all 21 corners on the schematic.
 plain60 misses tpd at 1 and boost_peak at 9 corners (worst 622 ps at fs_0v9_125, 1.727 V at sf_1v1_m40).
 clamp60 misses tpd at 2 and boost_peak at 4 corners (worst 738 ps at fs_0v9_125, 1.608 V at sf_1v1_m40).
