@@ -36,9 +36,9 @@ at a maximum step against 1 ps, both signs alike:
 
 Run: `signoff run -j 2 signoff/tbstal.toml` at commit 213089c, 2026-12-23, while the study ran on five
 to six more cores. The spec group, 84 runs of the extracted slice, took 5962 s of wall time on two
-cores, about 140 s of one core a run; drc, lvs and pex took under 30 s; the faults check stopped because
-spec:tpd fails on the clean slice. It ended SIGNOFF OPEN. CI runs the same on all cores and prints its
-wall time (tests/run).
+cores, about 140 s of one core a run; drc, lvs and pex took under 30 s; the faults check re-ran spec:tpd
+with the planted fault in 1163 s, then could not judge it because spec:tpd fails on the clean slice too.
+It ended SIGNOFF OPEN. CI runs the same on all cores and prints its wall time (tests/run).
 
 ## Recount
 
@@ -48,15 +48,13 @@ Runs of the extracted slice at about 130 s each (the loaded machine's 107 to 171
 |---|---|---|
 | tpd: 21 corners x 3 input common modes (the row at 0.8 V and the stretch row tpd_vcm_range at 0.7 and 0.9 V) | 63 | 137 |
 | boost: 21 corners | 21 | 46 |
-| the fault reset_pmos_042, re-running spec:tpd once it can be judged | 63 | 137 |
-| this step, all | 147 | 320: 40 min on 8 cores |
+| the fault reset_pmos_042, re-running the row spec:tpd at its 21 corners (the sign-off runs it even while spec:tpd fails on the clean slice) | 21 | 46 |
+| this step, all | 105 | 229: 29 min on 8 cores |
 | the plan's later benches: vstep (21 corners x 3 codes x 3 supply levels, a continuous search each: 189), cal (60 samples x about 5 searches: 300), noise (2 x 900 cycles at tt, about 38 runs' worth), kickback (21) and energy (1) | about 550 | about 1200 |
-| the plan's other faults: two more tpd faults (63 runs each) and one calibration fault (40 samples x about 2 searches) | about 210 | about 450 |
-| the whole plan at these counts | about 900 | about 1970: 4.1 h on 8 cores |
+| the plan's other faults: two more tpd faults (21 runs each) and one calibration fault (40 samples x about 2 searches) | about 120 | about 260 |
+| the whole plan at these counts | about 780 | about 1690: 3.5 h on 8 cores |
 
-Without the fault's re-run, which the sign-off makes only once spec:tpd passes on the clean slice, this
-step's sign-off is 84 runs, about 180 core-minutes or 23 minutes on 8 cores. The whole plan at these
-counts is far over the CI budget of 45 minutes on 8 cores. The levers: one transient that walks vstep's
-codes and supply steps in turn, the way the tpd bench walks its searches; the calibration search as one
+The whole plan at these counts is far over the CI budget of 45 minutes on 8 cores. The levers: one
+transient that walks vstep's codes and supply steps in turn, the way the tpd bench walks its searches; the calibration search as one
 transient a sample, its code set by bench elements from the decisions; tpd_vcm_range on the schematic
 until the extracted rows pass; fewer extracted resistors where a net's resistance does not matter.
