@@ -24,10 +24,6 @@ namespace eval ::hodal::study {
     variable lever_hold 1.40
     variable decks {tpd benches/tpd.sp boost benches/boost.sp energy lib/hodal/study/energy.sp}
 
-    # MIM model of the kit: capacitance per area and side growth at the three capacitor corners
-    # (sw_cap_mim_ca and sw_cap_mim_dw of the kit's continuous models).
-    variable mim {low {1.78e-15 0.055} nom {2.00e-15 0.150} high {2.23e-15 0.245}}
-
     # Latch levers: name, what, sizes edits, probes
     variable levers {
         {base     "today's latch"                               {} {}}
@@ -39,13 +35,6 @@ namespace eval ::hodal::study {
         {l34p18   "latch nMOS L 0.18 um"                        {M3 l 0.18 M4 l 0.18} {}}
         {l56p50   "latch pMOS L 0.50 um"                        {M5 l 0.50 M6 l 0.50} {}}
     }
-}
-
-# A MIM's capacitance in fF by the kit's formula: ca (w + dw) (l + dw).
-proc ::hodal::study::mim_ff {w l corner} {
-    variable mim
-    lassign [dict get $mim $corner] ca dw
-    expr {$ca * ($w + $dw) * ($l + $dw) * 1e15}
 }
 
 proc ::hodal::study::variant_sizes {base edits} {
@@ -286,7 +275,8 @@ proc ::hodal::study::main {argv} {
             }
             close $pipe
         }
-        ::hodal::sizes::write_atomic $root/run.txt "[run_stamp]\n"
+        # the stamp names the commit of the last runs made, not of a pass that found all up to date
+        if {[llength $cmds] || ![file exists $root/run.txt]} { ::hodal::sizes::write_atomic $root/run.txt "[run_stamp]\n" }
     }
     if {![file readable $root/run.txt]} { ::hodal::sizes::fail "$root/run.txt: no earlier run to report on" }
     ::hodal::sizes::write_atomic $out [report [collect $root $all] $all [string trim [slurp $root/run.txt]]]

@@ -197,10 +197,7 @@ test figures-not-printed {asking for a figure not printed fails} {
     lindex [err {::hodal::figures::worst {a {1}} b max}] 0
 } HODAL
 
-# --- the study's hand formula of a MIM, its verdict and its probes ---
-test mim-hand-formula {a 5 um square MIM at nominal: 2 fF/um2 x 5.15 x 5.15 = 53.0 fF} {
-    format %.1f [::hodal::study::mim_ff 5 5 nom]
-} 53.0
+# --- the study's verdict and its probes ---
 proc corner_row {tpd peak} { dict create tpd [dict create tpd $tpd] boost [dict create vddb_peak_v $peak] }
 test verdict-edges {600 ps and 1.5 V meet both rows; 600.1 ps or 1.501 V at one corner do not} {
     set ok [dict create tt [corner_row 300 1.2] ss_0v9_m40 [corner_row 600 1.5]]
@@ -279,5 +276,20 @@ test rail-level {a variant's rail is the lower of AVDD and the regulated level, 
     list [::hodal::study::rail_level {} ss_1v1_m40] [::hodal::study::rail_level 0.90 ss_1v1_m40] \
         [::hodal::study::rail_level 0.95 ss_0v9_m40] [::hodal::study::rail_level 0.90 tt]
 } {1.1 0.9 0.9 0.9}
+
+test summary-edge-limit {VDDB 9.9 mV below its rail at one corner passes the edge rule, 10.1 mV does not; a rail sets the level} {
+    proc fake {edge_tt {rail {}}} {
+        set res [dict create]
+        foreach c $::hodal::study::corners {
+            set vdd [::hodal::study::rail_level $rail $c]
+            set e [expr {$c eq "tt" ? $edge_tt : $vdd}]
+            dict set res v tpd $c [dict create tpd 300 raw 300 edge $e settle 0 memory 0]
+            dict set res v boost $c [dict create vddb_peak_v 1.4 peak_cmp_v 1.4 peak_rst_v 1.3 winner_end_v 1.2 vddb_edge_v $e]
+        }
+        return $res
+    }
+    list [dict get [::hodal::study::summary [fake 0.9901] v] edge_misses] [dict get [::hodal::study::summary [fake 0.9899] v] edge_misses] \
+        [dict get [::hodal::study::summary [fake 0.8901 0.90] v 0.90] edge_misses] [dict get [::hodal::study::summary [fake 0.8899 0.90] v 0.90] edge_misses]
+} {0 1 0 1}
 
 cleanupTests

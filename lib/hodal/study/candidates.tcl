@@ -45,21 +45,14 @@ proc ::hodal::study::candidates::write {dir base edits} {
     }
 }
 
-proc ::hodal::study::candidates::slurp {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # A pin added to a leaf and to the leaf's instance in the slice.
 proc ::hodal::study::candidates::add_pin {cells leaf pin} {
     set path [file join $cells $leaf.spice]
-    set t [slurp $path]
+    set t [::hodal::study::slurp $path]
     if {![regsub -line "^(\\.subckt $leaf .*)\$" $t "\\1 $pin" t]} { ::hodal::sizes::fail "$path: no subckt $leaf" }
     ::hodal::sizes::write_atomic $path $t
     set path [file join $cells tbstal_slice.spice]
-    set t [slurp $path]
+    set t [::hodal::study::slurp $path]
     if {![regsub -line "^(x\\S+ .* $leaf)\$" $t "\\1" t]} { ::hodal::sizes::fail "$path: no instance of $leaf" }
     regsub -line "^(x\\S+ .*) ($leaf)\$" $t "\\1 $pin \\2" t
     ::hodal::sizes::write_atomic $path $t
@@ -68,7 +61,7 @@ proc ::hodal::study::candidates::add_pin {cells leaf pin} {
 # Devices moved from one net to another (drain, gate, source and body fields of each finger).
 proc ::hodal::study::candidates::rewire {path devices from to} {
     set out {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [::hodal::study::slurp $path] \n] {
         set name [lindex $line 0]
         regsub {_[0-9]+$} [string range $name 1 end] {} dev
         if {[string index $name 0] eq "X" && $dev in $devices} {
@@ -83,7 +76,7 @@ proc ::hodal::study::candidates::rewire {path devices from to} {
 # Lines put into the slice before its .ends, with the header that marks the netlist as a study variant.
 proc ::hodal::study::candidates::models {cells lines} {
     set path [file join $cells tbstal_slice.spice]
-    set t [slurp $path]
+    set t [::hodal::study::slurp $path]
     set body [join $lines \n]
     regsub -line {^(\.ends tbstal_slice)$} $t "[string map {\\ \\\\ & \\&} $body]\n\\1" t
     ::hodal::sizes::write_atomic $path "* STUDY VARIANT (limiter candidates): not a signed-off netlist\n$t"
