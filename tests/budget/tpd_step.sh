@@ -42,6 +42,7 @@ for s in 1p "${steps[@]}"; do
 done
 
 printf '%-12s %-6s %-5s %12s %12s %9s\n' corner tmax sign "tpd@tmax ps" "tpd@1p ps" "diff %"
+missing=0
 for s in "${steps[@]}"; do
     for c in "${corners[@]}"; do
         for i in 1 2; do
@@ -49,6 +50,8 @@ for s in "${steps[@]}"; do
             a=$(fig "$s" "$c" $i); r=$(fig 1p "$c" $i)
             d=$(awk -v a="$a" -v r="$r" 'BEGIN{ if (a == "" || r == "" || r == 0) print "n/a"; else printf "%+.2f", (a - r)/r*100 }')
             printf '%-12s %-6s %-5s %12s %12s %9s\n' "$c" "$s" "$sign" "${a:-none}" "${r:-none}" "$d"
+            [ -n "$a" ] && [ -n "$r" ] || missing=1
         done
     done
 done
+[ "$missing" -eq 0 ] || { echo "tpd_step: a run printed no tpd_measured_ps (see $w)"; exit 1; }
