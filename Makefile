@@ -8,7 +8,7 @@ endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views netlist layout test signoff clean study
+.PHONY: all views netlist layout test signoff clean study lut
 
 all: views
 	@$(TCLSH) lib/hodal/show.tcl design/tbstal.sizes docs/study-boost-window.md
@@ -35,6 +35,10 @@ test: views
 
 signoff:
 	@signoff run signoff/tbstal.toml
+
+# The device tables of spec/tbstal.spec at its corners into build/lut (tables up to date are kept).
+lut:
+	@bin/hodal lut -j $(or $(JOBS),4)
 
 clean:
 	rm -rf build
