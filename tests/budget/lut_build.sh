@@ -3,9 +3,10 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 export OMP_NUM_THREADS=1
-cores=$(nproc)
+cores=$(getconf _NPROCESSORS_ONLN)
 base=build/budget/lut
 rm -rf "$base"
+mkdir -p "$(dirname "$base")"
 for jobs in "$cores" 1; do
     out="$base/j$jobs"
     echo "lut_build: hodal lut -j $jobs into $out"

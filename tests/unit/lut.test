@@ -24,7 +24,7 @@ proc quiet {line} {}
 
 set spec [::hodal::spec::read [file join $root spec tbstal.spec]]
 set kit [file join $env(PDK_ROOT) sky130A libs.tech ngspice]
-set cores [exec nproc]
+set cores [exec getconf _NPROCESSORS_ONLN]
 
 # The tables at tt, as the tool builds them (kept when up to date).
 set out [file join $root build lut]
