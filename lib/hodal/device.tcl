@@ -121,8 +121,7 @@ proc ::hodal::device::in_slice {device corner l vbs q vgs vds where} {
 
 # A quantity at one of the table's lengths and any vbs inside the grid: bilinear in VGS and VDS within
 # each slice, then linear along vbs between the enclosing slices. Logarithmic quantities stay
-# logarithms until the end. L is not interpolated: the kit's models are binned in L, and between two
-# allowed lengths the current came out 3.8% off a direct operating point.
+# logarithms until the end. L is not interpolated, as the kit's models are binned in L.
 proc ::hodal::device::quantity {device corner q l vgs vds vbs} {
     variable logs
     set where "$device at $corner"

@@ -95,6 +95,10 @@ proc ::hodal::lut::models {kit device process mismatch} {
 
 proc ::hodal::lut::fmt {v} { format %.6g $v }
 
+# ngspice starts a second OpenMP thread whatever OMP_NUM_THREADS says, and eight parallel runs then
+# took eleven times as long each; the option keeps every run to one thread.
+proc ::hodal::lut::one_thread {} { return ".options num_threads=1\n" }
+
 # The instance line of one finger.
 proc ::hodal::lut::instance {name device w l} {
     variable diffusion
@@ -126,6 +130,7 @@ proc ::hodal::lut::slice_deck {spec corner device l vbs} {
 
     set deck "* hodal lut: $device at $corner, L $l um, vbs $vbs V\n"
     append deck $models
+    append deck [one_thread]
     append deck ".temp [dict get $c temp]\n"
     append deck [instance XM1 $device $fw $l] \n
     append deck "VD d 0 [fmt [expr {$s * $d0}]]\n"
@@ -160,6 +165,7 @@ proc ::hodal::lut::mismatch_deck {spec corner device w l} {
     lassign [models [dict get $spec kit] $device [dict get $c process] 1] models
     set deck "* hodal lut mismatch: $device at $corner, W $w um, L $l um\n"
     append deck $models
+    append deck [one_thread]
     append deck ".option seed=[dict get $mm seed]\n"
     append deck ".temp [dict get $c temp]\n"
     append deck "VD d 0 [fmt [expr {$s * [dict get $mm vds]}]]\n"

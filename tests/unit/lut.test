@@ -20,6 +20,8 @@ proc err {script} {
     return [list ok $msg]
 }
 proc near {a b tol} { expr {abs($a / $b - 1) <= $tol} }
+# each compared figure is printed, for the accuracy table of the tool's page
+proc show {what a b} { puts [format "compare %-34s table %-12.5g second %-12.5g %+.2f%%" $what $a $b [expr {100 * ($a / $b - 1)}]] }
 proc quiet {line} {}
 
 set spec [::hodal::spec::read [file join $root spec tbstal.spec]]
@@ -58,7 +60,7 @@ set points {
 set rload 1000.0
 proc direct_deck {} {
     global points kit spec rload
-    set deck "* second simulation of table points\n.lib \"[file join $kit sky130.lib.spice]\" tt\n.temp 27\n"
+    set deck "* second simulation of table points\n.lib \"[file join $kit sky130.lib.spice]\" tt\n[::hodal::lut::one_thread].temp 27\n"
     set ops {}
     foreach {name device l vgs vds vbs} $points {
         set s [::hodal::lut::sign $device]
@@ -104,6 +106,7 @@ test lut-grid-point {a grid point of each kind of device is within 1% of a direc
     foreach {name device l vgs vds vbs} [lrange $points 0 29] {
         set t [::hodal::device::at $device tt $l $vgs $vds $vbs]
         foreach {q s} {id id gm gm gds gds gmb gmbs vth vth} {
+            show "$name $q" [dict get $t $q] [op $name $device $s]
             if {![near [dict get $t $q] [op $name $device $s] 0.01]} { lappend bad "$name $q [dict get $t $q] [op $name $device $s]" }
         }
     }
@@ -115,6 +118,7 @@ test lut-between-points {a point between VGS, VDS and vbs grid points is within 
     foreach {name device l vgs vds vbs} [lrange $points 30 end] {
         set t [::hodal::device::at $device tt $l $vgs $vds $vbs]
         foreach q {id gm} {
+            show "$name $q" [dict get $t $q] [op $name $device $q]
             if {![near [dict get $t $q] [op $name $device $q] 0.03]} { lappend bad "$name $q [dict get $t $q] [op $name $device $q]" }
         }
     }
@@ -126,6 +130,7 @@ test lut-caps-ac {the table's cgg, cgd and cdd are within 2% of an AC analysis o
     foreach {n device l vgs vds} {n1 nfet_01v8 0.15 0.6 0.5 p1 pfet_01v8_lvt 0.35 0.7 0.5 n3 nfet_01v8 1.0 1.0 1.0} {
         set t [::hodal::device::at $device tt $l $vgs $vds 0]
         foreach {q key} [list cgg ac_vg_ig_$n cgd ac_vd_ig_$n cdd ac_vd_id_$n] {
+            show "$n $q (AC)" [dict get $t $q] [second $key]
             if {[dict get $t $q] <= 0 || ![near [dict get $t $q] [second $key] 0.02]} { lappend bad "$n $q [dict get $t $q] [second $key]" }
         }
     }
@@ -142,6 +147,7 @@ test lut-noise-second {the thermal density agrees within 3% with the output nois
         set b [expr {2 * acos(-1) * 1e10 * $rload * [dict get $t cdd]}]
         set vn [second noise_$n]
         set estimate [expr {$vn * $vn * ($a * $a + $b * $b) / ($rload * $rload)}]
+        show "$n sid (loaded finger)" $sid $estimate
         if {![near $sid $estimate 0.03]} { lappend bad "$n $sid $estimate" }
     }
     set bad
@@ -159,6 +165,7 @@ test lut-mismatch-hand {sigma of vth at W 8 L 1 is within 30% of the kit's vth0 
     foreach device {nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
         set hand [expr {1000 * [slope $device] / sqrt(8 * 1.0)}]
         set t [dict get [::hodal::device::mismatch $device tt 8 1.0] sigma_vth_mv]
+        show "$device sigma_vth W 8 L 1 (hand)" $t $hand
         if {![near $t $hand 0.30]} { lappend bad "$device $t $hand" }
     }
     set bad

@@ -8,14 +8,16 @@ small flash converter at 1.0 V, with the comparators beside the channel's digita
 The project holds the first central cells: a hand-sized TB-STAL slice (the sizes the tool will write
 later, in the same form), its netlists, its Magic Tcl layout, the tpd and boost benches, which judge
 every decision at the steady state of the boost, the steady-state boost study, and the sign-off
-configuration. docs/design.md explains the slice, its ports, conditions and figures. The sizing tool
-itself (`hodal size`) is a later step; every part not built yet is a row of the open-item list,
-`signoff/pending`.
+configuration. It also holds the sizing tool's core: the `hodal` command reads its spec file, builds
+gm/ID, capacitance, noise and mismatch tables from ngspice runs of the kit's models, and answers device
+look-ups from them. docs/design.md explains the slice, its ports, conditions and figures, and
+docs/tool.md the tool, its spec file and its tables. The sizing search (`hodal size`) is a later step;
+every part not built yet is a row of the open-item list, `signoff/pending`.
 
 ## Tools it needs
 
-- ngspice 45 (one thread a run), Magic 8.3, netgen, KLayout, tclsh 8.6 with tcllib, GNU make, and the
-  SKY130 process kit (sky130A) under `$PDK_ROOT`.
+- ngspice 45 (one thread a run), Magic 8.3, netgen, KLayout, tclsh 8.6 with tcllib, python3 (3.11 or
+  later, for reading the locked limits), GNU make, and the SKY130 process kit (sky130A) under `$PDK_ROOT`.
 - `signoff`, the sign-off command of this machine: it runs DRC (Magic and the kit's KLayout deck), LVS
   (Magic and netgen), R+C extraction, the benches over the 21 corners on the extracted netlist, the planted
   faults and the lock. HODAL does not wrap or replace it. Only a sign-off run whose last line is
@@ -33,7 +35,10 @@ Also: `make views` (netlists and layout from the sizes file, without re-sizing),
 layout into build/layout), `make signoff` (the sign-off run alone), `make study` (the steady-state study:
 builds the layout and the extracted slice, runs the study's variants on `JOBS` cores, default 4, and
 rewrites docs/study-boost-window.md; runs whose netlists, deck and configuration have not changed are
-kept).
+kept), `make lut` (the device tables of spec/tbstal.spec into build/lut on `JOBS` runs).
+
+The tool's own command is `bin/hodal` (`bin/hodal help`): `hodal lut` builds the tables, `hodal query`
+looks up a device at a bias, the VGS and width for a gm/ID and a current, or its mismatch.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints each sign-off run's wall time, prints the
 open items (`signoff/pending`) and closes with `N passed, N failed`.
@@ -42,14 +47,16 @@ open items (`signoff/pending`) and closes with `N passed, N failed`.
 
 | path | what |
 |---|---|
+| bin/hodal | the sizing tool's command |
+| spec/tbstal.spec | the tool's input: conditions, corners, targets with design margin, device choices, table grids |
 | design/tbstal.sizes | the slice's sizes, a Tcl dict read as data |
-| lib/hodal/ | sizes reader, netlist writer, figures reader, the TB-STAL topology, the steady-state study and its variants |
+| lib/hodal/ | spec reader, ngspice runner, device tables and look-ups, sizes reader, netlist writer, figures reader, the TB-STAL topology, the steady-state study and its variants |
 | cells/ | netlists written from the sizes file (generated; `make views`) |
 | layout/ | Magic Tcl: rules, drawing procedures, one script a leaf cell, the slice tiler |
 | benches/ | ngspice decks: tpd, boost |
 | signoff/ | the sign-off configuration, the locked limits (copies of the lock, never edited) and the open-item list |
 | tests/ | unit tests, layout tests, bench tests on a behavioural stand-in, planted faults, the test runner |
-| docs/ | the slice's design and figures, the steady-state study, the budget, the review table |
+| docs/ | the slice's design and figures, the tool and its tables, the steady-state study, the budget, the review table |
 
 ## Specification
 
