@@ -27,6 +27,8 @@
 .csparam nsearch = {nsearch}
 .csparam nlevel = {nlevel}
 .csparam tmax = 10p
+* One thread a run: ngspice starts a second OpenMP thread whatever OMP_NUM_THREADS says.
+.options num_threads=1
 
 * DUT and its supplies
 VAVDD AVDD 0 {vdd}

@@ -27,6 +27,8 @@
 .csparam njudge = {njudge}
 .csparam vspan = {vspan}
 .csparam tmax = 10p         $ maximum time step, measured against 1 ps by tests/budget/tpd_step.sh
+* One thread a run: ngspice starts a second OpenMP thread whatever OMP_NUM_THREADS says.
+.options num_threads=1
 .csparam settle_max = 5m    $ largest change of VDDB between two edges for a judged decision
 
 * DUT and its supplies
