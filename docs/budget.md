@@ -32,6 +32,30 @@ at a maximum step against 1 ps, both signs alike:
 
 10 ps is within 2% at both corners, so both benches step at most 10 ps.
 
+## One thread a run
+
+ngspice on this machine starts a second OpenMP thread whatever OMP_NUM_THREADS says: one run showed two
+threads at 100% each, and eight runs of the same table deck at once took 11.3 to 11.7 s each against
+0.35 s alone. Every deck now sets `.options num_threads=1`. The tpd bench at tt on the schematic
+then took 8.5 s (`signoff sim -j 1 signoff/tbstal.toml tpd --corner tt --schematic --at vcm=0.8` at
+commit 49cb9bf, 2026-12-23, with one more run beside it), against 22 to 35 s in the table above, and
+printed the same 293.61 ps. The sign-off's and the study's times above were taken with two threads a
+run.
+
+## Tables
+
+Run: `bash tests/budget/lut_build.sh` at commit ed80024, 2026-12-23, on the idle 8-core machine. It
+builds every table of spec/tbstal.spec (3 devices at tt, ss_0v9_m40 and ff_1v1_125: 153 slice runs and
+225 mismatch runs) into empty folders, first on all cores, then on one.
+
+| runs at once | wall time |
+|---|---|
+| 8 | 33.6 s |
+| 1 | 139.8 s |
+
+Both builds hold the same bytes. The tables' budget is 5 minutes on one core. The unit tests build the
+tt tables, a third of these runs, on all cores when build/lut does not hold them.
+
 ## The sign-off run of this step
 
 Run: `signoff run -j 2 signoff/tbstal.toml` at commit 213089c, 2026-12-23, while the study ran on five

@@ -111,4 +111,18 @@ By sense, gm/ID is above 20 /V 250 mV below the threshold and below 10 /V at VGS
 kinds, forward body bias lowers vth and raises the current, and a higher gm/ID asks for a lower VGS and
 a wider device.
 
-ACCURACY_RUN
+Run: `tclsh tests/unit/lut.test` at commit 49cb9bf, 2026-12-23 (59 of 59 cases passed). The grid
+points, the capacitances and the noise density agree with the second simulation within 0.02%, 0.02% and
+0.41%:
+
+| check | largest deviation |
+|---|---|
+| grid points (id, gm, gds, gmb, vth) | under 0.01% |
+| between grid points (id, gm) | -0.35% id and -0.44% gm (pfet_01v8_lvt at VGS 0.6375 V, VDS 0.325 V) |
+| cgg, cgd, cdd against AC | -0.02% (cdd of nfet_01v8 at L 1.0) |
+| sid against the loaded finger | -0.41% (nfet_01v8 at L 1.0) |
+| sigma of vth against the kit's coefficient | +11.9% nfet_01v8, +0.1% nfet_01v8_lvt, +26.3% pfet_01v8_lvt |
+
+The mismatch check is loose because 40 samples leave about 11% sampling error on a sigma and the kit
+varies more than vth0 per instance. The pfet_01v8_lvt figure sits 3.7 points inside its bound; as every
+point of the table shares the seed, the whole pfet_01v8_lvt table likely reads high by a similar share.
