@@ -39,8 +39,10 @@ threads at 100% each, and eight runs of the same table deck at once took 11.3 to
 0.35 s alone. Every deck now sets `.options num_threads=1`. The tpd bench at tt on the schematic
 then took 8.5 s (`signoff sim -j 1 signoff/tbstal.toml tpd --corner tt --schematic --at vcm=0.8` at
 commit 49cb9bf, 2026-12-23, with one more run beside it), against 22 to 35 s in the table above, and
-printed the same 293.61 ps. The sign-off's and the study's times above were taken with two threads a
-run.
+printed the same 293.61 ps. The sign-off's and the study's times above and the recount below were taken
+with two threads a run. Clean-clone CI at commit 4592908, 2026-12-23, the first with one thread a run:
+make test 615 s, of which the sign-off run 524 s (1558 s at the step before), with the same tpd and
+boost_peak figures at every corner.
 
 ## Tables
 
