@@ -175,10 +175,14 @@ proc ::hodal::device::crossing {values target} {
     return -1
 }
 
+proc ::hodal::device::gmid {device corner l vgs vds vbs} {
+    expr {[quantity $device $corner gm $l $vgs $vds $vbs] / [quantity $device $corner id $l $vgs $vds $vbs]}
+}
+
 proc ::hodal::device::gmid_error {vgs} {
     variable goal
     lassign $goal device corner l vds vbs target
-    expr {[dict get [at $device $corner $l $vgs $vds $vbs] gmid] - $target}
+    expr {[gmid $device $corner $l $vgs $vds $vbs] - $target}
 }
 
 # The VGS at which the device has gm/ID TARGET (1/V).
@@ -188,7 +192,7 @@ proc ::hodal::device::vgs_for_gmid {device corner l target vds {vbs 0}} {
     if {![string is double -strict $target] || $target <= 0} { fail "device: $where: gm/ID '$target' is not a positive number" }
     set m [manifest $device $corner]
     set vgs_grid [lindex [dict get [slice $device $corner [lindex [dict get $m l] 0] [lindex [dict get $m vbs] 0]] id] 1]
-    set values [lmap v $vgs_grid { dict get [at $device $corner $l $v $vds $vbs] gmid }]
+    set values [lmap v $vgs_grid { gmid $device $corner $l $v $vds $vbs }]
     set k [crossing $values $target]
     if {$k < 0} {
         set hi [::tcl::mathfunc::max {*}$values]

@@ -19,12 +19,8 @@ namespace eval ::hodal::lut {
     variable diffusion 0.29
     # Frequency of the noise analysis; the channel's thermal part is read, which does not depend on it.
     variable noise_hz 1e9
-    variable quantities {id gm gds gmb cgg cgd cdd vth}
-    variable logs {id gm gds sid}
     variable models_read
     variable hashes
-    variable slices
-    variable loaded
 }
 
 proc ::hodal::lut::fail {msg} {
@@ -89,6 +85,17 @@ proc ::hodal::lut::models {kit device process mismatch} {
         }
     }
     if {$n == 0} { fail "lut: $corner: no models of '$device'" }
+
+    # the files those include, for the key
+    for {set k 0} {$k < [llength $files]} {incr k} {
+        set f [lindex $files $k]
+        foreach line [split [slurp $f] \n] {
+            if {[regexp {^\.include\s+"([^"]+)"} $line -> rel]} {
+                set abs [file normalize [file join [file dirname $f] $rel]]
+                if {$abs ni $files} { lappend files $abs }
+            }
+        }
+    }
     set models_read($id) [list $text $files]
     return $models_read($id)
 }
@@ -140,7 +147,7 @@ proc ::hodal::lut::slice_deck {spec corner device l vbs} {
     append deck ".control\n"
     append deck "set wr_singlescale\nset wr_vecnames\n"
     append deck "save v(g) v(d) [join $vecs]\n"
-    append deck "dc VG 0 [fmt [expr {$s * $g1}]] [fmt [expr {$s * $gs}]] VD [fmt [expr {$s * $d0}]] [fmt [expr {$s * $d1}]] [fmt [expr {$s * $ds}]]\n"
+    append deck "dc VG [fmt [expr {$s * $g0}]] [fmt [expr {$s * $g1}]] [fmt [expr {$s * $gs}]] VD [fmt [expr {$s * $d0}]] [fmt [expr {$s * $d1}]] [fmt [expr {$s * $ds}]]\n"
     append deck "wrdata dc.txt v(g) v(d) [join $vecs]\n"
     append deck "destroy all\ndelete all\n"
     # noise: the drain current's thermal part through VD, read at 1 Ohm

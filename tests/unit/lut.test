@@ -264,6 +264,20 @@ foreach {name script message} {
     } -result {HODAL found}
 }
 
+test lut-edge-inside {look-ups on the grid's edges are answered} -body {
+    list [string is double [dict get [::hodal::device::at nfet_01v8 tt 0.15 1.8 0.05 0.4] id]] \
+        [string is double [dict get [::hodal::device::at nfet_01v8 tt 0.15 0 1.8 -0.2] id]]
+} -result {1 1}
+
+test lut-edge-past {look-ups just past the grid's edges fail} -body {
+    lmap script {
+        {::hodal::device::at nfet_01v8 tt 0.15 1.8001 0.5}
+        {::hodal::device::at nfet_01v8 tt 0.15 0.6 0.0499}
+        {::hodal::device::at nfet_01v8 tt 0.15 0.6 0.5 0.4001}
+        {::hodal::device::at nfet_01v8 tt 0.15 -0.0001 0.5}
+    } { lindex [err $script] 0 }
+} -result {HODAL HODAL HODAL HODAL}
+
 # --- the same spec and grid give the same bytes; the cache ---
 proc files_of {dir} {
     set d {}
