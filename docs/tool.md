@@ -2,8 +2,8 @@
 
 `hodal` is the command of the sizing tool. Today it reads its spec file, builds device tables from
 ngspice runs of the kit's models and answers look-ups from them. The sizing search, the netlist writer
-and the predictions come next and will use these look-ups; until then the slice's sizes in
-design/tbstal.sizes are chosen by hand.
+and the predictions come next and will use these look-ups; until then design/tbstal.sizes is not the
+tool's output.
 
 ## Commands
 
