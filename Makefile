@@ -20,8 +20,8 @@ netlist:
 
 LAYOUT_CELLS := inpair tail latch reset bstdrv cb tbstal_slice
 
-# The leaves and the slice from design/tbstal.sizes (or $HODAL_SIZES) into build/layout/CELL.mag (log in
-# build/layout/slice.log); old cells go first, so a failed run leaves none that disagree with the sizes.
+# The cells of design/tbstal.sizes (or $HODAL_SIZES). Old cells go first, so that a failed run leaves
+# none that disagree with the sizes.
 layout:
 	@mkdir -p build/layout
 	@cd build/layout && rm -f $(addsuffix .mag,$(LAYOUT_CELLS)) && \
@@ -36,14 +36,14 @@ test: views
 signoff:
 	@signoff run signoff/tbstal.toml
 
-# The device tables of spec/tbstal.spec at its corners into build/lut (tables up to date are kept).
+# Tables that are up to date are kept.
 lut:
 	@bin/hodal lut -j $(or $(JOBS),4)
 
 clean:
 	rm -rf build
 
-# The steady-state study into docs/study-boost-window.md; its ratio runs need the extracted slice.
+# The study's ratio runs need the extracted slice.
 study: netlist layout
 	@signoff extract signoff/tbstal.toml tbstal_slice > build/extract.out 2>&1 || { echo "study: signoff extract failed (build/extract.out)" >&2; exit 1; }
 	@$(TCLSH) lib/hodal/study_boost.tcl -j $(or $(JOBS),4) docs/study-boost-window.md

@@ -1,14 +1,4 @@
-# The TB-STAL slice `tbstal_slice` (architecture, sections 3.1 and 6): computes one floorplan from the
-# sizes file (layout/lib.tcl, `plan`), draws every leaf from it with its leaf script, places every leaf
-# at the origin so that they interleave (the latch over the pair's drains, the reset pMOS beside the
-# latch, the VDDB devices in one n-well, the boost driver and CB beside them), and adds the slice's
-# short joints between the leaves. Ports are labelled in the order INP INN CK VCALP VCALN OUTP OUTN
-# AVDD AVSS; AOP, AON, VDDB and BST are labelled too, for benches that probe them after extraction.
-# AVSS is the only net that taps the substrate: the p-well islands of the pair sit in the deep n-well.
-# Writes LEAF.mag and tbstal_slice.mag into the current folder (make layout: build/layout).
-#     magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/slice.tcl
-# The sizes file is $HODAL_SIZES, or design/tbstal.sizes.
-
+# The slice `tbstal_slice`: its leaves stacked edge to edge, the shared nets on trunks at either side.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 foreach leaf {inpair tail latch reset bstdrv cb} {
@@ -16,12 +6,17 @@ foreach leaf {inpair tail latch reset bstdrv cb} {
 }
 
 namespace eval ::hodal::layout::slice {
-    variable order {inpair tail latch reset bstdrv cb}
+    variable order {tail inpair latch reset bstdrv cb}
+    # trunk nets from the leaves outwards; VDDB is innermost on the left because cb brings it on metal4
+    variable left {VDDB VDDR AVSS VCALP}
+    variable right {BST CKB CK AVDD VCALN}
     variable probes {AOP AON VDDB BST}
 }
 
 proc ::hodal::layout::slice::draw {sizes} {
     variable order
+    variable left
+    variable right
     variable probes
     set L ::hodal::layout
     set s $::hodal::topo::tbstal::slice
@@ -34,23 +29,94 @@ proc ::hodal::layout::slice::draw {sizes} {
         if {$lports ne $nets} { ${L}::fail "topology: instance $iname of $cell joins $nets, not its ports $lports" }
         dict set inst $cell $iname
     }
-    set P [${L}::plan $sizes]
-    set bb {}
+
+    # leaves bottom to top, each drawn to meet the top edge of the one below
+    set below {}
+    set y 0
+    set placed {}
     foreach leaf $order {
         if {![dict exists $inst $leaf]} { ${L}::fail "topology: no instance of leaf $leaf in $top" }
-        set bb [${L}::union $bb [::hodal::layout::leaf::$leaf $sizes $P]]
+        set d [::hodal::layout::leaf::$leaf $sizes $below]
         save $leaf
+        set dy [expr {$y - [lindex [dict get $d box] 1]}]
+        dict set placed $leaf [dict create dy $dy box [${L}::shift [dict get $d box] 0 $dy] ports [dict get $d ports]]
+        set below [${L}::edge $d top]
+        set y [expr {[lindex [dict get $d box] 3] + $dy}]
     }
+
+    # no two leaf boxes overlap
+    set names [dict keys $placed]
+    foreach a $names {
+        foreach b $names {
+            if {[string compare $a $b] >= 0} continue
+            lassign [dict get $placed $a box] a0 b0 a1 b1
+            lassign [dict get $placed $b box] x0 y0 x1 y1
+            if {$a0 < $x1 && $x0 < $a1 && $b0 < $y1 && $y0 < $b1} { ${L}::fail "slice: the boxes of $a and $b overlap" }
+        }
+    }
+
     ${L}::newcell $top
     foreach leaf $order {
-        ${L}::box_to [list 0 0 0 0]
-        getcell $leaf child 0 0 parent 0 0
+        set dy [dict get $placed $leaf dy]
+        ${L}::box_to [list 0 $dy 0 $dy]
+        getcell $leaf child 0 0 parent 0 [${L}::U $dy]
         identify [dict get $inst $leaf]
     }
-    ${L}::put [dict get $P joints]
-    foreach j [dict get $P joints] { set bb [${L}::union $bb [lindex $j 1]] }
-    # labels: the ports in their order, then the probed inner nets, each on a pad of its net
-    set labels [dict get $P labels]
+
+    # side ports of the leaves, in the slice's coordinates
+    set sides {}
+    dict for {leaf p} $placed {
+        foreach q [dict get $p ports] {
+            lassign $q net side layer r
+            if {$side ni {left right}} continue
+            dict lappend sides $net [list $leaf $side $layer [${L}::shift $r 0 [dict get $p dy]]]
+        }
+    }
+    set bb {}
+    dict for {leaf p} $placed { set bb [${L}::union $bb [dict get $p box]] }
+    lassign $bb sx0 sy0 sx1 sy1
+
+    # trunks on metal4 and the stubs that reach them
+    set tw [${L}::I 0.50]
+    set tp [${L}::I 1.10]
+    set clear [${L}::I 1.00]
+    set m3a [${L}::area_side m3.area]
+    set labels {}
+    foreach {side nets} [list left $left right $right] {
+        set i 0
+        foreach net $nets {
+            if {![dict exists $sides $net]} { ${L}::fail "slice: no leaf brings $net to a side" }
+            set xc [expr {$side eq "left" ? $sx0 - $clear - $i * $tp - $tw / 2 : $sx1 + $clear + $i * $tp + $tw / 2}]
+            incr i
+            set ys {}
+            foreach q [dict get $sides $net] {
+                lassign $q leaf s layer r
+                if {$s ne $side} { ${L}::fail "slice: $leaf brings $net to its $s side, but its trunk is at the $side" }
+                lappend ys [${L}::cy $r]
+                set far [expr {$side eq "left" ? $xc - $tw / 2 : $xc + $tw / 2}]
+                set near [expr {$side eq "left" ? [lindex $r 0] : [lindex $r 2]}]
+                set stub [list [${L}::min $far $near] [lindex $r 1] [${L}::max $far $near] [lindex $r 3]]
+                ${L}::put [list [list $layer $stub]]
+                if {$layer eq "metal3"} {
+                    ${L}::put [${L}::via3 $xc [${L}::cy $r]]
+                } elseif {$layer ne "metal4"} {
+                    ${L}::fail "slice: $leaf brings $net on $layer, not metal3 or metal4"
+                }
+            }
+            set trunk [list [expr {$xc - $tw / 2}] [expr {[${L}::min {*}$ys] - $m3a / 2}] [expr {$xc + $tw / 2}] [expr {[${L}::max {*}$ys] + $m3a / 2}]]
+            ${L}::put [list [list metal4 $trunk]]
+            dict set labels $net [list metal4 $trunk]
+            set bb [${L}::union $bb $trunk]
+        }
+    }
+
+    # labels on the leaves' own ports for the nets without a trunk
+    foreach {net leaf side} {INP inpair left INN inpair right OUTP latch top OUTN latch top AOP latch top AON latch top} {
+        foreach q [dict get $placed $leaf ports] {
+            lassign $q n s layer r
+            if {$n eq $net && $s eq $side} { dict set labels $net [list $layer [${L}::shift $r 0 [dict get $placed $leaf dy]]] }
+        }
+    }
     set i 0
     foreach net [concat $ports $probes] {
         incr i

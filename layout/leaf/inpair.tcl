@@ -1,15 +1,85 @@
-# Leaf `inpair`: the input pair M1, M2 (nfet_01v8) in one deep n-well, each device on its own p-well
-# island (architecture, section 6): M1's island tapped to VCALP at its outer end, M2's to VCALN, the
-# islands split by an n-well strip that joins the n-well ring on AVDD over the deep n-well's edge
-# (nwell.5a), tapped to AVDD in the ring's sides. M1 is M2's mirror image about the slice's axis; both
-# source buses face the tail below and form one TAIL bus, both drain buses face the latch above.
-# Run on its own: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/leaf/inpair.tcl
+# Leaf `inpair`: M1 and M2 on their own p-well islands in one deep n-well, sources down, drains up.
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
 
-# Draw the leaf from the floorplan P (computed from the sizes when not given).
-proc ::hodal::layout::leaf::inpair {sizes {P ""}} {
-    if {$P eq ""} { set P [::hodal::layout::plan $sizes] }
-    ::hodal::layout::plan_leaf $P inpair
+proc ::hodal::layout::leaf::inpair {sizes {below {}}} {
+    set L ::hodal::layout
+    ${L}::begin inpair
+    set ndn  [${L}::R ndiff.nwell.sp]
+    set pnw  [${L}::R psd.nwell.sp]
+    set enc  [${L}::max [${L}::R nwell.pdiff.enc] [${L}::R nwell.nsd.enc]]
+    set din  [${L}::R nwell.dnwell.in]
+    set dout [${L}::R nwell.dnwell.out]
+    set nww  [${L}::R nwell.w]
+    set dsp  [${L}::R diff.sp]
+    set tapH [expr {[${L}::R licon.w] + 2 * [${L}::R tap.licon.enc]}]
+
+    # M2 right of the axis with its gate contact outside, M1 its mirror image
+    set xa [expr {$nww / 2 + $ndn}]
+    lassign [${L}::mirrored [${L}::mkrow $sizes inpair M2] [${L}::mkrow $sizes inpair M1] 0 0 $xa 0] M2 M1
+    ${L}::addrow $M1
+    ${L}::addrow $M2
+    set W [${L}::height [${L}::D $M2]]
+
+    # island taps at the outer ends
+    set ty0 [expr {($W - $tapH) / 2}]
+    set tx0 [expr {[lindex [${L}::B $M2] 2] + $dsp}]
+    set tN [${L}::tap_at psd VCALN $tx0 $ty0]
+    set tP [${L}::tap_at psd VCALP [expr {-$tx0 - $tapH}] $ty0]
+    ${L}::adds [dict get $tN shapes]
+    ${L}::adds [dict get $tP shapes]
+
+    # deep n-well, its n-well ring on AVDD, and the strip that splits the islands
+    set ix1 [expr {$tx0 + $tapH + $pnw}]
+    set iy0 [expr {-$ndn}]
+    set iy1 [expr {$W + $ndn}]
+    set dn [list [expr {-$ix1 - $din}] [expr {$iy0 - $din}] [expr {$ix1 + $din}] [expr {$iy1 + $din}]]
+    if {[${L}::height $dn] < [${L}::R dnwell.w]} {
+        lset dn 3 [expr {[lindex $dn 1] + [${L}::R dnwell.w]}]
+        set iy1 [expr {[lindex $dn 3] - $din}]
+    }
+    ${L}::add dnwell $dn
+    lassign [${L}::grow $dn $dout] rx0 ry0 rx1 ry1
+    foreach r [list [list $rx0 $ry0 $rx1 $iy0] [list $rx0 $iy1 $rx1 $ry1] [list $rx0 $iy0 [expr {-$ix1}] $iy1] \
+                    [list $ix1 $iy0 $rx1 $iy1] [list [expr {-$nww / 2}] $iy0 [expr {$nww / 2}] $iy1]] {
+        ${L}::add nwell $r
+    }
+
+    # AVDD taps in the ring's upper corners
+    set ay [expr {$iy1 + $enc}]
+    set aR [${L}::tap_at nsd AVDD [expr {$ix1 + $enc}] $ay]
+    set aL [${L}::tap_at nsd AVDD [expr {-$ix1 - $enc - $tapH}] $ay]
+    ${L}::adds [dict get $aR shapes]
+    ${L}::adds [dict get $aL shapes]
+
+    # TAIL: both source buses joined across the axis, one strap down to the tail
+    set s1 [${L}::T $M1 s]
+    set s2 [${L}::T $M2 s]
+    ${L}::add metal1 [list [lindex $s1 2] [lindex $s1 1] [lindex $s2 0] [lindex $s1 3]]
+    set half [${L}::I 1.0]
+    if {[llength $below]} {
+        lassign [${L}::span $below TAIL metal1 inpair] b0 b1
+        set half [${L}::min $half [expr {-$b0}] $b1]
+    }
+    ${L}::leafport TAIL bottom metal1 [list [expr {-$half}] $ry0 $half [lindex $s2 3]]
+
+    # AOP, AON: a strap up from each drain bus at its inner end
+    set sw [${L}::I 0.50]
+    set d2 [${L}::T $M2 d]
+    ${L}::leafport AOP top metal1 [list [lindex $d2 0] [lindex $d2 1] [expr {[lindex $d2 0] + $sw}] $ry1]
+    ${L}::leafport AON top metal1 [${L}::mirror [list [lindex $d2 0] [lindex $d2 1] [expr {[lindex $d2 0] + $sw}] $ry1]]
+
+    # side ports: gates, island taps, AVDD
+    set g2 [${L}::T $M2 g]
+    set g1 [${L}::T $M1 g]
+    ${L}::side_port INN right [${L}::cx $g2] [${L}::gate_y $M2]
+    ${L}::side_port INP left [${L}::cx $g1] [${L}::gate_y $M1]
+    set m [${L}::T $tN m]
+    ${L}::side_port VCALN right [${L}::cx $m] [${L}::cy $m]
+    set m [${L}::T $tP m]
+    ${L}::side_port VCALP left [${L}::cx $m] [${L}::cy $m]
+    set m [${L}::T $aR m]
+    ${L}::side_port AVDD right [${L}::cx $m] [${L}::cy $m]
+    ${L}::finish {0 0 0 0}
 }
 
 if {[::hodal::layout::is_main [info script]]} {

@@ -1,13 +1,30 @@
-# Leaf `tail`: the clocked tail MT (nfet_01v8_lvt) in the AVSS substrate right under the pair, outside
-# the deep n-well (architecture, section 6; review finding DR9): its drain bus (TAIL) faces the pair's
-# source bus, its AVSS tap shares the source bus.
-# Run on its own: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/leaf/tail.tcl
+# Leaf `tail`: MT in the AVSS substrate under the pair, its drain bus TAIL along the top edge.
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
 
-# Draw the leaf from the floorplan P (computed from the sizes when not given).
-proc ::hodal::layout::leaf::tail {sizes {P ""}} {
-    if {$P eq ""} { set P [::hodal::layout::plan $sizes] }
-    ::hodal::layout::plan_leaf $P tail
+proc ::hodal::layout::leaf::tail {sizes {below {}}} {
+    set L ::hodal::layout
+    ${L}::begin tail
+    set tapH [expr {[${L}::R licon.w] + 2 * [${L}::R tap.licon.enc]}]
+
+    # MT centred on the axis, gate contact at the right
+    set MT [${L}::row_at $sizes tail MT 0 0 0 0]
+    lassign [${L}::D $MT] x0 - x1 -
+    set MT [${L}::move $MT [expr {-($x0 + $x1) / 2}] 0]
+    ${L}::addrow $MT
+    lassign [${L}::D $MT] x0 - x1 -
+
+    # AVSS tap under the source bus, on its outer edge
+    set s [${L}::T $MT s]
+    set tap [${L}::tap_at psd AVSS $x0 [expr {[lindex $s 1] - $tapH / 2}] [expr {$x1 - $x0}]]
+    ${L}::adds [dict get $tap shapes]
+
+    # ports: TAIL up, CK right, AVSS left
+    ${L}::leafport TAIL top metal1 [${L}::T $MT d]
+    set g [${L}::T $MT g]
+    ${L}::side_port CK right [${L}::cx $g] [${L}::gate_y $MT]
+    set m [${L}::T $tap m]
+    ${L}::side_port AVSS left [expr {[lindex $m 0] + [${L}::R via1.w]}] [${L}::cy $m]
+    ${L}::finish [list 0 [${L}::R diff.sp] 0 0]
 }
 
 if {[::hodal::layout::is_main [info script]]} {

@@ -1,4 +1,4 @@
-# Device look-ups from the tables: a bias point, the VGS for a gm/ID, the width for a current, mismatch.
+# Device look-ups from the tables.
 
 package require math::interpolate
 package require math::calculus

@@ -1,10 +1,9 @@
-# Figures printed by a bench as `name = number` lines (ngspice's print), read from a run's log.
-# A missing or unreadable log, a log with no figure, a figure line whose value is no finite number, and a
-# figure asked for but not printed are errors: none of them is ever read as a pass or a zero.
+# Figures a bench prints as `name = number` lines, read from its run's log.
 
 namespace eval ::hodal::figures {}
 
-# name -> list of values, in the order printed.
+# name -> list of values, in the order printed. A missing log, a log with no figure and a value that is
+# no finite number are errors, never a pass or a zero.
 proc ::hodal::figures::read_log {path} {
     if {![file readable $path]} { ::hodal::sizes::fail "$path: no such run log" }
     set f [open $path r]

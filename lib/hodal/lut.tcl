@@ -1,4 +1,4 @@
-# Device tables: built from ngspice sweeps of the kit's models, cached in build/lut, read back for look-ups.
+# Device tables from ngspice sweeps of the kit's models.
 
 package require math::statistics
 package require math::interpolate

@@ -1,4 +1,4 @@
-# ngspice runner: one deck in its own folder, one thread, its figures parsed.
+# ngspice runner: one deck a folder, one thread a run.
 
 namespace eval ::hodal::ngspice {
     variable program ngspice

@@ -1,5 +1,4 @@
-# Prints a sizes file as a table and the steady-state study's verdict (the main job, `make`).
-#     tclsh lib/hodal/show.tcl SIZES STUDY.md
+# Prints a sizes file and the steady-state study's verdict (`make`).
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 if {[llength $argv] != 2} { puts stderr "usage: tclsh lib/hodal/show.tcl SIZES STUDY.md"; exit 2 }

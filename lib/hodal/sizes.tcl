@@ -1,5 +1,4 @@
-# Reader of a sizes file (design/NAME.sizes): a Tcl dict read as data, never sourced.
-# Every error is one line naming the file and the key, raised as a Tcl error with -errorcode HODAL.
+# Reader of a sizes file, a Tcl dict read as data and never sourced.
 
 namespace eval ::hodal::sizes {
     variable kinds {
@@ -10,6 +9,7 @@ namespace eval ::hodal::sizes {
     }
 }
 
+# Every error is one line naming the file and the key, with the errorcode HODAL.
 proc ::hodal::sizes::fail {msg} {
     return -code error -errorcode HODAL $msg
 }
@@ -59,8 +59,8 @@ proc ::hodal::sizes::read {path} {
             set v [dict get $d $key]
             if {![isnum $v]} { fail "$path: devices $name: $key '$v' is not a number" }
         }
-        # A MIM may be drawn below its DRC minimum only in a planted-fault copy; the reader allows
-        # down to 0.1 um so that copy can be drawn (architecture, section 8.3); DRC judges the rest.
+        # A planted-fault copy draws a MIM below its DRC minimum, so the reader allows sides down to
+        # 0.1 um and leaves the rest to DRC.
         set lmin [expr {[dict get $k kind] eq "mim" ? 0.1 : [dict get $k lmin]}]
         set wmin [expr {[dict get $k kind] eq "mim" ? 0.1 : [dict get $k wmin]}]
         if {[dict get $d l] < $lmin} { fail "$path: devices $name: l [dict get $d l] below $lmin um for $model" }

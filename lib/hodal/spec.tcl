@@ -1,4 +1,4 @@
-# Reader of the sizing tool's spec file (spec/NAME.spec): a Tcl dict read as data, never sourced.
+# Reader of the sizing tool's spec file, read as data and never sourced.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Benchmark, printed and not a test: the capacitance that each net of an extracted netlist carries, summed
-over its pieces (NET and NET__*), largest first.
-    python3 tests/budget/net_caps.py build/extracted/tbstal_slice.spice [N]"""
+"""Capacitance of each net of an extracted netlist, its pieces summed, largest first."""
 import collections, re, sys
 
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}

@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# Layout test of the MIM drawing (review finding DR8), run from the project root:
-#   bash tests/layout/cb_size.sh
-# (a) a CB of 1.5 um side, below the 2 um to which Magic's MIM generator would raise it, is drawn by
-#     layout/leaf/cb.tcl at 1.5 um: in the capm of the written cell and in Magic's extraction;
-# (b) a CB side off the 0.005 um drawing grid (1.502 um) cannot be drawn exactly: cb.tcl exits non-zero
-#     with one line naming CB and both sizes, and writes no cell.
-# The sizes files are written under build/test-layout from design/tbstal.sizes; nothing is committed.
+# Layout test of the MIM drawn at its sized side.
 set -u
 root=$(pwd)
 if [ ! -f "$root/layout/leaf/cb.tcl" ] || [ ! -f "$root/design/tbstal.sizes" ]; then
@@ -44,7 +38,8 @@ run_cb() { # folder sizes
         < /dev/null > magic.out 2> magic.err)
 }
 
-# (a) a 1.5 um CB
+# (a) a 1.5 um CB. Magic's MIM generator silently raises a side under 2 um, so cb.tcl paints the plates
+# itself, and the cell and its extraction must both hold 1.5 um.
 write_sizes "$work/ok/cb.sizes" 1.5 1.5
 if run_cb "$work/ok" "$work/ok/cb.sizes" && [ -f "$work/ok/cb.mag" ]; then
     pass "cb.tcl draws a CB of w 1.5 l 1.5 um"
@@ -69,7 +64,7 @@ else
     fail "cb.tcl failed on a 1.5 um CB: $(grep -a '^layout:' "$work/ok/magic.err")"
 fi
 
-# (b) a side off the drawing grid
+# (b) a side off the 0.005 um drawing grid cannot be drawn exactly: one line and no cell
 write_sizes "$work/off/cb.sizes" 1.502 1.5
 if run_cb "$work/off" "$work/off/cb.sizes"; then
     fail "cb.tcl exited 0 on a CB of w 1.502 um, which it cannot draw exactly"

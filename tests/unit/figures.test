@@ -1,4 +1,4 @@
-# Unit tests of the figures reader: a missing or garbled figure is an error, never a pass (tcltest).
+# Tests of the figures reader.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]

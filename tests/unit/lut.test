@@ -1,4 +1,4 @@
-# Unit tests of the ngspice runner, the device tables and their look-ups (tcltest).
+# Tests of the ngspice runner, the device tables and the look-ups.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]

@@ -1,4 +1,4 @@
-# Unit tests of the spec reader and its comparison with the locked limits (tcltest).
+# Tests of the spec reader and its check against the locked limits.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]

@@ -1,5 +1,4 @@
-# TB-STAL slice topology (architecture, section 3.1): the leaves, their ports and devices, and the slice
-# that joins them. The netlist writer turns it and a sizes dict into cells/*.spice.
+# TB-STAL slice topology: the leaves, their ports and devices, and the slice.
 
 namespace eval ::hodal::topo::tbstal {
     # leaf -> {ports {...} devices {{NAME d g s b} ...}}; a MIM is {NAME top bottom}.
@@ -30,17 +29,17 @@ namespace eval ::hodal::topo::tbstal {
             about "stacked latch: nMOS on the pair's drains, pMOS on the boosted supply VDDB"
         }
         reset {
-            ports {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS}
+            ports {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS VDDR}
             devices {
                 {MR1 AOP CK AVDD AVDD}
                 {MR2 AON CK AVDD AVDD}
                 {MR3 OUTP CK AVDD AVDD}
                 {MR4 OUTN CK AVDD AVDD}
-                {MSW VDDB SWG AVDD VDDB}
+                {MSW VDDB SWG VDDR VDDB}
                 {MSGP SWG CKB VDDB VDDB}
                 {MSGN SWG CKB AVSS AVSS}
                 {MCL AVDD AVDD VDDB VDDB}
-                {MSWN VDDB CKB AVDD AVSS}
+                {MSWN VDDB CKB VDDR AVSS}
                 {MSFP CKS CK AVDD AVDD}
                 {MSFN CKS CK AVSS AVSS}
                 {MSGD SWG CKS AVSS AVSS}
@@ -50,11 +49,11 @@ namespace eval ::hodal::topo::tbstal {
             about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD; MSWN (if sized) helps MSW lift VDDB after BST falls"
         }
         bstdrv {
-            ports {CK CKB BST AVDD AVSS}
+            ports {CK CKB BST AVDD AVSS VDDR}
             devices {
                 {MB1P CKB CK AVDD AVDD}
                 {MB1N CKB CK AVSS AVSS}
-                {MB2P BST CKB AVDD AVDD}
+                {MB2P BST CKB VDDR VDDR}
                 {MB2N BST CKB AVSS AVSS}
                 {MBFP CKF CK AVDD AVDD}
                 {MBFN CKF CK AVSS AVSS}
@@ -74,26 +73,25 @@ namespace eval ::hodal::topo::tbstal {
     }
     variable slice {
         name tbstal_slice
-        ports {INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS}
+        ports {INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR}
         instances {
             {xpair   inpair {AON AOP INP INN TAIL VCALP VCALN AVDD}}
             {xtail   tail   {TAIL CK AVSS}}
             {xlatch  latch  {OUTP OUTN AOP AON VDDB AVSS}}
-            {xreset  reset  {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS}}
-            {xbstdrv bstdrv {CK CKB BST AVDD AVSS}}
+            {xreset  reset  {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS VDDR}}
+            {xbstdrv bstdrv {CK CKB BST AVDD AVSS VDDR}}
             {xcb     cb     {VDDB BST VCALP VCALN AVSS}}
         }
     }
-    # Devices that a sizes file may leave out: the clamp MCL (designed in only if the study needs it; the
-    # floorplan has no place for it yet) and MSWN, an nMOS from AVDD to VDDB with its gate on CKB, which
-    # lifts VDDB quickly after BST falls (the boost-window study's variant mswn). The reset order: a small
-    # inverter from CK in bstdrv (MBFP, MBFN; net CKF) gates the BST pull-down MBD, and one in reset (MSFP,
-    # MSFN; net CKS) gates the SWG pull-down MSGD, so that BST falls and MSW turns on from CK itself as the
-    # reset pMOS turn on, not after the heavy CKB net has risen. MSGU, an nMOS from AVDD to SWG with its
-    # gate on CK, lifts MSW's gate from AVDD (to CK less a threshold) as CK rises, before BST does, so that
-    # less of the boost leaks back through MSW while MSGP, on VDDB, is slow. MCLR is the limiter study's
-    # clamp with its gate on a reference VRB; VRB is no pin of the reset leaf, so a variant that sizes MCLR
-    # also adds the pin (lib/hodal/study/candidates.tcl).
+    # Devices that a sizes file may leave out. The clamp MCL has no place in the floorplan yet. MSWN, an
+    # nMOS from VDDR to VDDB with its gate on CKB, lifts VDDB quickly after BST falls. The reset order: a
+    # small inverter from CK in bstdrv (MBFP, MBFN, net CKF) gates the BST pull-down MBD, and one in reset
+    # (MSFP, MSFN, net CKS) gates the SWG pull-down MSGD, so that BST falls and MSW turns on from CK itself
+    # as the reset pMOS turn on, not after the heavy CKB net has risen. MSGU, an nMOS from AVDD to SWG with
+    # its gate on CK, lifts MSW's gate (to CK less a threshold) as CK rises, before BST does, so that less
+    # of the boost leaks back through MSW while MSGP, on VDDB, is slow. MCLR is the limiter study's clamp
+    # with its gate on a reference VRB. VRB is no pin of the reset leaf, so a study variant that sizes MCLR
+    # adds the pin itself.
     variable optional {MCL MSWN MBFP MBFN MBD MSFP MSFN MSGD MSGU MCLR}
     # Optional devices that only work together: a sizes file names all of a group or none of it (a
     # pull-down without its inverter would leave its gate net floating).

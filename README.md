@@ -8,20 +8,26 @@ small flash converter at 1.0 V, with the comparators beside the channel's digita
 The project holds the first central cells: a hand-sized TB-STAL slice (the sizes the tool will write
 later, in the same form), its netlists, its Magic Tcl layout, the tpd and boost benches, which judge
 every decision at the steady state of the boost, the steady-state boost study, and the sign-off
-configuration. It also holds the sizing tool's core: the `hodal` command reads its spec file, builds
-gm/ID, capacitance, noise and mismatch tables from ngspice runs of the kit's models, and answers device
+configuration. The slice is the study's closest candidate: the reset order driven from CK, a 7.0 um
+boost capacitor, and MSW, MSWN and the boost driver's pMOS on a regulated rail VDDR, which is a port of
+the slice. The regulator is a bank cell not built yet, so every slice bench feeds VDDR from a model of
+it.
+
+The project also holds the sizing tool's core: the `hodal` command reads its spec file, builds gm/ID,
+capacitance, noise and mismatch tables from ngspice runs of the kit's models, and answers device
 look-ups from them. docs/design.md explains the slice, its ports, conditions and figures, and
-docs/tool.md the tool, its spec file and its tables. The sizing search (`hodal size`) is a later step;
-every part not built yet is a row of the open-item list, `signoff/pending`.
+docs/tool.md the tool, its spec file and its tables. The sizing search (`hodal size`) is a later step.
+Every part not built yet is a row of the open-item list, `signoff/pending`.
 
 ## Tools it needs
 
 - ngspice 45 (one thread a run), Magic 8.3, netgen, KLayout, tclsh 8.6 with tcllib, python3 (3.11 or
   later, for reading the locked limits), GNU make, and the SKY130 process kit (sky130A) under `$PDK_ROOT`.
-- `signoff`, the sign-off command of this machine: it runs DRC (Magic and the kit's KLayout deck), LVS
-  (Magic and netgen), R+C extraction, the benches over the 21 corners on the extracted netlist, the planted
-  faults and the lock. HODAL does not wrap or replace it. Only a sign-off run whose last line is
-  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open-item list.
+- `signoff`, the project's sign-off command, which this machine provides. It runs DRC (Magic and the
+  kit's KLayout deck), LVS (Magic and netgen), R+C extraction, the benches over the 21 corners on the
+  extracted netlist, the planted faults and the lock. HODAL does not wrap or replace it. Only a sign-off
+  run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+  is on the open-item list.
 
 ## Commands
 
@@ -60,5 +66,6 @@ open items (`signoff/pending`) and closes with `N passed, N failed`.
 
 ## Specification
 
-The limits are locked in `signoff/tbstal.limits.toml` (and the rivals' and the shaper OTA's files); they
-are never eased. The conditions and definitions are the architecture's, section 2.
+The limits are locked in `signoff/tbstal.limits.toml` (and the rivals' and the shaper OTA's files) and
+are never eased. The slice's conditions and the definitions of its figures are in the TB-STAL slice
+page, sections Conditions and Figures.

@@ -76,11 +76,11 @@ Runs of the extracted slice at about 130 s each (the loaded machine's 107 to 171
 | boost: 21 corners | 21 | 46 |
 | the fault reset_pmos_042, re-running the row spec:tpd at its 21 corners (the sign-off runs it even while spec:tpd fails on the clean slice) | 21 | 46 |
 | this step, all | 105 | 229: 29 min on 8 cores |
-| the plan's later benches: vstep (21 corners x 3 codes x 3 supply levels, a continuous search each: 189), cal (60 samples x about 5 searches: 300), noise (2 x 900 cycles at tt, about 38 runs' worth), kickback (21) and energy (1) | about 550 | about 1200 |
-| the plan's other faults: two more tpd faults (21 runs each) and one calibration fault (40 samples x about 2 searches) | about 120 | about 260 |
-| the whole plan at these counts | about 780 | about 1690: 3.5 h on 8 cores |
+| the later benches: vstep (21 corners x 3 codes x 3 supply levels, a continuous search each: 189), cal (60 samples x about 5 searches: 300), noise (2 x 900 cycles at tt, about 38 runs' worth), kickback (21) and energy (1) | about 550 | about 1200 |
+| the other planted faults: two more tpd faults (21 runs each) and one calibration fault (40 samples x about 2 searches) | about 120 | about 260 |
+| all of it at these counts | about 780 | about 1690: 3.5 h on 8 cores |
 
-The whole plan at these counts is far over the CI budget of 45 minutes on 8 cores. The levers: one
+All of it at these counts is far over the CI budget of 45 minutes on 8 cores. The levers: one
 transient that walks vstep's codes and supply steps in turn, the way the tpd bench walks its searches; the calibration search as one
 transient a sample, its code set by bench elements from the decisions; tpd_vcm_range on the schematic
 until the extracted rows pass; fewer extracted resistors where a net's resistance does not matter.

@@ -1,72 +1,158 @@
 # TB-STAL slice
 
-The slice is one comparator of a small flash converter that digitises CR-RC shaper pulses at 1.0 V,
+The slice is one comparator of a small flash converter that digitises CR-RC shaper pulses at 1.0 V and
 500 MS/s. It is a stacked analog latch (StrongARM type, the latch sitting on the input pair and sharing
-its current) whose latch pMOS run from a supply VDDB that a capacitor boosts above AVDD during each
-comparison. The boost buys regeneration speed at 0.9 V and cold, where the latch nMOS are barely on,
-and costs only the charge of one capacitor a cycle.
+its current) whose latch pMOS run from a supply VDDB that a capacitor boosts during each comparison. The
+boost buys regeneration speed at 0.9 V and cold, where the latch nMOS are barely on, and costs the
+charge of one capacitor a cycle. The slice's sizes are the steady-state boost study's closest candidate,
+rail70 (the study's sections Limiter candidates and Verdict).
 
-## Circuit and phases
+## Circuit
 
-| leaf | devices | what it does |
-|---|---|---|
-| inpair | M1, M2 | input pair in a deep n-well, each on its own p-well island whose body is a calibration node (VCALP, VCALN) |
-| tail | MT | clocked tail in the AVSS substrate, outside the deep n-well |
-| latch | M3, M4 (nMOS on AON, AOP), M5, M6 (pMOS on VDDB) | cross-coupled latch stacked on the pair's drains |
-| reset | MR1 to MR4, MSW, MSGP, MSGN, MSWN | reset pMOS lift AOP, AON, OUTP, OUTN to AVDD; MSW returns VDDB to AVDD, its gate SWG from an inverter on VDDB; MSWN helps lift VDDB after BST falls |
-| bstdrv | MB1P/MB1N, MB2P/MB2N | two inverters from CK: CKB, then BST |
-| cb | CB, CDP, CDN | boost capacitor (top plate VDDB, bottom plate BST) and the decoupling of VCALP and VCALN |
+Every MOS device is nfet_01v8_lvt or pfet_01v8_lvt, and the three capacitors are cap_mim_m3_1. The sizes
+are in design/tbstal.sizes, a Tcl dict of model, finger width w and length l in um and finger count m
+for each device, and the two sides of each MIM. `make views` writes the netlists of cells/ and the
+layout from it. Besides the ports, the slice has the internal nets AOP and AON (the pair's drains),
+TAIL, VDDB (the latch's boosted supply), BST (the boost capacitor's bottom plate), CKB (CK inverted),
+SWG (MSW's gate), and CKF and CKS (two more copies of CK inverted).
 
-Reset (CK low): the reset pMOS hold AOP, AON, OUTP and OUTN at AVDD, BST is low and MSW holds VDDB at
-AVDD, so CB charges to AVDD. Comparison (CK high): MT turns the pair on, AOP and AON fall at rates set
-by the inputs, BST rises and lifts the floating VDDB by about AVDD times CB over CB plus the VDDB
-parasitics, and the latch regenerates from VDDB. INP above INN pulls AON down first, so OUTN falls and
-OUTP stays high: OUTP high means INP won. VDDB floats through the comparison, so the latch's
-regeneration charge comes out of CB, most of it at small inputs, and the winner must still end near
-AVDD.
+| leaf | device | drain, gate, source, body | role |
+|---|---|---|---|
+| inpair | M1, M2 | AON INP TAIL VCALP, AOP INN TAIL VCALN | input pair in one deep n-well, each device on its own p-well island whose body is a calibration node; AVDD ties the n-well ring |
+| tail | MT | TAIL CK AVSS AVSS | clocked tail, drawn in the AVSS substrate outside the deep n-well so that its body is AVSS and not a calibration node |
+| latch | M3, M4 | OUTN OUTP AON AVSS, OUTP OUTN AOP AVSS | latch nMOS on the pair's drains |
+| latch | M5, M6 | OUTN OUTP VDDB VDDB, OUTP OUTN VDDB VDDB | latch pMOS on the boosted supply |
+| reset | MR1 to MR4 | AOP, AON, OUTP, OUTN to AVDD, gate CK | reset pMOS, which lift the four nodes to AVDD while CK is low |
+| reset | MSW | VDDB SWG VDDR VDDB | returns VDDB to the rail VDDR in reset. Its body is VDDB, so it is fully off while VDDB is above VDDR |
+| reset | MSGP, MSGN | SWG CKB VDDB VDDB, SWG CKB AVSS AVSS | the SWG inverter on VDDB, which holds MSW off through the comparison |
+| reset | MSWN | VDDB CKB VDDR AVSS | lifts VDDB quickly after BST falls, up to CKB less a threshold. MSW takes it the rest of the way |
+| reset | MSFP, MSFN | CKS from CK, on AVDD | small inverter from CK for MSGD alone |
+| reset | MSGD | SWG CKS AVSS AVSS | pulls SWG down as soon as CK falls, so MSW turns on from CK itself |
+| reset | MSGU | AVDD CK SWG AVSS | lifts SWG towards CK less a threshold as CK rises, so MSW turns off before BST rises |
+| bstdrv | MB1P, MB1N | CKB from CK, on AVDD | first driver inverter, which drives the heavy CKB net |
+| bstdrv | MB2P, MB2N | BST CKB VDDR VDDR, BST CKB AVSS AVSS | BST inverter, so BST swings from AVSS to VDDR |
+| bstdrv | MBFP, MBFN | CKF from CK, on AVDD | small inverter from CK for MBD alone |
+| bstdrv | MBD | BST CKF AVSS AVSS | pulls BST down as soon as CK falls |
+| cb | CB | top plate VDDB, bottom plate BST | boost capacitor, 7.0 um side. The larger bottom-plate parasitic sits on the driven node |
+| cb | CDP, CDN | VCALP AVSS, VCALN AVSS | decoupling of the calibration nodes |
 
-The sizes are in design/tbstal.sizes (a Tcl dict: model, finger width w and length l in um, finger count
-m; a MIM's sides). `make views` writes the netlists of cells/ and the layout from it.
+### Two phases
+
+Reset (CK low). The reset pMOS hold AOP, AON, OUTP and OUTN at AVDD and MT is off. MBD and MB2N hold BST
+at AVSS. MSGD and MSGN hold SWG low, so MSW, helped by MSWN, holds VDDB at VDDR and CB charges to VDDR.
+
+Comparison (CK high). MSGU lifts SWG at once and MSGP then takes it to VDDB, so MSW is off. MT turns the
+pair on, and AOP and AON fall at rates set by the inputs. CKB falls, MB2P lifts BST to VDDR, and BST
+lifts the floating VDDB by about k VDDR, where k = CB / (CB + C_VDDB) and C_VDDB is the rest of VDDB's
+capacitance (the n-wells and junctions of M5, M6, MSW, MSGP and MSWN and the wiring). The latch then
+regenerates from VDDB. INP above INN pulls AON down first, so OUTN falls and OUTP stays high, and OUTP
+high means INP won. VDDB floats through the comparison, so the latch's regeneration charge comes out of
+CB, most of it at small inputs, and the winner must still end near AVDD.
+
+### Why the boost
+
+At 0.9 V and cold the thresholds of the latch nMOS take most of the supply, so M3 and M4 barely conduct
+and the regeneration rests on M5 and M6, whose overdrive grows with VDDB. The study's need map holds
+VDDB with an ideal source. At ss_0v9_m40 the slice before rail70, with its lvt pair, gives 855 ps with
+VDDB at 1.20 V and 467 ps at 1.50 V on the schematic (Steady-state boost study, section Need map, run
+`tclsh lib/hodal/study_boost.tcl` at commit 03d0d84, 2026-12-23). Every figure of this page that cites
+the study comes from that run, on the schematic.
+
+### Reset order
+
+When CK falls, the reset pMOS lift AOP, AON, OUTP and OUTN by up to AVDD, and those nodes couple into
+VDDB and BST. With a plain two-inverter driver, BST and SWG follow CKB, a heavy net that rises late at
+the slow corners. Until it has risen, BST is held by neither driver device and MSW is still off, so the
+lifted nodes push the floating VDDB up in reset. BST must therefore fall and MSW must turn on from CK
+itself, before the reset pMOS lift the outputs, or VDDB floats up in reset. In the study's variant
+"today" (the plain driver) the reset phase gave the highest VDDB, 1.736 V at ss_1v1_m40, and at 0.9 V
+cold VDDB did not return to its rail before the next edge (0.655 V at the edge at ss_0v9_m40, where the
+tpd bench printed 1000 ps).
+
+The reset order rsto8 fixes this. MBFP and MBFN drive only the BST pull-down MBD, and MSFP and MSFN
+drive only the SWG pull-down MSGD, so BST falls and MSW turns on from CK as the reset pMOS turn on. MSGU
+lifts SWG from AVDD as CK rises, before BST does, so that less of the boost leaks back through MSW while
+MSGP, on VDDB, is still slow. With rsto8 and AVDD as the rail, VDDB came within 7.6 mV of its rail at
+every rising edge and the reset-phase peak stayed under the comparison-phase peak at every 1.1 V corner
+(study, section Reset order and driver). The order costs energy: 455 fJ a comparison at tt against
+269 fJ for "today" (study, section Verdict).
+
+### Regulated rail
+
+A plain boost precharges VDDB to AVDD and peaks near AVDD (1 + k), less the latch's draw, so the 1.1 V
+corners get about 0.3 V more than the 0.9 V ones. In the study's plain boost with CB 6.0 um (plain60)
+the comparison-phase peak is 1.373 V at tt_0v9_m40 and 1.667 V at tt_1v1_m40. A CB large enough for the
+slow 0.9 V corners then takes the 1.1 V corners over the boost_peak row. So MSW, MSWN and the BST
+inverter's pMOS MB2P sit on a regulated rail VDDR, which holds the lower of AVDD and 0.90 V. VDDB is
+precharged to VDDR and BST swings to VDDR, so VDDB peaks near VDDR (1 + k) whatever AVDD is. With rail70
+the comparison-phase peak is 1.388 V at tt_0v9_m40 and 1.473 V at tt_1v1_m40. The first driver inverter
+and the two small CK inverters stay on AVDD, so that CKB, CKF and CKS swing fully and switch fast. The
+regulator is a bank cell, not built yet, that serves seven slices, and VDDR is a port of the slice.
 
 ## Ports
 
+In this order:
+
 | port | direction | what |
 |---|---|---|
-| INP, INN | in | differential input, common mode 0.7 to 0.9 V |
-| CK | in | clock, high = comparison, from the supply level |
-| VCALP, VCALN | in | body bias of M1 and M2 from the calibration ladder's taps |
-| OUTP, OUTN | out | decision, both high in reset; OUTP high when INP won |
-| AVDD, AVSS | supply | 0.9 to 1.1 V; AVSS also taps the substrate |
+| INP | in | positive input, common mode 0.7 to 0.9 V |
+| INN | in | negative input |
+| CK | in | clock from AVSS to AVDD, high for the comparison |
+| VCALP | in | body of M1, from a tap of the calibration ladder |
+| VCALN | in | body of M2, from the mirrored tap |
+| OUTP | out | decision, high in reset, stays high when INP won |
+| OUTN | out | decision, high in reset, stays high when INN won |
+| AVDD | supply | 0.9 to 1.1 V |
+| AVSS | supply | ground, which also taps the substrate |
+| VDDR | supply in | regulated rail from the bank's regulator, the precharge level of VDDB and the high level of BST |
 
 ## Conditions
 
-Every row of the specification holds at 21 corners: tt at 1.0 V and 27 C, and each of tt, ss, ff, sf, fs
-at 0.9 and 1.1 V and at -40 and 125 C. ss at 0.9 V takes the low resistor and capacitor models and ff at
-1.1 V the high ones. The benches run at VCM = 0.8 V, CK at 500 MHz with 30 ps edges, each output loaded
-by 5 fF, VCALP and VCALN at 0.185 AVDD through 20 kOhm (the planned code-16 tap and the selector's path
-until the ladder is built). In this kit's model sections fs has slow nMOS and fast pMOS, so ss and fs
-are the slow corners of this comparator.
+The corners are tt at 1.0 V and 27 C, and each of tt, ss, ff, sf and fs at 0.9 and 1.1 V and at -40 and
+125 C, 21 in all, named like ss_0v9_m40. ss at 0.9 V takes the low resistor and capacitor models (least
+CB) and ff at 1.1 V the high ones (most CB). In this kit's model sections fs has slow nMOS and fast
+pMOS, so ss and fs are the slow corners of this comparator.
+
+The benches run at VCM = 0.8 V, with CK at 500 MHz and 30 ps edges, swinging from AVSS to AVDD, and each
+output loaded by 5 fF. VCALP and VCALN are fed from 0.185 AVDD through 20 kOhm each, the planned code-16
+tap and the selector's worst path, until the calibration ladder and the selector are built.
+
+VDDR is fed from a bench model of the regulator, never part of the slice. A behavioural current from
+AVDD holds the rail node at the rail's level through 100 Ohm, the pass device's 1/gm at the clock rate,
+where the regulator's loop has little gain left. The node has 2 pF of decoupling to AVSS. A current
+controlled source draws six times this slice's rail current from the same node on the same edges, for
+the six other slices of the bank, and returns it to AVDD, so that AVDD pays this slice's share alone.
+
+Both decks step at most 10 ps and run one ngspice thread. The budget page measured that step against
+1 ps on the sizes before rail70 (Budget, section Time step, run at commit ca034c4, 2026-12-23). It has
+not been measured on this circuit.
 
 ## Figures
 
-Every judged decision is made at the steady state of the boost. VDDB does not return to its rail in one
-reset at the slow corners, so its level at the next edge creeps down over several cycles, and a trial
-started from the operating point judges a comparator that is faster than the one in use. Each bench is
-therefore one transient at 500 MS/s, and bench elements (behavioural sources and state capacitors that
-exist only in the bench) set each cycle's input from the decisions so far. No trial restarts from the
-operating point.
+Every judged decision is made at the steady state of the boost. VDDB need not return to its rail in one
+reset, so its level at the next edge can creep over several cycles, and a trial started from the
+operating point would judge a comparator faster than the one in use. Each bench is therefore one
+continuous transient, in which bench elements (behavioural sources and state capacitors that exist only
+in the bench) set each cycle's input from the decisions so far. No trial restarts from the operating
+point.
 
 | figure | bench | definition |
 |---|---|---|
-| tpd_ps | tpd | 50% of CK rising to \|OUTP - OUTN\| = 0.9 VDD, with the input 1 mV beyond the threshold, both signs |
-| thr_after_high_mv, thr_after_low_mv, memory_mv | tpd | the threshold found after a high and after a low decision, and their difference |
-| vddb_edge_v, settle_mv | tpd | VDDB at the start of the judged clock edge, and its change from the edge one cycle earlier |
-| tpd_measured_ps | tpd | the delay before the judgement below, printed and never judged |
-| tpd_amp_ps | tpd | 50% of CK rising to the first of AOP, AON through VDD/2 |
-| vddb_peak_v | boost | the highest VDDB over both phases of 8 cycles each at 1, 20 and 200 mV about the threshold, alternating in sign |
+| tpd_ps | tpd | 50% of CK rising to \|OUTP - OUTN\| = 0.9 AVDD, with the input 1 mV beyond the threshold, both signs |
+| tpd_measured_ps | tpd | the same delay before the judgement below, printed and never judged |
+| tpd_amp_ps | tpd | 50% of CK rising to the first of AOP, AON falling through AVDD/2 |
+| thr_after_high_mv, thr_after_low_mv, memory_mv | tpd | the threshold found after a high and after a low decision, and the second less the first |
+| vddb_edge_v, settle_mv | tpd | VDDB at the judged rising edge, and the magnitude of its change from the edge one cycle earlier |
+| thr_mv | boost | the threshold found by the boost bench's own search |
+| vddb_peak_v | boost | the highest VDDB over both phases of the 24 cycles at 1, 20 and 200 mV about the threshold |
+| vddb_peak_1mv_v, vddb_peak_20mv_v, vddb_peak_200mv_v | boost | the same over the 8 cycles at each overdrive |
 | peak_cmp_v, peak_rst_v | boost | the highest VDDB in the comparison phases and in the reset phases |
-| winner_end_v | boost | the least winner level at the end of a comparison phase at 1 mV |
-| vddb_edge_v | boost | the least VDDB at the start of a rising edge |
+| winner_end_v | boost | the least winner level 30 ps before CK falls, over the 1 mV cycles |
+| vddb_edge_v | boost | the least VDDB at a rising edge of CK, over the 24 cycles |
+
+The rows these benches feed are tpd (tpd.tpd_ps, 600 ps at all corners) and boost_peak
+(boost.vddb_peak_v, 1.5 V at all corners), and the stretch rows tpd_typical (350 ps at tt) and
+tpd_vcm_range (tpd over the input common-mode range). The benches of the other rows are not written yet.
 
 The tpd bench runs in patterns of four cycles: a forced high decision (+10 mV), cycle A, a forced low
 decision (-10 mV), cycle B. So every cycle A follows a high decision and every cycle B a low one, and
@@ -74,22 +160,54 @@ the reset of the previous cycle is part of what is judged. After two warm-up pat
 bisect their own threshold, one step a pattern, 8 steps from +-12.8 mV. Two judged patterns follow, with
 the midpoint of the two thresholds minus 1 mV in A and plus 1 mV in B, and the last of them is measured,
 48 cycles into the transient. A judged decision is printed as 1000 ps (the phase length, which fails the
-600 ps row) when it has the wrong sign, does not reach 0.9 VDD inside the phase, starts from outputs that
-still hold a decision, or when settle_mv is over 5 mV: VDDB is then still moving and the decision is not
-at steady state.
+tpd row) when it has the wrong sign or does not reach 0.9 AVDD inside the phase, when the outputs still
+differ by AVDD/2 or more at the clock edge, when a threshold lies at the edge of the search bracket, or
+when settle_mv is over 5 mV. VDDB is then still moving and the decision is not at steady state. This is
+the steady-state rule.
 
 The boost bench runs 4 warm-up cycles at +-10 mV, bisects the threshold one step a cycle for 8 cycles,
 then runs 8 cycles each at 1, 20 and 200 mV about that threshold, alternating in sign. The 1 mV cycles
-draw the most regeneration charge from CB, the larger inputs the least, so VDDB can peak higher there.
+draw the most regeneration charge from CB and the larger inputs the least, so VDDB can peak higher
+there. Each cycle's input is set 100 ps after CK falls.
 
-Both decks step at most 10 ps (`tmax`), a step measured against 1 ps by tests/budget/tpd_step.sh.
+## Where the slice stands
+
+The study ran rail70, whose devices and wiring these sizes now write, with the regulator model above.
+Its worst tpd is 637 ps at fs_0v9_125, the only corner over the row. Its highest VDDB is 1.503 V at
+sf_1v1_m40, a reset-phase peak, and 2 corners are over the row. settle_mv is at most 2.7 mV, VDDB sits
+at 0.820 to 0.878 V at the rising edges, and the energy deck reads 427 fJ a comparison at tt against the
+energy row of 200 fJ. No candidate of the study meets both tpd and boost_peak at all 21 corners (study,
+section Verdict). With the layout of the earlier sizes the extracted slice was 1.35 to 1.57 times slower
+than the schematic at a held VDDB (study, section Extraction ratio), and at that ratio no VDDB up to
+1.50 V meets the tpd row at ss_0v9_m40, ss_0v9_125 and fs_0v9_m40, so the tiled layout must lower the
+ratio. This page quotes no sign-off run of these sizes. The open-item list holds every row that is unmet
+or not yet judged.
+
+## Layout
+
+The tiled layout of these sizes is described here when it lands.
 
 ## Special cases
 
-- A threshold bracket of +-12.8 mV is searched. A slice whose threshold lies outside it prints a note,
-  and its judged inputs use the edge value.
-- The steady-state rule compares consecutive edges, so a slice whose VDDB at the edge differs after a
-  10 mV and after a 1 mV decision by more than 5 mV fails. That is the incomplete reset the rule is
-  there to show.
-- The study's probes hold VDDB, or the latch nMOS bodies, with ideal sources. They are never part of a
-  signed-off netlist, and every such netlist says so in its first line.
+- In the tpd bench a threshold at the edge of the search bracket prints a note and tpd_ps as 1000. The
+  boost bench has no such check, and its levels then lie about the bracket edge.
+- The steady-state rule compares consecutive edges, and the judged edge follows a 10 mV decision while
+  the one before follows a 1 mV decision. A slice whose VDDB differs after the two by more than the
+  settle limit fails. That is the incomplete reset the rule is there to show.
+- tpd_amp_ps is printed as 1000 when AOP or AON is below AVDD/2 at the clock edge, or when neither falls
+  through it in the phase.
+- At AVDD 0.9 V the rail equals AVDD, so the regulator has no headroom there. The bench model holds it
+  through its 100 Ohm all the same, and the regulator cell must show what it does in dropout.
+- With the regulator model VDDB starts every comparison more than 10 mV under the rail's level, at every
+  corner, while settle_mv stays small. The study did not separate the rail node's own droop under seven
+  slices' draw from an incomplete reset of VDDB onto the rail. The regulator cell's ripple bench has to.
+- At the 1.1 V corners the reset pMOS lift OUTP and OUTN to AVDD while MSW holds VDDB at VDDR, so the
+  drains of M5 and M6 sit about 0.2 V above their n-well in reset. The netlists carry those junctions.
+- The input pair is nfet_01v8_lvt, where the device stack names nfet_01v8. The study's need map gives
+  the nfet_01v8 pair of the same size more delay at every ss and fs corner.
+- The topology also knows two clamps that the sizes leave out: MCL from VDDB to AVDD, which the
+  floorplan has no place for, and the study's MCLR with its gate on a reference VRB, which is no pin of
+  the slice.
+- The study's probes hold VDDB, or the latch nMOS bodies, with ideal sources, and every probe netlist
+  says so in its first line. Its clamp variants feed VRB from an ideal source. None of them is part of a
+  signed-off netlist.

@@ -1,9 +1,9 @@
 # The sizing tool
 
 `hodal` is the command of the sizing tool. Today it reads its spec file, builds device tables from
-ngspice runs of the kit's models and answers look-ups from them. The sizing search, the netlist writer
-and the predictions come next and will use these look-ups; until then design/tbstal.sizes is not the
-tool's output.
+ngspice runs of the kit's models and answers look-ups from them. The sizing search and the predictions
+come next and will use these look-ups. Until then design/tbstal.sizes is sized by hand, and the netlist
+writer (`make netlist`) turns it into the cells' netlists.
 
 ## Commands
 
