@@ -39,7 +39,18 @@ RSELP TAP VCALP {rsel}
 RSELN TAP VCALN {rsel}
 CLP OUTP 0 {cload}
 CLN OUTN 0 {cload}
-xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS tbstal_slice
+xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR tbstal_slice
+
+* The bench's model of the bank's regulator on VDDR, never part of the slice
+.param vrail = 0.90         $ regulated level, min(AVDD, vrail)
+.param rreg = 100           $ output impedance at the clock rate
+.param creg = 2p            $ decoupling to AVSS
+.param nothers = 6          $ more slices on the rail, on the same edges
+BREG AVDD VREG I = (min(V(AVDD,AVSS), {vrail}) + V(AVSS) - V(VREG))/{rreg}
+CREG VREG AVSS {creg}
+VSENSE VREG VDDR 0
+* The other slices' charge returns to AVDD, so that AVDD pays this slice's share alone.
+FOTHERS VREG AVDD VSENSE {nothers}
 
 * Bench phases, and the sign of each cycle's input (set 100 ps after the clock falls)
 VINIT INIT 0 PULSE(1 0 50p 1p 1p 1 1)

@@ -108,7 +108,7 @@ proc ::hodal::study::variants {} {
     set tpds {}
     foreach c $corners { lappend tpds [list tpd $c] }
 
-    dict set all today [dict create section reset about "today's slice: driver and reset as in design/tbstal.sizes" \
+    dict set all today [dict create section reset about "today's sizes as in design/tbstal.sizes, with VDDR tied to AVDD (the plain boost)" \
         edits {} probes {} view schematic runs [concat $both {{energy tt}}]]
     foreach kind {lvt rvt} {
         set edits [expr {$kind eq "rvt" ? {M1 model nfet_01v8 M2 model nfet_01v8} : {}}]
@@ -138,10 +138,7 @@ proc ::hodal::study::variants {} {
         if {![file exists $path]} continue
         foreach v [source $path] {
             lassign $v name about edits probes
-            set rail {}
-            foreach {dev key val} $edits {
-                if {$dev eq "study" && $key in {rail railbst}} { set rail $val }
-            }
+            set rail [::hodal::study::candidates::rail $edits]
             dict set all $name [dict create section $section about $about edits $edits probes $probes view schematic runs [concat $both {{energy tt}}] rail $rail]
         }
     }
@@ -157,6 +154,7 @@ proc ::hodal::study::build_variant {base name v dir} {
         if {![file readable $ext]} { ::hodal::sizes::fail "$ext: no extracted slice (run `make layout` and `signoff extract signoff/tbstal.toml tbstal_slice`)" }
         file copy -force $ext $dir/cells/tbstal_slice.spice
     }
+    if {[::hodal::study::candidates::rail [dict get $v edits]] eq ""} { ::hodal::study::candidates::tie $dir/cells }
     foreach p [dict get $v probes] {
         lassign $p kind val
         switch -- $kind {
@@ -170,10 +168,10 @@ proc ::hodal::study::build_variant {base name v dir} {
     }
 }
 
-# A run's key: the netlists, the deck, the configuration and the corner.
-proc ::hodal::study::run_key {dir bench corner} {
+# A run's key: the netlists, the deck, the configuration, the corner and the bench parameters.
+proc ::hodal::study::run_key {dir bench corner {at {}}} {
     variable decks
-    set text "$bench $corner\n"
+    set text "$bench $corner $at\n"
     foreach f [lsort [glob -nocomplain $dir/cells/*.spice]] { append text [slurp $f] }
     append text [slurp [dict get $decks $bench]] [slurp signoff/tbstal.toml]
     ::md5::md5 -hex $text
@@ -188,8 +186,9 @@ proc ::hodal::study::energy_config {root} {
     ::hodal::sizes::write_atomic $root/energy.toml $text
 }
 
-proc ::hodal::study::run_command {root dir bench corner} {
+proc ::hodal::study::run_command {root dir bench corner {params {}}} {
     set at [expr {$bench eq "tpd" ? "--at vcm=0.8" : ""}]
+    foreach p $params { append at " --at $p" }
     set config [expr {$bench eq "energy" ? "$root/energy.toml" : "signoff/tbstal.toml"}]
     return "signoff sim -j 1 $config $bench --corner $corner --schematic $at -D views=$dir/cells --out $dir/$bench-$corner > $dir/$bench-$corner.out 2>&1"
 }
@@ -253,13 +252,14 @@ proc ::hodal::study::main {argv} {
             if {$only ne "" && [dict get $v section] ne $only} continue
             set dir $root/$name
             build_variant $base $name $v $dir
+            set params [::hodal::study::candidates::bench_at [dict get $v edits]]
             foreach r [dict get $v runs] {
                 lassign $r bench corner
-                set key [run_key $dir $bench $corner]
+                set key [run_key $dir $bench $corner $params]
                 set stamp $dir/$bench-$corner.key
                 if {[file exists $stamp] && [string trim [slurp $stamp]] eq $key && ![catch {log_of $dir $bench $corner}]} { incr fresh; continue }
                 file delete -force $dir/$bench-$corner $stamp
-                lappend cmds "[run_command $root $dir $bench $corner]; echo $key > $stamp; echo done $name $bench $corner"
+                lappend cmds "[run_command $root $dir $bench $corner $params]; echo $key > $stamp; echo done $name $bench $corner"
             }
         }
         puts "study: [llength $cmds] runs on $jobs cores ($fresh up to date)"
@@ -516,10 +516,11 @@ proc ::hodal::study::report {res all run} {
             append t "and another (MSFP, MSFN) only the pull-down MSGD of MSW's gate, so BST falls and MSW turns on from CK\n"
             append t "itself as the reset pMOS turn on. MSGU lifts MSW's gate from AVDD as CK rises.\n"
         } else {
-            append t "\nEach candidate runs on the reset order rsto8. The clamp's reference VRB and the regulated rail are\n"
-            append t "study models in the variant's netlist: VRB is an ideal source, and the rail is a current source from\n"
-            append t "AVDD holding min(AVDD, VRB) through 100 Ohm (the pass device's 1/gm, where the loop has no gain left\n"
-            append t "at the clock rate) with 2 pF of decoupling and six more slices' rail current mirrored onto it. The\n"
+            append t "\nEach candidate runs on the reset order rsto8. The clamp's reference VRB is a study model in the\n"
+            append t "variant's netlist, an ideal source. The regulated rail VDDR is the slice's own pin, fed by the benches'\n"
+            append t "model of the bank's regulator: a current source from AVDD holding min(AVDD, VRB) through 100 Ohm (the\n"
+            append t "pass device's 1/gm, where the loop has no gain left at the clock rate) with 2 pF of decoupling and six\n"
+            append t "more slices' rail current mirrored onto it. A variant without the rail ties VDDR to AVDD. The\n"
             append t "sizes come from a screening on the schematic, 2026-12-23, of 27 sizings with the first driver\n"
             append t "inverter four times wider in place of the reset order (CB 4.0 to 7.0 um, VRB 0.85 to 1.00 V, MCLR 8\n"
             append t "or 16 fingers; the limiter branch, commits ac915ca to abbc537), and of the rail's CB at 7.0, 7.5 and\n"

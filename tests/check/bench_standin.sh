@@ -4,9 +4,9 @@ set -u
 cd "$(dirname "$0")/../.."
 command -v ngspice >/dev/null || { echo "FAIL bench-standin ngspice is not on the PATH"; exit 1; }
 w=build/tests/standin; rm -rf "$w"; mkdir -p "$w"
-run() {  # NAME BENCH "instance params"
+run() {  # NAME BENCH "instance params" [VDD]
     local d="$w/$1"; mkdir -p "$d"
-    { echo "* stand-in run $1"; echo ".param vdd=1.0"; cat tests/check/standin/ideal_slice.spice;
+    { echo "* stand-in run $1"; echo ".param vdd=${4:-1.0}"; cat tests/check/standin/ideal_slice.spice;
       sed -e '1d' -e "s/^xdut \(.*\) tbstal_slice\$/xdut \1 tbstal_slice $3/" "benches/$2.sp"; } > "$d/run.sp"
     (cd "$d" && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1)
 }
@@ -96,7 +96,7 @@ check tpd-slow-supply-steady-settled "$(fig slow settle_mv 1)" 0 5
 d="$w/slow2"; mkdir -p "$d"
 { echo "* two-cycle trial on the stand-in"; echo ".param vdd=1.0"; cat tests/check/standin/ideal_slice.spice
   sed -n '/^\.param vcm/,/^\.param vjudge/p' benches/tpd.sp
-  sed -n '/^\* DUT and its supplies/,/^xdut/p' benches/tpd.sp | sed "s/^xdut \(.*\) tbstal_slice\$/xdut \1 tbstal_slice $slow/"
+  sed -n '/^\* DUT and its supplies/,/^FOTHERS/p' benches/tpd.sp | sed "s/^xdut \(.*\) tbstal_slice\$/xdut \1 tbstal_slice $slow/"
   cat <<'EOF'
 VVIN VIN 0 PWL(0 {-vforce} 2.1n {-vforce} 2.11n {vjudge})
 BINP INP 0 V = {vcm} + v(VIN)/2
@@ -118,6 +118,17 @@ EOF
 (cd "$d" && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1)
 check tpd-slow-supply-two-cycle-passes "$(fig slow2 tpd_ps 1)" 400 600
 check tpd-slow-supply-two-cycle-edge "$(fig slow2 vddb_edge_v 1)" 0.9 0.97
+
+# the bench's regulator on VDDR: min(AVDD, 0.90 V) with no load, and 100 Ohm carrying this slice's
+# current and six more (100 uA drawn: 0.90 - 7 x 100 uA x 100 Ohm = 0.83 V)
+run rail tpd "rail=1"
+check tpd-rail-level "$(fig rail vddb_edge_v 1)" 0.899 0.901
+run raillow tpd "rail=1" 0.85
+check tpd-rail-follows-low-avdd "$(fig raillow vddb_edge_v 1)" 0.849 0.851
+run railload tpd "rail=1 irail=100u"
+check tpd-rail-load-seven-slices "$(fig railload vddb_edge_v 1)" 0.829 0.831
+run railboost boost "rail=1 irail=100u"
+check boost-rail-load-seven-slices "$(fig railboost vddb_edge_v)" 0.829 0.831
 
 # boost: the threshold is found where the stand-in has it
 run bthr boost "off=2.03m"

@@ -113,10 +113,15 @@ test netlist-optional-clamp {the optional clamp MCL appears only when sized} {
 } 2
 
 # The reset order (study-reset): the optional fast inverters from CK, the BST and SWG pull-downs they gate,
-# and the SWG lift MSGU. Today's sizes name none of them and write today's netlists (netlist-committed);
-# a sizes file that names them writes them on their own nets, inside the leaves, with the ports unchanged.
-proc reset_order_sizes {} {
+# and the SWG lift MSGU. A sizes file without them writes none of them; one that names them writes them
+# on their own nets, inside the leaves, with the ports unchanged.
+proc plain_order_sizes {} {
     set t [good_sizes]
+    regsub -all -line {^\s*(MBFP|MBFN|MBD|MSFP|MSFN|MSGD|MSGU)\s.*\n} $t {} t
+    return $t
+}
+proc reset_order_sizes {} {
+    set t [plain_order_sizes]
     set add "devices \{
     MBFP {model pfet_01v8_lvt w 1.00 l 0.35 m 2}
     MBFN {model nfet_01v8_lvt w 1.00 l 0.15 m 2}
@@ -128,9 +133,9 @@ proc reset_order_sizes {} {
     regsub {devices \{} $t $add t
     return $t
 }
-test netlist-reset-order-absent {today's sizes write no reset-order device and no net CKF or CKS} {
+test netlist-reset-order-absent {sizes without the reset order write no reset-order device and no net CKF or CKS} {
     set out [file join $tmp cro0]; file mkdir $out
-    ::hodal::netlist::write_tbstal [file join $root design tbstal.sizes] $out
+    ::hodal::netlist::write_tbstal [put plain.sizes [plain_order_sizes]] $out
     set n 0
     foreach cell {bstdrv reset} {
         set f [open [file join $out $cell.spice]]; set t [read $f]; close $f
@@ -153,8 +158,8 @@ test netlist-reset-order-nets {a sizes file with the reset-order devices writes 
          [regexp -all -line {^XMSFN CKS CK AVSS AVSS sky130_fd_pr__nfet_01v8_lvt } $r] \
          [regexp -all -line {^XMSGD_\d SWG CKS AVSS AVSS sky130_fd_pr__nfet_01v8_lvt } $r] \
          [regexp -all -line {^XMSGU AVDD CK SWG AVSS sky130_fd_pr__nfet_01v8_lvt } $r] \
-         [regexp -line {^\.subckt bstdrv CK CKB BST AVDD AVSS$} $b] \
-         [regexp -line {^\.subckt reset AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS$} $r] \
+         [regexp -line {^\.subckt bstdrv CK CKB BST AVDD AVSS VDDR$} $b] \
+         [regexp -line {^\.subckt reset AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS VDDR$} $r] \
          [expr {[lrange [split $s \n] 1 end] eq [lrange [split $s0 \n] 1 end]}]
 } {2 2 3 2 1 2 1 1 1 1}
 test netlist-reset-order-group {a fast inverter without its pull-down (or the reverse) fails and names the group} {
@@ -245,17 +250,60 @@ test probe-body-bad {a netlist without latch nMOS on AVSS fails} {
     lindex [err {::hodal::study::probe_body [put nolatch.spice ".subckt latch A\n.ends latch\n"] 0.2}] 0
 } HODAL
 
-test study-rail {the rail model moves MSW, MSWN and the BST inverter's pMOS onto VDDR, adds the pins and marks the netlist} {
+test study-rail {the rail is the topology's: railbst writes the design's netlists unchanged and sets the benches' regulator} {
     set dir [file join $tmp rail]; file delete -force $dir
     set base [::hodal::sizes::read [file join $root design tbstal.sizes]]
-    ::hodal::study::candidates::write $dir $base {CB w 6.00 CB l 6.00 study railbst 0.90}
-    set r [open [file join $dir cells reset.spice]]; set rt [read $r]; close $r
-    set b [open [file join $dir cells bstdrv.spice]]; set bt [read $b]; close $b
-    set t [open [file join $dir cells tbstal_slice.spice]]; set tt [read $t]; close $t
-    list [regexp -all -line {^XMSW_\d+ VDDB SWG VDDR VDDB } $rt] [regexp -all -line {^XMSWN_\d+ VDDB CKB VDDR AVSS } $rt] \
-        [regexp -all -line {^XMB2P_\d+ BST CKB VDDR VDDR } $bt] [regexp -all -line {^XMB1P_\d+ CKB CK AVDD AVDD } $bt] \
-        [regexp -line {^xreset .* VDDR reset$} $tt] [regexp -line {^FOTHERS VREG AVDD VSENSE 6 } $tt] [string match "* STUDY VARIANT*" $tt]
-} {6 4 16 6 1 1 1}
+    ::hodal::study::candidates::write $dir $base {study railbst 0.95 study rout 150}
+    set same 1
+    foreach p [glob -directory [file join $root cells] *.spice] {
+        set f [open $p]; set x [read $f]; close $f
+        set f [open [file join $dir cells [file tail $p]]]; set y [read $f]; close $f
+        if {[lrange [split $x \n] 1 end] ne [lrange [split $y \n] 1 end]} { set same 0 }
+    }
+    set f [open [file join $dir cells tbstal_slice.spice]]; set s [read $f]; close $f
+    list $same [regexp -line {^\.subckt tbstal_slice .* AVSS VDDR$} $s] [string match "*STUDY VARIANT*" $s] \
+        [::hodal::study::candidates::bench_at {CB w 7.00 study railbst 0.90}] \
+        [::hodal::study::candidates::bench_at {study railbst 0.90 study rout 150}] \
+        [::hodal::study::candidates::rail {CB w 7.00 study railbst 0.90}] [::hodal::study::candidates::rail {CB w 7.00}]
+} {1 1 0 vrail=0.90 {vrail=0.90 rreg=150} 0.90 {}}
+test study-rail-bad {both inverters on the rail, a regulator without a rail, and a level that is no number fail} {
+    set base [::hodal::sizes::read [file join $root design tbstal.sizes]]
+    list [lindex [err {::hodal::study::candidates::write [file join $tmp rail2] $base {study rail 0.90}}] 0] \
+        [lindex [err {::hodal::study::candidates::bench_at {study rout 100}}] 0] \
+        [lindex [err {::hodal::study::candidates::bench_at {study railbst x}}] 0] \
+        [lindex [err {::hodal::study::candidates::bench_at {study railbst -0.9}}] 0]
+} {HODAL HODAL HODAL HODAL}
+test study-plain-tie {a variant without the rail ties VDDR to AVDD inside the slice, once, and marks the netlist; the rail variant has no tie} {
+    set base [::hodal::sizes::read [file join $root design tbstal.sizes]]
+    set out {}
+    foreach {name edits} {plain {CB w 6.00 CB l 6.00} railed {CB w 6.00 CB l 6.00 study railbst 0.90}} {
+        set dir [file join $tmp $name]; file delete -force $dir
+        ::hodal::study::build_variant $base $name [dict create edits $edits probes {} view schematic] $dir
+        set f [open [file join $dir cells tbstal_slice.spice]]; set s [read $f]; close $f
+        lappend out [regexp -all -line {^VTIE VDDR AVDD 0 } $s] [regexp -all -line {^\* STUDY VARIANT} $s]
+    }
+    set out
+} {1 1 0 0}
+test study-plain-tie-reference {the referenced clamp and the tie share one study header} {
+    set base [::hodal::sizes::read [file join $root design tbstal.sizes]]
+    set dir [file join $tmp tieref]; file delete -force $dir
+    ::hodal::study::build_variant $base tieref [dict create edits {MCLR model pfet_01v8_lvt MCLR w 1.00 MCLR l 0.35 MCLR m 2 study reference 0.85} probes {} view schematic] $dir
+    set f [open [file join $dir cells tbstal_slice.spice]]; set s [read $f]; close $f
+    list [regexp -all -line {^VTIE VDDR AVDD 0 } $s] [regexp -all -line {^VRB VRB AVSS 0.85 } $s] [regexp -all -line {^\* STUDY VARIANT} $s]
+} {1 1 1}
+test study-tie-no-port {a slice without the port VDDR (an extraction from an older layout) cannot be tied and fails} {
+    set dir [file join $tmp tieold]; file delete -force $dir; file mkdir $dir
+    set f [open [file join $dir tbstal_slice.spice] w]
+    puts $f ".subckt tbstal_slice INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS\n.ends tbstal_slice"; close $f
+    lindex [err {::hodal::study::candidates::tie $dir}] 0
+} HODAL
+test study-run-command {the rail's parameters reach signoff sim and the run's key} {
+    set a [::hodal::study::run_command r d tpd tt {vrail=0.95}]
+    set dir [file join $tmp rail]
+    list [string match "* --at vcm=0.8 --at vrail=0.95 *" $a] [string match "*--at*" [::hodal::study::run_command r d boost tt]] \
+        [string match "* --at vrail=0.95 *" [::hodal::study::run_command r d boost tt {vrail=0.95}]] \
+        [expr {[::hodal::study::run_key $dir tpd tt {vrail=0.95}] ne [::hodal::study::run_key $dir tpd tt {vrail=0.90}]}]
+} {1 0 1 1}
 test study-reference {the referenced clamp gets its pin and source; a bad level or model fails} {
     set dir [file join $tmp reference]; file delete -force $dir
     set base [::hodal::sizes::read [file join $root design tbstal.sizes]]

@@ -1,16 +1,11 @@
 # Limiter candidates for the VDDB ceiling (the second review, case 1), read after study_boost.tcl.
 
 namespace eval ::hodal::study::candidates {
-    # The pseudo-device `study` in a variant's edits adds top-level study models: `study reference V`
-    # feeds the clamp gate VRB from a reference at V, `study rail V` moves MSW, MSWN and the driver onto
-    # a regulated rail VDDR = min(AVDD, V) with six more slices on it (`study railbst V`: the first driver
-    # inverter stays on AVDD), `study rout R` sets the regulator's output impedance.
-
-    # Regulator of the rail (study model of a bank cell): a pass pMOS with an error amplifier. Its output
-    # impedance at the clock rate is the pass device's 1/gm, where the loop has little gain left.
-    variable rout 100
-    variable cdec 2p
-    variable others 6
+    # The pseudo-device `study` in a variant's edits: `study reference V` feeds the clamp gate VRB from a
+    # reference at V; `study railbst V` runs the slice's own rail VDDR (MSW, MSWN and the BST inverter's
+    # pMOS) from the benches' model of the bank's regulator at V; `study rout R` sets that model's output
+    # impedance. A variant without `study railbst` models the plain boost, with VDDR tied to AVDD.
+    variable bench_params {railbst vrail rout rreg}
 }
 
 # The sizes of one variant, without its study models.
@@ -24,25 +19,46 @@ proc ::hodal::study::candidates::sizes {base edits} {
 
 # Sizes, netlists and study models of one variant into DIR.
 proc ::hodal::study::candidates::write {dir base edits} {
+    bench_at $edits
     file mkdir $dir/cells
     ::hodal::study::write_sizes [sizes $base $edits] $dir/tbstal.sizes
     ::hodal::netlist::write_tbstal $dir/tbstal.sizes $dir/cells
-    # `study rout R` sets the regulator's output impedance for this variant alone.
-    variable rout
-    set impedance $rout
     foreach {dev key val} $edits {
-        if {$dev eq "study" && $key eq "rout"} { set impedance $val }
+        if {$dev eq "study" && $key eq "reference"} { reference $dir/cells $val }
     }
+}
+
+# The regulated level of a variant's rail, or {} for the plain boost.
+proc ::hodal::study::candidates::rail {edits} {
+    set level {}
+    foreach {dev key val} $edits {
+        if {$dev eq "study" && $key eq "railbst"} { set level $val }
+    }
+    return $level
+}
+
+# The bench parameters that a variant's study models set, as NAME=VALUE for `signoff sim --at`.
+proc ::hodal::study::candidates::bench_at {edits} {
+    variable bench_params
+    set at {}
+    set keys {}
     foreach {dev key val} $edits {
         if {$dev ne "study"} continue
+        lappend keys $key
         switch -- $key {
-            reference { reference $dir/cells $val }
-            rail      { rail $dir/cells $val {MB1P MB2P} $impedance }
-            railbst   { rail $dir/cells $val {MB2P} $impedance }
-            rout      {}
-            default   { ::hodal::sizes::fail "study: unknown model '$key'" }
+            reference {}
+            railbst - rout {
+                if {![string is double -strict $val] || $val <= 0} { ::hodal::sizes::fail "study $key: '$val' is no positive number" }
+                lappend at "[dict get $bench_params $key]=$val"
+            }
+            rail { ::hodal::sizes::fail "study rail: the slice's topology puts only MB2P of the driver on VDDR, so both inverters on the rail are no longer a variant (`study railbst` is the topology's rail)" }
+            default { ::hodal::sizes::fail "study: unknown model '$key'" }
         }
     }
+    if {"rout" in $keys && "railbst" ni $keys} {
+        ::hodal::sizes::fail "study rout: a plain boost has no regulator to set (add `study railbst V`)"
+    }
+    return $at
 }
 
 # A pin added to a leaf and to the leaf's instance in the slice.
@@ -58,28 +74,17 @@ proc ::hodal::study::candidates::add_pin {cells leaf pin} {
     ::hodal::sizes::write_atomic $path $t
 }
 
-# Devices moved from one net to another (drain, gate, source and body fields of each finger).
-proc ::hodal::study::candidates::rewire {path devices from to} {
-    set out {}
-    foreach line [split [::hodal::study::slurp $path] \n] {
-        set name [lindex $line 0]
-        regsub {_[0-9]+$} [string range $name 1 end] {} dev
-        if {[string index $name 0] eq "X" && $dev in $devices} {
-            set nets [lmap n [lrange $line 1 4] { expr {$n eq $from ? $to : $n} }]
-            set line [join [concat [list $name] $nets [lrange $line 5 end]]]
-        }
-        lappend out $line
-    }
-    ::hodal::sizes::write_atomic $path [join $out \n]
-}
-
 # Lines put into the slice before its .ends, with the header that marks the netlist as a study variant.
 proc ::hodal::study::candidates::models {cells lines} {
     set path [file join $cells tbstal_slice.spice]
     set t [::hodal::study::slurp $path]
     set body [join $lines \n]
-    regsub -line {^(\.ends tbstal_slice)$} $t "[string map {\\ \\\\ & \\&} $body]\n\\1" t
-    ::hodal::sizes::write_atomic $path "* STUDY VARIANT (limiter candidates): not a signed-off netlist\n$t"
+    if {![regsub -line {^(\.ends tbstal_slice)\s*$} $t "[string map {\\ \\\\ & \\&} $body]\n\\1" t]} {
+        ::hodal::sizes::fail "$path: no tbstal_slice for the study models"
+    }
+    set mark "* STUDY VARIANT (limiter candidates): not a signed-off netlist"
+    if {![string match "$mark\n*" $t]} { set t "$mark\n$t" }
+    ::hodal::sizes::write_atomic $path $t
 }
 
 # `study reference V`: the clamp MCLR's gate VRB, fed as the bank would feed it from the channel's reference.
@@ -90,20 +95,12 @@ proc ::hodal::study::candidates::reference {cells v} {
         "VRB VRB AVSS $v \$ study model: the channel's reference for the clamp gate, the same at every corner"]
 }
 
-# `study rail V`: MSW, MSWN and both driver inverters on VDDR, fed by a model of the bank's regulator.
-# `study railbst V` leaves the first inverter on AVDD, so that CKB swings to AVDD and rises fast.
-proc ::hodal::study::candidates::rail {cells v drivers rout} {
-    variable cdec
-    variable others
-    if {![string is double -strict $v]} { ::hodal::sizes::fail "study rail: '$v' is no voltage" }
-    add_pin $cells reset VDDR
-    add_pin $cells bstdrv VDDR
-    rewire [file join $cells reset.spice] {MSW MSWN} AVDD VDDR
-    rewire [file join $cells bstdrv.spice] $drivers AVDD VDDR
-    models $cells [list \
-        "* study models: the bank's regulated rail, its decoupling and the six other slices on it" \
-        "BREG AVDD VREG I = (min(V(AVDD,AVSS), $v) + V(AVSS) - V(VREG))/$rout \$ study model: regulator to min(AVDD, VRB) through its output impedance, drawn from AVDD" \
-        "CDEC VREG AVSS $cdec \$ study model: the rail's decoupling capacitor" \
-        "VSENSE VREG VDDR 0 \$ study model: sense of this slice's rail current" \
-        "FOTHERS VREG AVDD VSENSE $others \$ study model: six more slices on the same edges, their charge returned to AVDD so that AVDD pays one slice's share"]
+# The plain boost: VDDR tied to AVDD inside the slice, schematic or extracted. The benches' regulator on
+# the pin then carries only a steady current from AVDD back to AVDD, which the supply does not see.
+proc ::hodal::study::candidates::tie {cells} {
+    set path [file join $cells tbstal_slice.spice]
+    if {![regexp -line {^\.subckt tbstal_slice (.*)$} [::hodal::study::slurp $path] -> ports] || "VDDR" ni [split [string trim $ports]]} {
+        ::hodal::sizes::fail "$path: the slice has no port VDDR to tie to AVDD"
+    }
+    models $cells [list "VTIE VDDR AVDD 0 \$ study model: VDDR tied to AVDD, the plain boost"]
 }

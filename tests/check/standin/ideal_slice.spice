@@ -13,9 +13,11 @@
 *   drift           VDDB at the edge falls by this much a cycle of tcyc, for the whole transient
 *   sag, tdsag      a slow supply state SAG that rises from 0 to 1 with tausag while CK is low (recovering
 *   tausag          over cycles): VDDB at the edge falls by sag x SAG and the delay grows by tdsag x SAG
-.subckt tbstal_slice INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS td=400p off=0 mem=0 swap=0 wend=0.95
+*   rail            1 puts VDDB at the edge on the rail VDDR in place of vres
+*   irail           a steady current drawn from VDDR to AVSS
+.subckt tbstal_slice INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR td=400p off=0 mem=0 swap=0 wend=0.95
 + wendn=0.95 pk1=1.40 pk200=1.45 prst=0 vres=0.97 vres200=0 drift=0 tcyc=2n sag=0 tdsag=0 tausag=3n
-+ tedge=30p tr=60p
++ tedge=30p tr=60p rail=0 irail=0
 
 * decision edges and the comparison window. The edges YP and YN are sources of the bench's clock period,
 * rising tr long so that the outputs' difference reaches 0.9 AVDD td after CK's 50% point, in a straight
@@ -50,8 +52,11 @@ BAON AON 0 V = v(AVDD)*(1 - 0.9*v(GATE)*v(YP))
 CSAG SAG 0 1p
 BSAG 0 SAG I = (time < 10p) ? -0.2*v(SAG) : ((v(CK) < v(AVDD)/2) ? 1p/{tausag}*(1 - v(SAG)) : 0)
 
+* the rail's load
+BRAIL VDDR AVSS I = {irail}
+
 * VDDB: in the comparison phase a peak that depends on the input's size, then 1.2 V once the decision is
 * out; in the reset phase prst while the delayed clock is still high, then the edge level
-BEDGE EDGE 0 V = (((abs(v(INP) - v(INN)) > 0.1) && {vres200} > 0) ? {vres200} : {vres}) - {sag}*v(SAG) - {drift}*time/{tcyc}
+BEDGE EDGE 0 V = (({rail} > 0.5) ? v(VDDR) : ((((abs(v(INP) - v(INN)) > 0.1) && {vres200} > 0) ? {vres200} : {vres}))) - {sag}*v(SAG) - {drift}*time/{tcyc}
 BV VDDB 0 V = (v(CK) > v(AVDD)/2) ? ((v(WIN) > 0.5) ? 1.2 : ((abs(v(INP) - v(INN)) > 0.1) ? {pk200} : {pk1})) : ((v(YP) > 0.5 && {prst} > 0) ? {prst} : v(EDGE))
 .ends tbstal_slice
