@@ -659,16 +659,35 @@ proc ::hodal::layout::move {row dx dy} {
 
 # ---- bands of rows and their track channel
 
-# Rows of the named devices left to right from x, their bounding boxes' bottoms at y, gap apart;
-# fy as in place_row (0: drain buses up, 1: drain buses down).
+# Rows of the named devices left to right from x, gap apart; fy as in place_row (0: drain buses up,
+# bounding boxes' bottoms at y; 1: drain buses down, tops at the tallest row's, so that the source buses
+# are level for the tap strip over them).
 proc ::hodal::layout::band {sizes leaf names fy x y gap} {
     set rows {}
+    set tall 0
     foreach name $names {
-        set r [row_at $sizes $leaf $name 0 $fy $x $y]
+        set r [row_at $sizes $leaf $name 0 $fy 0 0]
+        set tall [max $tall [height [B $r]]]
+    }
+    foreach name $names {
+        set r [row_at $sizes $leaf $name 0 $fy 0 0]
+        set dy [expr {$fy ? $y + $tall - [height [B $r]] : $y}]
+        set r [row_at $sizes $leaf $name 0 $fy $x $dy]
         lappend rows $r
         set x [expr {[lindex [B $r] 2] + $gap}]
     }
     return $rows
+}
+
+# The n-well over rows and taps: their diffusion and tap boxes with the enclosure, at least nwell.1 tall.
+proc ::hodal::layout::well_over {rows taps} {
+    set enc [max [R nwell.pdiff.enc] [R nwell.nsd.enc]]
+    set bb {}
+    foreach r $rows { set bb [union $bb [D $r]] }
+    foreach t $taps { set bb [union $bb [B $t]] }
+    set w [grow $bb $enc]
+    if {[height $w] < [R nwell.w]} { lset w 3 [expr {[lindex $w 1] + [R nwell.w]}] }
+    return $w
 }
 
 # A tap strip of type (psd or nsd) on net under the source buses of rows (fy 0) or over them (fy 1),
@@ -684,7 +703,7 @@ proc ::hodal::layout::band_tap {type net rows fy {x0 ""} {x1 ""}} {
     set t [tap_at $type $net $x0 $y [expr {$x1 - $x0}]]
     foreach r $rows {
         set rs [T $r s]
-        if {[lindex $rs 1] != [lindex $s 1]} { fail "band_tap: [dict get $r name]'s source bus is not level with [dict get [lindex $rows 0] name]'s" }
+        if {[lindex $rs 1] != [lindex $s 1]} { fail "band_tap: [dict get $r name]'s source bus is not level with [dict get [lindex $rows 0] name]'s, so one tap strip cannot join both (tap.licon.enc)" }
     }
     return $t
 }
@@ -698,7 +717,7 @@ proc ::hodal::layout::terminals {row skip} {
     set need [expr {[R via2.w] + 2 * [R m2.via2.enc1] + [R m2.sp] + 10}]
     set out {}
     set xd [strip_x $row d]
-    lappend out [list [dict get $nets d] d $xd [cy [T $row d]] [T $row d] {}]
+    lappend out [list [dict get $nets d] d $xd [cy [T $row d]] [T $row d] {} [dict get $row name]]
     set g [T $row g]
     set xg [cx $g]
     set ext {}
@@ -708,10 +727,10 @@ proc ::hodal::layout::terminals {row skip} {
     }
     # a gate line may also move out past the row's end, on the contact's metal1 run on
     set reach [expr {$xg + ($xg > $xd ? 1 : -1) * [I 0.40]}]
-    lappend out [list [dict get $nets g] g $xg [gate_y $row] [list gate [lindex $g 1] [lindex $g 3] $reach] $ext]
+    lappend out [list [dict get $nets g] g $xg [gate_y $row] [list gate [lindex $g 1] [lindex $g 3] $reach] $ext [dict get $row name]]
     if {[dict get $nets s] ni $skip} {
         set s [T $row s]
-        lappend out [list [dict get $nets s] s [strip_x $row s] [cy $s] $s {}]
+        lappend out [list [dict get $nets s] s [strip_x $row s] [cy $s] $s {} [dict get $row name]]
     }
     return $out
 }
@@ -777,7 +796,7 @@ proc ::hodal::layout::tracks {nets y0 points} {
             }
             if {$ok} { set at $c; break }
         }
-        if {$at eq ""} { fail "tracks: no room for the line of $net from [um $x] [um $y] um" }
+        if {$at eq ""} { fail "tracks: no room for [lindex $p 6]'s $net line at [um $x] [um $y] um, within met2.2 of the lines beside it" }
         lappend lines [list $at $lo $hi $net]
         if {$ext ne ""} { add {*}$ext }
         if {[info exists ::env(HODAL_DEBUG_TRACKS)]} { puts "LINE $net $kind [um $at] [um $lo] [um $hi]" }

@@ -31,7 +31,7 @@ proc ::hodal::layout::leaf::bstdrv {sizes {below {}}} {
     set t0 [expr {$topn + [${L}::R m3.sp] + [${L}::area_side m3.area] / 2}]
     set yp [expr {$t0 + ([llength $nets] - 1) * $pitch + [${L}::R m3.sp] + [${L}::area_side m3.area] / 2}]
     set x0 [lindex [${L}::B [lindex $nb 0]] 0]
-    set MB2P [${L}::row_at $sizes bstdrv MB2P 0 1 $x0 $yp]
+    set MB2P [lindex [${L}::band $sizes bstdrv {MB2P} 1 $x0 $yp $gap] 0]
     set xw [expr {[lindex [${L}::D $MB2P] 2] + [${L}::R nwell.sp] + 2 * $enc}]
     set pb [${L}::band $sizes bstdrv {MB1P MBFP} 1 $xw $yp $gap]
     foreach r [concat [list $MB2P] $pb] { ${L}::addrow $r }
@@ -39,12 +39,8 @@ proc ::hodal::layout::leaf::bstdrv {sizes {below {}}} {
     set tA [${L}::band_tap nsd AVDD $pb 1]
     ${L}::adds [dict get $tR shapes]
     ${L}::adds [dict get $tA shapes]
-    foreach {rows t} [list [list $MB2P] $tR $pb $tA] {
-        set x0 [lindex [${L}::D [lindex $rows 0]] 0]
-        set x1 [lindex [${L}::D [lindex $rows end]] 2]
-        ${L}::add nwell [list [expr {$x0 - $enc}] [expr {[lindex [${L}::D [lindex $rows 0]] 1] - $enc}] \
-            [expr {$x1 + $enc}] [expr {[lindex [${L}::B $t] 3] + $enc}]]
-    }
+    ${L}::add nwell [${L}::well_over [list $MB2P] [list $tR]]
+    ${L}::add nwell [${L}::well_over $pb [list $tA]]
 
     # the channel
     set points {}

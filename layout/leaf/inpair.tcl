@@ -31,7 +31,7 @@ proc ::hodal::layout::leaf::inpair {sizes {below {}}} {
     # deep n-well, its n-well ring on AVDD, and the strip that splits the islands
     set ix1 [expr {$tx0 + $tapH + $pnw}]
     set iy0 [expr {-$ndn}]
-    set iy1 [expr {$W + $ndn}]
+    set iy1 [${L}::max [expr {$W + $ndn}] [expr {$iy0 + [${L}::R nwell.sp]}]]
     set dn [list [expr {-$ix1 - $din}] [expr {$iy0 - $din}] [expr {$ix1 + $din}] [expr {$iy1 + $din}]]
     if {[${L}::height $dn] < [${L}::R dnwell.w]} {
         lset dn 3 [expr {[lindex $dn 1] + [${L}::R dnwell.w]}]
@@ -55,12 +55,15 @@ proc ::hodal::layout::leaf::inpair {sizes {below {}}} {
     set s1 [${L}::T $M1 s]
     set s2 [${L}::T $M2 s]
     ${L}::add metal1 [list [lindex $s1 2] [lindex $s1 1] [lindex $s2 0] [lindex $s1 3]]
-    set half [${L}::I 1.0]
+    set t0 [expr {-[${L}::I 1.0]}]
+    set t1 [${L}::I 1.0]
     if {[llength $below]} {
         lassign [${L}::span $below TAIL metal1 inpair] b0 b1
-        set half [${L}::min $half [expr {-$b0}] $b1]
+        set t0 [${L}::max $t0 $b0]
+        set t1 [${L}::min $t1 $b1]
+        if {$t1 - $t0 < [${L}::R m1.w]} { lassign [list $b0 $b1] t0 t1 }
     }
-    ${L}::leafport TAIL bottom metal1 [list [expr {-$half}] $ry0 $half [lindex $s2 3]]
+    ${L}::leafport TAIL bottom metal1 [list $t0 $ry0 $t1 [lindex $s2 3]]
 
     # AOP, AON: a strap up from each drain bus at its inner end
     set sw [${L}::I 0.50]

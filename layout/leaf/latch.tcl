@@ -20,6 +20,7 @@ proc ::hodal::layout::leaf::latch {sizes {below {}}} {
     foreach r [list $rM4 $rM6] {
         set a [${L}::max $a [expr {[lindex [dict get $r bbox] 2] - [lindex [dict get $r diff] 2] + [${L}::R li.sp] / 2}]]
     }
+    set a [expr {$a + [${L}::I 0.40]}]
 
     # M3, M4: source buses just over the bottom edge
     set y4 [expr {$mb - [lindex [dict get $rM4 bbox] 1]}]
@@ -56,6 +57,12 @@ proc ::hodal::layout::leaf::latch {sizes {below {}}} {
     # drain lines in metal2: M4's drain bus up to M6's and on to the top edge (OUTP), mirrored (OUTN)
     set d6 [${L}::T $M6 d]
     set dlx [${L}::cx $d6]
+    foreach {row bus} [list $M4 $d4 $M6 $d6] {
+        if {$dlx - $h1 < [lindex $bus 0] || $dlx + $h1 > [lindex $bus 2]} {
+            ${L}::add metal1 [list [${L}::min [lindex $bus 0] [expr {$dlx - $h1}]] [lindex $bus 1] [${L}::max [lindex $bus 2] [expr {$dlx + $h1}]] [lindex $bus 3]]
+            ${L}::add metal1 [${L}::mirror [list [${L}::min [lindex $bus 0] [expr {$dlx - $h1}]] [lindex $bus 1] [${L}::max [lindex $bus 2] [expr {$dlx + $h1}]] [lindex $bus 3]]]
+        }
+    }
     set shp [concat [${L}::via1 $dlx [${L}::cy $d4]] [${L}::via1 $dlx [${L}::cy $d6]]]
     set dl [list [expr {$dlx - $h1}] [expr {[${L}::cy $d4] - $h1}] [expr {$dlx + $h1}] [lindex $d6 3]]
 
@@ -79,8 +86,7 @@ proc ::hodal::layout::leaf::latch {sizes {below {}}} {
     set tvm [${L}::T $tV m]
     ${L}::adds [${L}::via1 0 [${L}::cy $tvm]]
     ${L}::add metal2 [list [expr {-$h1}] [lindex $s6 1] $h1 [expr {[${L}::cy $tvm] + $h1}]]
-    set nw [list [expr {[lindex [${L}::D $M5] 0] - $enc}] [expr {$y6 - $enc}] [expr {[lindex [${L}::D $M6] 2] + $enc}] \
-        [expr {[${L}::max [lindex [${L}::D $M6] 3] [lindex [${L}::B $tV] 3]] + $enc}]]
+    set nw [${L}::well_over [list $M5 $M6] [list $tV]]
     ${L}::add nwell $nw
 
     # AVSS taps over M3's and M4's drain buses, outside the crossings

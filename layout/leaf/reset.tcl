@@ -21,13 +21,17 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
 
     # the reset pMOS, drains down: MR3 (OUTP) and MR1 (AOP) right of the axis, MR4 and MR2 mirrored
     set x3 [${L}::I 0.15]
+    set tall 0
+    foreach name {MR1 MR3 MSFP} { set tall [${L}::max $tall [${L}::height [dict get [${L}::mkrow $sizes reset $name] bbox]]] }
     set r3 [${L}::mkrow $sizes reset MR3]
-    set y1 [expr {$mb - [lindex [${L}::B [${L}::place_row $r3 0 1 0 0]] 1]}]
-    lassign [${L}::mirrored $r3 [${L}::mkrow $sizes reset MR4] 0 1 $x3 $y1] MR3 MR4
+    set rr1 [${L}::mkrow $sizes reset MR1]
+    set y3 [expr {$mb + $tall - [${L}::height [dict get $r3 bbox]] - [lindex [${L}::B [${L}::place_row $r3 0 1 0 0]] 1]}]
+    lassign [${L}::mirrored $r3 [${L}::mkrow $sizes reset MR4] 0 1 $x3 $y3] MR3 MR4
     set x1 [expr {[lindex [${L}::B $MR3] 2] + $dsp}]
-    lassign [${L}::mirrored [${L}::mkrow $sizes reset MR1] [${L}::mkrow $sizes reset MR2] 0 1 $x1 $y1] MR1 MR2
-    set yb [lindex [${L}::B $MR3] 1]
-    set MSFP [${L}::row_at $sizes reset MSFP 0 1 [expr {[lindex [${L}::B $MR1] 2] + $gap}] $yb]
+    set y1 [expr {$mb + $tall - [${L}::height [dict get $rr1 bbox]] - [lindex [${L}::B [${L}::place_row $rr1 0 1 0 0]] 1]}]
+    lassign [${L}::mirrored $rr1 [${L}::mkrow $sizes reset MR2] 0 1 $x1 $y1] MR1 MR2
+    set rF [${L}::mkrow $sizes reset MSFP]
+    set MSFP [${L}::row_at $sizes reset MSFP 0 1 [expr {[lindex [${L}::B $MR1] 2] + $gap}] [expr {$mb + $tall - [${L}::height [dict get $rF bbox]]}]]
     set r1 [list $MR2 $MR4 $MR3 $MR1 $MSFP]
     foreach r $r1 { ${L}::addrow $r }
 
@@ -61,7 +65,7 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     set ya [${L}::cy $tm]
     set dx0 [lindex [${L}::D $MR2] 0]
     set dx1 [lindex [${L}::D $MSFP] 2]
-    set nw1 [list [expr {$dx0 - $enc}] [expr {[lindex [${L}::D $MR3] 1] - $enc}] [expr {$dx1 + $enc}] [expr {[lindex [${L}::B $tA] 3] + $enc}]]
+    set nw1 [${L}::well_over $r1 [list $tA]]
     ${L}::add nwell $nw1
 
     # MSGP and MSW on VDDB, drains up, an n-well spacing over the reset pMOS' n-well
@@ -75,8 +79,7 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     set tV [${L}::band_tap nsd VDDB [list $MSGP] 0]
     ${L}::adds [dict get $tV shapes]
     set top2 [${L}::max {*}[lmap r $r2 { lindex [${L}::B $r] 3 }]]
-    set nw2 [list [expr {[lindex [${L}::D $MSGP] 0] - $enc}] [expr {[lindex [${L}::B $tV] 1] - $enc}] \
-        [expr {[lindex [${L}::D $MSW] 2] + $enc}] [expr {[lindex [${L}::D $MSW] 3] + $enc}]]
+    set nw2 [${L}::well_over $r2 [list $tV]]
     ${L}::add nwell $nw2
 
     # the channel's tracks, then the nMOS drains down over it, their AVSS tap on top
