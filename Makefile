@@ -8,7 +8,7 @@ endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views netlist layout test signoff clean study lut
+.PHONY: all views netlist layout test signoff clean study lut parasitics
 
 all: views
 	@$(TCLSH) lib/hodal/show.tcl design/tbstal.sizes docs/study-boost-window.md
@@ -47,3 +47,8 @@ clean:
 study: netlist layout
 	@signoff extract signoff/tbstal.toml tbstal_slice > build/extract.out 2>&1 || { echo "study: signoff extract failed (build/extract.out)" >&2; exit 1; }
 	@$(TCLSH) lib/hodal/study_boost.tcl -j $(or $(JOBS),4) docs/study-boost-window.md
+
+# The slice's parasitics table into docs/parasitics.md, from cells/ and the extracted slice that
+# `signoff extract signoff/tbstal.toml tbstal_slice` wrote after `make layout`.
+parasitics:
+	@$(TCLSH) lib/hodal/parasitics.tcl -j $(or $(JOBS),4) docs/parasitics.md

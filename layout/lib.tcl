@@ -548,6 +548,13 @@ proc ::hodal::layout::finish {margins} {
         }
         lappend ports [list $net $side $layer $r]
     }
+    if {[info exists ::env(HODAL_DEBUG_WINDOW)]} {
+        lassign [lmap v $::env(HODAL_DEBUG_WINDOW) { I $v }] wx0 wy0 wx1 wy1
+        foreach s [concat [dict get $acc shapes] [lmap p $ports { lrange $p 2 3 }]] {
+            lassign [lindex $s 1] x0 y0 x1 y1
+            if {$x1 > $wx0 && $x0 < $wx1 && $y1 > $wy0 && $y0 < $wy1} { puts "SHAPE [lindex $s 0] [lmap v [lindex $s 1] { um $v }]" }
+        }
+    }
     lu_check $leaf
     newcell $leaf
     put [dict get $acc shapes]
@@ -862,4 +869,18 @@ proc ::hodal::layout::land {net span bus} {
     adds [via1 $xv $y]
     if {$xv != $xb} { add {*}[wire metal2 $xb $y $xv $y $vp1] }
     leafport $net bottom metal2 [list [min $b0 [expr {$xb - $h1}]] [expr {$y - $h1}] [max $b1 [expr {$xb + $h1}]] [expr {$y + $h1}]]
+}
+
+# The first two names of a dict name -> box whose boxes overlap (touching edges do not), or {}.
+proc ::hodal::layout::overlap_pair {boxes} {
+    set names [dict keys $boxes]
+    foreach a $names {
+        foreach b $names {
+            if {[string compare $a $b] >= 0} continue
+            lassign [dict get $boxes $a] a0 b0 a1 b1
+            lassign [dict get $boxes $b] x0 y0 x1 y1
+            if {$a0 < $x1 && $x0 < $a1 && $b0 < $y1 && $y0 < $b1} { return [lsort [list $a $b]] }
+        }
+    }
+    return {}
 }

@@ -45,15 +45,10 @@ proc ::hodal::layout::slice::draw {sizes} {
     }
 
     # no two leaf boxes overlap
-    set names [dict keys $placed]
-    foreach a $names {
-        foreach b $names {
-            if {[string compare $a $b] >= 0} continue
-            lassign [dict get $placed $a box] a0 b0 a1 b1
-            lassign [dict get $placed $b box] x0 y0 x1 y1
-            if {$a0 < $x1 && $x0 < $a1 && $b0 < $y1 && $y0 < $b1} { ${L}::fail "slice: the boxes of $a and $b overlap" }
-        }
-    }
+    set boxes {}
+    dict for {leaf p} $placed { dict set boxes $leaf [dict get $p box] }
+    set clash [${L}::overlap_pair $boxes]
+    if {[llength $clash]} { ${L}::fail "slice: the boxes of [join $clash { and }] overlap" }
 
     ${L}::newcell $top
     foreach leaf $order {

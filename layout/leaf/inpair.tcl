@@ -72,10 +72,19 @@ proc ::hodal::layout::leaf::inpair {sizes {below {}}} {
     ${L}::leafport AON top metal1 [${L}::mirror [list [lindex $d2 0] [lindex $d2 1] [expr {[lindex $d2 0] + $sw}] $ry1]]
 
     # side ports: gates, island taps, AVDD
-    set g2 [${L}::T $M2 g]
-    set g1 [${L}::T $M1 g]
-    ${L}::side_port INN right [${L}::cx $g2] [${L}::gate_y $M2]
-    ${L}::side_port INP left [${L}::cx $g1] [${L}::gate_y $M1]
+    # the gates leave a track pitch under their contacts, clear of the island taps' stacks
+    set vp1 [expr {[${L}::R via1.w] + 2 * [${L}::max [${L}::R m1.via1.enc1] [${L}::R m2.via1.enc1]]}]
+    foreach {net row side} [list INN $M2 right INP $M1 left] {
+        set g [${L}::T $row g]
+        set x [${L}::cx $g]
+        set y [${L}::gate_y $row]
+        set yl [expr {$y - [${L}::R track.pitch]}]
+        ${L}::adds [${L}::via1 $x $y]
+        ${L}::add {*}[${L}::wire metal2 $x $y $x $yl $vp1]
+        ${L}::adds [${L}::via2 $x $yl]
+        set h [expr {[${L}::R m3.w] / 2}]
+        ${L}::leafport $net $side metal3 [list [expr {$x - $h}] [expr {$yl - $h}] [expr {$x + $h}] [expr {$yl + $h}]]
+    }
     set m [${L}::T $tN m]
     ${L}::side_port VCALN right [${L}::cx $m] [${L}::cy $m]
     set m [${L}::T $tP m]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The planted fault reset_pmos_042 (reset pMOS cut to one 0.42 um finger, DR4) applied to a copy of the
+# The planted fault reset_pmos_042 (reset pMOS cut to one 0.42 um finger) applied to a copy of the
 # sizes, against the clean sizes: the tpd bench at tt on the schematic netlists must pass the 600 ps row
 # clean and fail it with the fault. It stands beside the sign-off's faults check, which cannot judge the
 # fault while spec:tpd fails elsewhere on the clean slice. Prints PASS/FAIL a case.

@@ -16,7 +16,7 @@ namespace eval ::hodal::topo::tbstal {
             devices {
                 {MT TAIL CK AVSS AVSS}
             }
-            about "clocked tail in the AVSS substrate, outside the deep n-well (DR9)"
+            about "clocked tail in the AVSS substrate, outside the deep n-well"
         }
         latch {
             ports {OUTP OUTN AOP AON VDDB AVSS}
@@ -46,7 +46,7 @@ namespace eval ::hodal::topo::tbstal {
                 {MSGU AVDD CK SWG AVSS}
                 {MCLR AVDD VRB VDDB VDDB}
             }
-            about "reset pMOS on AVDD; MSW returns VDDB to AVDD in reset, its gate SWG from an inverter on VDDB; MCL (if sized) clamps VDDB to AVDD; MSWN (if sized) helps MSW lift VDDB after BST falls"
+            about "reset pMOS on AVDD; MSW returns VDDB to the rail VDDR in reset, its gate SWG from an inverter on VDDB; the reset order pulls SWG down from CK"
         }
         bstdrv {
             ports {CK CKB BST AVDD AVSS VDDR}
@@ -59,7 +59,7 @@ namespace eval ::hodal::topo::tbstal {
                 {MBFN CKF CK AVSS AVSS}
                 {MBD BST CKF AVSS AVSS}
             }
-            about "boost driver: two inverters on AVDD from CK to the bottom plate BST; CKB also drives the SWG inverter, which turns MSW off as BST rises"
+            about "boost driver: CKB from CK on AVDD, BST from CKB on the rail VDDR, and the BST pull-down from CK"
         }
         cb {
             ports {VDDB BST VCALP VCALN AVSS}

@@ -1,0 +1,226 @@
+# Unit tests of the parasitics table: netlist reading, ratio bounds, run logs, and one net's two readings.
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+cd $root
+source [file join $root lib hodal parasitics.tcl]
+
+set tmp [file join $root build tests unit-parasitics]
+file delete -force $tmp
+file mkdir $tmp
+proc put {name text} {
+    set p [file join $::tmp $name]
+    file mkdir [file dirname $p]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+proc err {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [list [dict get $opts -errorcode] $msg]
+    }
+    return [list ok $msg]
+}
+proc near {a b} { expr {abs($a - $b) <= 1e-9 * abs($b)} }
+
+set slice {* extracted
+.subckt tbstal_slice INP OUTP AVDD AVSS
+X1 aop__p1 INP AVSS AVSS sky130_fd_pr__nfet_01v8_lvt ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.15
+R1 aop aop__p1 100
+R2 tail__a_1 tail__a_2 50
+C1 aop AVSS 1f
+C2 aop__p1 OUTP 2.5e-16
+C3 aop aop__p1 1e-15
+C4 tail__a_1 AVSS 3e-16
+C5 tail__a_2 aop
++ 1e-16
+.ends tbstal_slice
+}
+
+# --- capacitor values ---
+test parasitics-farads-forms {plain, scaled and unit-suffixed values} {
+    lmap v {2.5e-16 1.2f 1.2fF 3p 0.5F .5e-15} { format %.3e [::hodal::parasitics::farads $v] }
+} {2.500e-16 1.200e-15 1.200e-15 3.000e-12 5.000e-16 5.000e-16}
+test parasitics-farads-garbled {a value with a stray letter, a cut exponent or no digits fails} {
+    lmap v {1.2x 1.2e- abc f 1..2} { lindex [err {::hodal::parasitics::farads $v}] 0 }
+} {HODAL HODAL HODAL HODAL HODAL}
+test parasitics-farads-negative {a negative capacitance fails} {
+    lindex [err {::hodal::parasitics::farads -1f}] 0
+} HODAL
+
+# --- the extracted slice ---
+test parasitics-read-ports {the ports are read from the subcircuit line} {
+    dict get [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice] ports
+} {INP OUTP AVDD AVSS}
+test parasitics-sum-pieces {a net's capacitors on its pieces are summed, one between its own pieces left out} {
+    set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
+    near [::hodal::parasitics::wiring $ext aop] 1.35e-15
+} 1
+test parasitics-sum-only-pieces {a net that appears only in pieces is summed, a continued line included} {
+    set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
+    near [::hodal::parasitics::wiring $ext tail__a_1] 4e-16
+} 1
+test parasitics-sum-case {upper-case nets are the same nets in lower case} {
+    set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
+    list [near [::hodal::parasitics::wiring $ext OUTP] 2.5e-16] [near [::hodal::parasitics::wiring $ext avss] 1.3e-15]
+} {1 1}
+test parasitics-node-named {the node of a net's name stands for it} {
+    set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
+    ::hodal::parasitics::find_node $ext AOP {AOP}
+} aop
+test parasitics-node-piece {a net without a node of its name is driven at its first piece} {
+    set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
+    ::hodal::parasitics::find_node $ext TAIL {TAIL}
+} tail__a_1
+test parasitics-node-missing {a net missing from the extracted slice fails and is named} {
+    set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
+    set r [err {::hodal::parasitics::find_node $ext VDDB {VDDB}}]
+    list [lindex $r 0] [string match "net VDDB: not in the extracted slice*" [lindex $r 1]]
+} {HODAL 1}
+test parasitics-node-ambiguous {a net under two of its names fails} {
+    set ext [::hodal::parasitics::read_extracted [put two.spice ".subckt tbstal_slice A\nC1 swg A 1f\nC2 xreset_swg A 1f\n.ends tbstal_slice\n"] tbstal_slice]
+    lindex [err {::hodal::parasitics::find_node $ext SWG {SWG xreset_SWG}}] 0
+} HODAL
+test parasitics-no-capacitor-on-net {a net with no capacitor fails} {
+    set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
+    lindex [err {::hodal::parasitics::wiring $ext inp}] 0
+} HODAL
+test parasitics-garbled-line {a garbled capacitor value fails and names its line} {
+    set r [err {::hodal::parasitics::read_extracted [put bad.spice [string map {2.5e-16 2.5e-1x6} $slice]] tbstal_slice}]
+    list [lindex $r 0] [string match "*bad.spice:7: '2.5e-1x6' is no capacitance" [lindex $r 1]]
+} {HODAL 1}
+test parasitics-no-value {a capacitor line without a value fails} {
+    lindex [err {::hodal::parasitics::read_extracted [put noval.spice [string map {"C4 tail__a_1 AVSS 3e-16" "C4 tail__a_1 AVSS"} $slice]] tbstal_slice}] 0
+} HODAL
+test parasitics-no-capacitors {a slice without capacitors is no RC extraction and fails} {
+    lindex [err {::hodal::parasitics::read_extracted [put noc.spice ".subckt tbstal_slice A\nR1 a a__1 10\n.ends tbstal_slice\n"] tbstal_slice}] 0
+} HODAL
+test parasitics-no-subckt {a netlist without the slice fails} {
+    lindex [err {::hodal::parasitics::read_extracted [put other.spice ".subckt latch A\nC1 a 0 1f\n.ends latch\n"] tbstal_slice}] 0
+} HODAL
+test parasitics-no-ends {a slice cut off before .ends fails} {
+    lindex [err {::hodal::parasitics::read_extracted [put cut.spice ".subckt tbstal_slice A\nC1 a 0 1f\n"] tbstal_slice}] 0
+} HODAL
+test parasitics-unknown-element {an element the reader does not know fails} {
+    lindex [err {::hodal::parasitics::read_extracted [put elem.spice ".subckt tbstal_slice A\nC1 a 0 1f\nL1 a 0 1n\n.ends tbstal_slice\n"] tbstal_slice}] 0
+} HODAL
+test parasitics-missing-file {a missing extracted slice fails} {
+    lindex [err {::hodal::parasitics::read_extracted [file join $tmp none.spice] tbstal_slice}] 0
+} HODAL
+test parasitics-ports-differ {an extraction without the schematic's VDDR fails; the order and case do not matter} {
+    list [lindex [err {::hodal::parasitics::same_ports {INP AVDD VDDR} {INP AVDD} x.spice}] 0] \
+        [lindex [err {::hodal::parasitics::same_ports {INP AVDD VDDR} {vddr inp AVDD} x.spice}] 0]
+} {HODAL ok}
+test parasitics-join-pieces {joined pieces: resistors within a net go, one node a net, capacitors kept or left out} {
+    ::hodal::parasitics::join_pieces [put ok.spice $slice] [file join $tmp joined.spice] 1
+    ::hodal::parasitics::join_pieces [put ok.spice $slice] [file join $tmp bare.spice] 0
+    set j [::hodal::parasitics::slurp [file join $tmp joined.spice]]
+    set b [::hodal::parasitics::slurp [file join $tmp bare.spice]]
+    list [regexp -line {^R} $j] [regexp {aop__|tail__} $j] [regexp -line {^C3} $j] [regexp -line {^C2 aop outp 2.5e-16$} $j] \
+        [regexp -line {^X1 aop inp avss avss sky130_fd_pr__nfet_01v8_lvt} $j] [regexp -line {^C} $b]
+} {0 0 0 1 1 0}
+
+# --- tpd ratio ---
+foreach {corner bound} $::hodal::parasitics::bounds {
+    test parasitics-ratio-inside-$corner "a ratio just inside $bound at $corner is within" {
+        lindex [::hodal::parasitics::judge_ratio 400 [expr {400 * $bound * 0.9999}] $bound] 1
+    } within
+    test parasitics-ratio-past-$corner "a ratio just past $bound at $corner is over" {
+        lindex [::hodal::parasitics::judge_ratio 400 [expr {400 * $bound * 1.0001}] $bound] 1
+    } over
+}
+test parasitics-bounds {the bounds are those the study's need map assumed} {
+    set ::hodal::parasitics::bounds
+} {tt 1.25 ss_0v9_m40 1.57 fs_0v9_125 1.35}
+test parasitics-ratio-no-decision {the phase length extracted is over; on the schematic it is not judged} {
+    list [lindex [::hodal::parasitics::judge_ratio 400 1000 1.25] 1] [lindex [::hodal::parasitics::judge_ratio 1000 400 1.25] 1]
+} {{over: no judged decision extracted} {not judged: no judged decision on the schematic}}
+test parasitics-ratio-garbled {a tpd that is no number fails} {
+    lindex [err {::hodal::parasitics::judge_ratio 400 nan 1.25}] 0
+} HODAL
+
+# --- tpd run logs ---
+proc run_log {name text} { put [file join $name spec tpd tt_vcm_0.8 run.log] $text; file join $::tmp $name }
+test parasitics-worse-sign-first {the worse sign is picked when it comes first} {
+    ::hodal::parasitics::tpd_figures [run_log first "tpd_ps = 5.0e+02\ntpd_measured_ps = 5.0e+02\ntpd_ps = 4.0e+02\ntpd_measured_ps = 4.0e+02\n"]
+} {tpd 5.0e+02 measured 5.0e+02}
+test parasitics-worse-sign-second {the worse sign is picked when it comes second} {
+    ::hodal::parasitics::tpd_figures [run_log second "tpd_ps = 4.0e+02\ntpd_measured_ps = 4.0e+02\ntpd_ps = 1000\ntpd_measured_ps = 6.2e+02\n"]
+} {tpd 1000 measured 6.2e+02}
+test parasitics-missing-log {a run without its log fails} {
+    file mkdir [file join $tmp nolog]
+    set r [err {::hodal::parasitics::tpd_figures [file join $tmp nolog]}]
+    list [lindex $r 0] [string match "*0 run logs where one was expected*" [lindex $r 1]]
+} {HODAL 1}
+test parasitics-missing-figure {a log without tpd_measured_ps fails} {
+    set r [err {::hodal::parasitics::tpd_figures [run_log nofig "tpd_ps = 4.0e+02\ntpd_ps = 4.1e+02\n"]}]
+    list [lindex $r 0] [lindex $r 1]
+} {HODAL {figure tpd_measured_ps was not printed}}
+test parasitics-voided-run {a run whose row was not measured fails, though its exit is that of a missed row} {
+    set dir [run_log voided "tpd_ps = 4.0e+02\ntpd_measured_ps = 4.0e+02\n"]
+    put voided.out "row tpd, not measured: 1 of 1 runs gave no value: at tt vcm=0.8, ngspice: error\n"
+    set r [err {::hodal::parasitics::result [dict create kind tpd dir $dir label "tpd test"] 1}]
+    list [lindex $r 0] [string match "tpd test: row tpd, not measured*" [lindex $r 1]]
+} {HODAL 1}
+test parasitics-missed-row {a run whose row was missed (exit 1) is read} {
+    set dir [run_log missed "tpd_ps = 1000\ntpd_measured_ps = 5.9e+02\n"]
+    put missed.out "row tpd, missed on the schematic: 1000 ps (at most 600) at tt vcm=0.8\n"
+    ::hodal::parasitics::result [dict create kind tpd dir $dir label "tpd test"] 1
+} {tpd 1000 measured 5.9e+02}
+
+# --- capacitance figures ---
+test parasitics-flat {a net whose figure moves by less than 1% between the two frequencies is read} {
+    ::hodal::parasitics::capacitance "c_ff = 1.650e+01\nc_low_ff = 1.656e+01\n" test
+} 1.650e+01
+test parasitics-not-flat {a net whose figure moves by more than 1% fails} {
+    lindex [err {::hodal::parasitics::capacitance "c_ff = 1.630e+01\nc_low_ff = 1.656e+01\n" test}] 0
+} HODAL
+test parasitics-not-capacitive {an inductive or zero reading fails} {
+    lindex [err {::hodal::parasitics::capacitance "c_ff = -1.0e+01\nc_low_ff = -1.0e+01\n" test}] 0
+} HODAL
+test parasitics-no-figure {an output without the capacitance fails} {
+    lindex [err {::hodal::parasitics::capacitance "c_low_ff = 1.656e+01\n" test}] 0
+} HODAL
+
+# --- one net read two ways (ngspice, the kit's tt models) ---
+# AOP is held in reset by a pMOS at its far piece, behind 1 kOhm of wire; its wiring holds 1.5 + 0.5 + 2 fF.
+# TAIL reaches 100 fF through 100 kOhm, a time constant the capacitance runs must refuse.
+set tiny {* extracted
+.subckt tbstal_slice CK OUTP AVDD AVSS
+X1 aop__a CK AVDD AVDD sky130_fd_pr__pfet_01v8_lvt ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.35
+X2 OUTP CK AVDD AVDD sky130_fd_pr__pfet_01v8_lvt ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.35
+X3 tail CK AVDD AVDD sky130_fd_pr__pfet_01v8_lvt ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.35
+R1 aop aop__b 400
+R2 aop__b aop__a 600
+R3 tail far 100k
+C1 aop AVSS 1.5f
+C2 aop__b OUTP 0.5f
+C3 aop__a AVDD 2f
+C4 aop aop__a 1f
+C5 far AVSS 100f
+C6 tail AVSS 1f
+.ends tbstal_slice
+}
+test parasitics-two-readings {the AC wiring part of a net agrees with its summed capacitors within 20%} -body {
+    set source [put tiny.spice $tiny]
+    set ext [::hodal::parasitics::read_extracted $source tbstal_slice]
+    set ports [lmap p [dict get $ext ports] { ::hodal::parasitics::net_of $p }]
+    set jobs {}
+    foreach {view caps net} {extracted 1 aop devices 0 aop tail 1 tail} {
+        set dir [file join $tmp ac $view]
+        file mkdir $dir
+        ::hodal::parasitics::join_pieces $source [file join $dir tbstal_slice.spice] $caps
+        ::hodal::parasitics::insert_probe [file join $dir tbstal_slice.spice] tbstal_slice $net
+        lappend jobs [::hodal::parasitics::ac_job $dir {tbstal_slice.spice} $ports [::hodal::parasitics::probe_path $ports $net] "tiny $view"]
+    }
+    set status [::hodal::parasitics::pool $jobs 3]
+    set c {}
+    foreach job [lrange $jobs 0 1] { lappend c [::hodal::parasitics::result $job [dict get $status [dict get $job dir]]] }
+    set sum [expr {[::hodal::parasitics::wiring $ext aop] * 1e15}]
+    set share [expr {([lindex $c 0] - [lindex $c 1]) / $sum}]
+    set tailjob [lindex $jobs 2]
+    set refused [err {::hodal::parasitics::result $tailjob [dict get $status [dict get $tailjob dir]]}]
+    list [near $sum 4.0] [expr {abs($share - 1) <= $::hodal::parasitics::agreement}] [lindex $refused 0] \
+        [string match "*no plain capacitance there" [lindex $refused 1]]
+} -result {1 1 HODAL 1}
+
+cleanupTests

@@ -185,7 +185,32 @@ or not yet judged.
 
 ## Layout
 
-The tiled layout of these sizes is described here when it lands.
+`make layout` draws each leaf from the sizes with its own Magic Tcl script in layout/leaf/, and
+layout/slice.tcl tiles them into `tbstal_slice`. layout/lib.tcl holds only drawing primitives: a MOS
+row of fingers, taps, vias, bands of rows, the tracks of a channel and the leaf's box. Every leaf draws
+its devices and wiring inside its own box and brings each port to the box's edge. The slice stacks the
+boxes edge to edge, bottom to top tail, inpair, latch, reset, bstdrv and cb, and no two boxes overlap
+(the tiler stops with one line if they would). Each leaf is drawn knowing where the leaf below brings
+its nets to the shared edge, so TAIL, AOP, AON, OUTP and OUTN pass from leaf to leaf by abutment, with no
+wiring of the slice's own.
+
+| leaf | what it draws |
+|---|---|
+| tail | MT centred on the axis, its drain bus TAIL along the top edge, its AVSS tap under the sources |
+| inpair | M1 and M2 as mirror images in one deep n-well, each on its p-well island with its VCALP or VCALN tap at the outer end, the AVDD n-well ring, a TAIL strap down and an AOP and an AON strap up |
+| latch | M3 and M4 just above the ring, M5 and M6 in their VDDB n-well 4.5 um clear of the deep n-well, the gate lines facing the axis and two metal2 crossings, OUTP, OUTN, AOP and AON up to the top edge |
+| reset | MR1 to MR4 and MSFP with their drains down on the latch's lines, MSW and MSGP in a VDDB n-well, the nMOS of the reset order drains down above a channel of metal3 tracks |
+| bstdrv | the driver's nMOS drains up and its pMOS drains down about a channel of tracks, MB2P in its own VDDR n-well |
+| cb | CDP and CDN side by side on one AVSS plate, CB above them with its BST plate, every MIM layer painted from the sizes |
+
+The nets that several leaves share, AVSS, AVDD, CK, CKB, VDDB, VDDR, BST, VCALP and VCALN, leave the
+leaves at their sides on metal3 (VDDB from cb on metal4) and run on metal4 trunks beside the stack.
+Every port of the slice is labelled on metal in the top cell, and so are AOP, AON, VDDB and BST for the
+benches that probe them after extraction. AVSS is the only net that taps the substrate.
+
+A leaf that cannot be drawn for its sizes stops with one line naming the device and the rule, and leaves
+no cell behind. tests/layout/size_sweep.sh draws 13 device groups at 1, 8 and 24 fingers and at widths of
+0.42 and 2.00 um and runs signoff's drc and lvs on each drawing.
 
 ## Special cases
 
