@@ -73,7 +73,11 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     set tapH [expr {[${L}::R licon.w] + 2 * [${L}::R tap.licon.enc]}]
     set lo [expr {[lindex [dict get $r terms s] 1] - $tapH / 2}]
     set y2 [expr {[lindex $nw1 3] + [${L}::R nwell.sp] + $enc + ([lindex [dict get $r bbox] 1] - $lo)}]
-    set r2 [${L}::band $sizes reset {MSGP MSW} 0 $dx0 $y2 $gap]
+    # MSGP, MSW and the nMOS band above end left of the CK line from the reset pMOS, so that it and
+    # MSFP's lines up to the channel pass beside them
+    set xe [expr {$xk - $h1 - [${L}::I 0.60]}]
+    set r2 [${L}::band $sizes reset {MSGP MSW} 0 0 $y2 $gap]
+    set r2 [lmap r $r2 { ${L}::move $r [expr {$xe - [lindex [${L}::B [lindex $r2 end]] 2]}] 0 }]
     foreach r $r2 { ${L}::addrow $r }
     lassign $r2 MSGP MSW
     set tV [${L}::band_tap nsd VDDB [list $MSGP] 0]
@@ -86,7 +90,8 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     set nets {VDDB VDDR SWG CKB CK CKS AVDD}
     set t0 [expr {$top2 + [${L}::R m3.sp] + [${L}::area_side m3.area] / 2}]
     set yr3 [expr {$t0 + ([llength $nets] - 1) * $pitch + [${L}::R m3.sp] + [${L}::area_side m3.area] / 2}]
-    set r3 [${L}::band $sizes reset {MSGN MSFN MSGD MSWN MSGU} 1 $dx0 $yr3 $gap]
+    set r3 [${L}::band $sizes reset {MSGN MSFN MSGD MSWN MSGU} 1 0 $yr3 $gap]
+    set r3 [lmap r $r3 { ${L}::move $r [expr {$xe - [lindex [${L}::B [lindex $r3 end]] 2]}] 0 }]
     foreach r $r3 { ${L}::addrow $r }
     set tS [${L}::band_tap psd AVSS [lrange $r3 0 2] 1]
     ${L}::adds [dict get $tS shapes]
