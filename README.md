@@ -41,7 +41,9 @@ Also: `make views` (netlists and layout from the sizes file, without re-sizing),
 layout into build/layout), `make signoff` (the sign-off run alone), `make study` (the steady-state study:
 builds the layout and the extracted slice, runs the study's variants on `JOBS` cores, default 4, and
 rewrites docs/study-boost-window.md; runs whose netlists, deck and configuration have not changed are
-kept), `make lut` (the device tables of spec/tbstal.spec into build/lut on `JOBS` runs).
+kept), `make lut` (the device tables of spec/tbstal.spec into build/lut on `JOBS` runs), `make parasitics`
+(each inner net's capacitance on the schematic and extracted, and extracted over schematic delay, into
+docs/parasitics.md; it needs the extracted slice of `signoff extract signoff/tbstal.toml tbstal_slice`).
 
 The tool's own command is `bin/hodal` (`bin/hodal help`): `hodal lut` builds the tables, `hodal query`
 looks up a device at a bias, the VGS and width for a gm/ID and a current, or its mismatch.
@@ -62,7 +64,7 @@ open items (`signoff/pending`) and closes with `N passed, N failed`.
 | benches/ | ngspice decks: tpd, boost |
 | signoff/ | the sign-off configuration, the locked limits (copies of the lock, never edited) and the open-item list |
 | tests/ | unit tests, layout tests, bench tests on a behavioural stand-in, planted faults, the test runner |
-| docs/ | the slice's design and figures, the tool and its tables, the steady-state study, the budget, the review table |
+| docs/ | the slice's design and figures, its parasitics, the tool and its tables, the steady-state study, the budget, the review table |
 
 ## Specification
 

@@ -66,6 +66,14 @@ cores, about 140 s of one core a run; drc, lvs and pex took under 30 s; the faul
 with the planted fault in 1163 s, then could not judge it because spec:tpd fails on the clean slice too.
 It ended SIGNOFF OPEN. CI runs the same on all cores and prints its wall time (tests/run).
 
+The tiled layout extracts to 3607 resistors and 460 capacitors, against 1519 resistors before, and
+each extracted run is slower in proportion. `signoff run -j 6 signoff/tbstal.toml` at commit 40d4bd4,
+2026-12-23, while the layout size sweep ran on two more cores, took 3488 s for the spec group and
+about 6 minutes of wall time for the extracted tt tpd run alone. At that rate the sign-off in CI is
+close to an hour on 8 cores, so fewer extracted resistors where a net's resistance does not matter
+(the supply trunks and tap strips) is the first lever for the later benches. The layout size sweep
+(tests/layout/size_sweep.sh, 66 drawings, each through signoff's drc and lvs) took 319 s on five runs.
+
 ## Recount
 
 Runs of the extracted slice at about 130 s each (the loaded machine's 107 to 171 s):

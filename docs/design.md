@@ -172,16 +172,19 @@ there. Each cycle's input is set 100 ps after CK falls.
 
 ## Where the slice stands
 
-The study ran rail70, whose devices and wiring these sizes now write, with the regulator model above.
-Its worst tpd is 637 ps at fs_0v9_125, the only corner over the row. Its highest VDDB is 1.503 V at
-sf_1v1_m40, a reset-phase peak, and 2 corners are over the row. settle_mv is at most 2.7 mV, VDDB sits
-at 0.820 to 0.878 V at the rising edges, and the energy deck reads 427 fJ a comparison at tt against the
-energy row of 200 fJ. No candidate of the study meets both tpd and boost_peak at all 21 corners (study,
-section Verdict). With the layout of the earlier sizes the extracted slice was 1.35 to 1.57 times slower
-than the schematic at a held VDDB (study, section Extraction ratio), and at that ratio no VDDB up to
-1.50 V meets the tpd row at ss_0v9_m40, ss_0v9_125 and fs_0v9_m40, so the tiled layout must lower the
-ratio. This page quotes no sign-off run of these sizes. The open-item list holds every row that is unmet
-or not yet judged.
+On the schematic, with the regulator model above, the slice misses tpd only at fs_0v9_125 (637 ps) and
+boost_peak at sf_1v1_m40 (1.503 V) and ff_1v1_m40 (1.500 V). These are the study's rail70 figures,
+which the benches reproduce within 0.15% on the netlists that these sizes write. No candidate of the
+study meets both rows at all 21 corners on the schematic (study, section Verdict).
+
+After R and C extraction of the tiled layout the balance moves. The sign-off run (`signoff run -j 6
+signoff/tbstal.toml` at commit 40d4bd4, 2026-12-23) meets boost_peak at every corner, the highest VDDB
+being 1.413 V at ff_1v1_m40, and misses tpd at 15 of 21 corners: no decision at ss_0v9_m40, fs_0v9_125
+and sf_0v9_m40, 600.1 ps at tt and 951 to 960 ps at ss_0v9_125. VDDB starts each comparison at 0.74 to
+0.86 V. The layout's wiring adds about 25 fF to VDDB and 20 fF to BST, which takes boost, and 3 to 5 fF
+to each of AOP, AON, OUTP and OUTN, which slows the latch itself. The parasitics table
+(docs/parasitics.md) gives each inner net's capacitance and the extracted over schematic delay, and the
+open-item list holds every row that is unmet or not yet judged, with the attempts made.
 
 ## Layout
 

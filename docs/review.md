@@ -11,7 +11,7 @@ test or run that covers it and its state. A state of "open" names the row of the
 |---|---|---|---|
 | DR1 | `.noise` with AOP/AON held by ideal sources reads zero | the noise bench (sensed hold currents, a zero or non-finite density fails) | open: not built yet (hodal:bench:noise, tbstal:spec:noise) |
 | DR2 | `trnoise` does not repeat for a seed | the noise bench's trrandom gate with the trnoise cross-check | open: not built yet (hodal:bench:noise) |
-| DR3 | VDDB floats and feeds the latch; the ratio formula overstates the peak; the MIM spread narrows the window | the steady-state study (its report, with the run named); the boost bench prints vddb_peak_v and winner_end_v at every corner after extraction in `signoff run signoff/tbstal.toml` | study done: no window found; tpd and boost_peak open (tbstal:spec:tpd, tbstal:spec:boost_peak, hodal:boost:ceiling); the charge-balance model is the sizing tool's (hodal:sizing) |
+| DR3 | VDDB floats and feeds the latch; the ratio formula overstates the peak; the MIM spread narrows the window | the steady-state study (its report, with the run named); the boost bench prints vddb_peak_v and winner_end_v at every corner after extraction in the sign-off run | study done: no window found on the schematic; after extraction the slice meets boost_peak at all 21 corners (highest 1.413 V at ff_1v1_m40, `signoff run -j 6 signoff/tbstal.toml` at commit 40d4bd4, 2026-12-23) but misses tpd (tbstal:spec:tpd, hodal:boost:ceiling); the charge-balance model is the sizing tool's (hodal:sizing) |
 | DR4 | an incomplete reset hides when every trial starts from a DC point | the tpd bench judges every decision after a forced decision of the opposite sign, 48 cycles into one transient, and finds the threshold after a high and after a low decision; the planted fault reset_pmos_042 (reset pMOS cut to one 0.42 um finger) is in the sign-off's faults check, which cannot judge it while spec:tpd fails on the clean slice, and tests/check/fault_reset.sh shows it failing the 600 ps row at tt on the schematic where the clean slice passes; both benches print vddb_edge_v | covered for tpd; the fault's sign-off judgement is open (tbstal:faults:reset_pmos_042); VDDB's reset is incomplete at the 0.9 V corners after extraction (hodal:boost:ceiling); the reset-complete constraint of the search is the sizing tool's (hodal:sizing) |
 | DR5 | vstep at code 16 on a symmetric slice cannot fail | the vstep bench at codes 0, 16 and 31 | open: not built yet (hodal:bench:vstep, tbstal:spec:vstep) |
 | DR6 | the CK pin's returned charge hides energy | the energy bench with the charge into CK while it rises, and its hand calculation | open: not built yet (hodal:bench:energy, tbstal:spec:energy) |
@@ -25,14 +25,14 @@ test or run that covers it and its state. A state of "open" names the row of the
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
-| DR12 | VDDB recovers over several cycles, so a two-cycle trial judges a faster comparator than the one in use | the tpd bench is one 500 MS/s transient that judges the last of 48 cycles and prints vddb_edge_v and settle_mv, printing tpd_ps as 1000 when settle_mv is over 5 mV; stand-in cases (tests/check/bench_standin.sh): a slow supply that a two-cycle trial passes and the bench fails, a drift of 5.2 mV a cycle that fails and one of 4.8 mV that is judged; the sign-off run's tpd at 21 corners after extraction | covered by the benches; tpd is unmet at steady state after extraction at 10 of 21 corners, 7 of them because VDDB is not at steady state or no decision comes (tbstal:spec:tpd); the reset order that holds VDDB within 10 mV of its rail at every edge on the schematic is in the study, not yet in the slice (hodal:slice:second-cut) |
-| DR13 | the highest VDDB at 1.1 V comes in the reset phase, from a slow driver | the boost bench prints peak_cmp_v and peak_rst_v (stand-in cases with either phase higher); the study's reset section at 21 corners | covered by the bench and the study: the reset order rsto8 brings each 1.1 V corner's reset-phase peak under its comparison-phase peak on the schematic; after extraction today's highest peaks are still in the reset phase (tbstal:spec:boost_peak, hodal:slice:second-cut) |
+| DR12 | VDDB recovers over several cycles, so a two-cycle trial judges a faster comparator than the one in use | the tpd bench is one 500 MS/s transient that judges the last of 48 cycles and prints vddb_edge_v and settle_mv, printing tpd_ps as 1000 when settle_mv is over 5 mV; stand-in cases (tests/check/bench_standin.sh): a slow supply that a two-cycle trial passes and the bench fails, a drift of 5.2 mV a cycle that fails and one of 4.8 mV that is judged; the sign-off run's tpd at 21 corners after extraction | covered by the benches; the slice now has the study's reset order, and after extraction settle_mv is 0.8 to 4.3 mV at 20 corners and 18 mV at ss_0v9_m40, while tpd is unmet at 15 of 21 corners (tbstal:spec:tpd, `signoff run -j 6 signoff/tbstal.toml` at commit 40d4bd4, 2026-12-23) |
+| DR13 | the highest VDDB at 1.1 V comes in the reset phase, from a slow driver | the boost bench prints peak_cmp_v and peak_rst_v (stand-in cases with either phase higher); the study's reset section at 21 corners; the sign-off run's boost bench after extraction | the reset order rsto8 is in the slice; after extraction every corner's peak is under 1.5 V, the reset-phase peak still the higher one at every corner (1.413 V at ff_1v1_m40 against 1.362 V in the comparison phase, `signoff run -j 6 signoff/tbstal.toml` at commit 40d4bd4, 2026-12-23) |
 | DR14 | fs_0v9_125 is the slowest hot corner but the search bound only ss_0v9_m40 | the study's need map and every variant at all 21 corners | covered in the study; the search's corners are the sizing tool's (hodal:sizing) |
-| DR15 | the first layout added 60% to tpd at tt; the slow corners allow far less | the study's extraction ratio at tt, ss_0v9_m40 and fs_0v9_125 and the need map divided by it | measured: 1.45 at tt, 1.57 at ss_0v9_m40 and 1.35 at fs_0v9_125 with VDDB held at 1.40 V; with that ratio even a held 1.50 V misses at ss_0v9_m40, ss_0v9_125 and fs_0v9_m40, so the second cut's layout must lower it (hodal:slice:second-cut) |
+| DR15 | the first layout added 60%% to tpd at tt; the slow corners allow far less | the parasitics table (docs/parasitics.md, `make parasitics`): each inner net's capacitance on the schematic and extracted, and extracted over schematic tpd at tt, ss_0v9_m40 and fs_0v9_125, held and as drawn, against the ratios the need map assumed | the tiled layout keeps the held ratio within the need map's at ss_0v9_m40 and fs_0v9_125 but not the 1.25 at tt, and as drawn the extracted slice is far slower (hodal:layout:parasitics, with the attempts) |
 | DR16 | steady-state trials restarted from the operating point would take about 1000 core-minutes | both benches are one continuous transient each, with bench elements setting each cycle's input; the budget page's recount from measured run times; CI prints each sign-off run's wall time | covered; the recount shows the whole plan about 4 h on 8 cores at these counts, so later benches need the same continuous form (the budget page) |
-| DR17 | the slice's input pair is nfet_01v8_lvt where the device stack names nfet_01v8 | the study's need map for both pair kinds | open: the nfet_01v8 pair misses more corners than the lvt pair at every held level (hodal:stack:pair-kind) |
+| DR17 | the slice's input pair is nfet_01v8_lvt where the device stack names nfet_01v8 | the study's need map for both pair kinds | open: the nfet_01v8 pair misses more corners than the lvt pair at every held level, so the second cut keeps the lvt pair (hodal:stack:pair-kind) |
 | DR18 | the chip's calibration search stops up to a code step away | the calibration bench running the chip's procedure with the noise source on | open: not built yet (hodal:bench:cal) |
-| DR19 | a one-slice bench with an ideal regulated rail hides seven slices' draw | the study's regulated-rail candidate, fed through the regulator's impedance and decoupling with six more slices' current | covered in the study with a model of the regulator; the regulator cell and its ripple bench are open (hodal:cell:regulator) |
+| DR19 | a one-slice bench with an ideal regulated rail hides seven slices' draw | the tpd and boost benches feed the slice's VDDR port through a model of the regulator's impedance and decoupling with six more slices' current on the same edges; stand-in cases of the model's level under load (tests/check/bench_standin.sh) | covered by the benches with a model of the regulator; the regulator cell and its ripple bench are open (hodal:cell:regulator) |
 | DR20 | the vstep step lands in reset, so the settle rule fails every stepped trial | the vstep bench, judging settle_mv at the edge before the step | open: not built yet (hodal:bench:vstep) |
 
 ## Second review (cases read from the plan, before any was simulated)
