@@ -548,13 +548,6 @@ proc ::hodal::layout::finish {margins} {
         }
         lappend ports [list $net $side $layer $r]
     }
-    if {[info exists ::env(HODAL_DEBUG_WINDOW)]} {
-        lassign [lmap v $::env(HODAL_DEBUG_WINDOW) { I $v }] wx0 wy0 wx1 wy1
-        foreach s [concat [dict get $acc shapes] [lmap p $ports { lrange $p 2 3 }]] {
-            lassign [lindex $s 1] x0 y0 x1 y1
-            if {$x1 > $wx0 && $x0 < $wx1 && $y1 > $wy0 && $y0 < $wy1} { puts "SHAPE [lindex $s 0] [lmap v [lindex $s 1] { um $v }]" }
-        }
-    }
     lu_check $leaf
     newcell $leaf
     put [dict get $acc shapes]
@@ -721,7 +714,7 @@ proc ::hodal::layout::band_tap {type net rows fy {x0 ""} {x1 ""}} {
 proc ::hodal::layout::terminals {row skip} {
     set nets [dict get $row nets]
     set vp1 [expr {[R via1.w] + 2 * [max [R m1.via1.enc1] [R m2.via1.enc1]]}]
-    set need [expr {[R via2.w] + 2 * [R m2.via2.enc1] + [R m2.sp] + 10}]
+    set need [expr {[line_pitch] + 8}]
     set out {}
     set xd [strip_x $row d]
     lappend out [list [dict get $nets d] d $xd [cy [T $row d]] [T $row d] {} [dict get $row name]]
@@ -752,17 +745,22 @@ proc ::hodal::layout::gate_y {row} {
     expr {[cy $s] > [cy $g] ? [cy $g] - $off : [cy $g] + $off}
 }
 
+# The least distance between two lines to the tracks: a via2's metal2 pad and the metal2 spacing.
+proc ::hodal::layout::line_pitch {} {
+    expr {[R via2.w] + 2 * [R m2.via2.enc1] + [R m2.sp] + 2}
+}
+
 # Tracks: nets on metal3 rows at y0, y0 + pitch, ... (in the order given); each terminal point joins its
-# net's track by via1, a metal2 line and via2 (a point of kind m2 is on metal2 already; m2 and fix points do not move). A bus terminal takes the first place along its bus whose
-# line keeps the metal2 spacing to every line placed before it; gates are placed first, at their contacts.
+# net's track by via1, a metal2 line and via2; a point of kind m2 is on metal2 already, and m2 and fix
+# points do not move. A gate line may move out past its row's end and a bus line along its bus, to the
+# first place that keeps the metal2 spacing to every line placed before it.
 # Returns {net {layer rect}} for each track, its ends at the outermost via2.
 proc ::hodal::layout::tracks {nets y0 points} {
     set pitch [R track.pitch]
     set w2 [R track.m2w]
     set vp1 [expr {[R via1.w] + 2 * [max [R m1.via1.enc1] [R m2.via1.enc1]]}]
     set h1 [expr {$vp1 / 2}]
-    set p2 [expr {[R via2.w] + 2 * [R m2.via2.enc1]}]
-    set need [expr {$p2 + [R m2.sp] + 2}]
+    set need [line_pitch]
     set ys {}
     set i 0
     foreach n $nets { dict set ys $n [expr {$y0 + $i * $pitch}]; incr i }
@@ -806,7 +804,6 @@ proc ::hodal::layout::tracks {nets y0 points} {
         if {$at eq ""} { fail "tracks: no room for [lindex $p 6]'s $net line at [um $x] [um $y] um, within met2.2 of the lines beside it" }
         lappend lines [list $at $lo $hi $net]
         if {$ext ne ""} { add {*}$ext }
-        if {[info exists ::env(HODAL_DEBUG_TRACKS)]} { puts "LINE $net $kind [um $at] [um $lo] [um $hi]" }
         if {[lindex $bus 0] eq "gate" && $at != $x} {
             add metal1 [list [expr {[min $x $at] - $h1}] [lindex $bus 1] [expr {[max $x $at] + $h1}] [lindex $bus 2]]
         }
@@ -873,6 +870,9 @@ proc ::hodal::layout::land {net span bus} {
 
 # The first two names of a dict name -> box whose boxes overlap (touching edges do not), or {}.
 proc ::hodal::layout::overlap_pair {boxes} {
+    dict for {n b} $boxes {
+        if {[llength $b] != 4 || [llength [lsearch -all -not -regexp $b {^-?[0-9]+$}]]} { fail "slice: the box of $n is not four whole numbers: $b" }
+    }
     set names [dict keys $boxes]
     foreach a $names {
         foreach b $names {

@@ -57,7 +57,7 @@ proc ::hodal::layout::leaf::latch {sizes {below {}}} {
     # drain lines in metal2: M4's drain bus up to M6's and on to the top edge (OUTP), mirrored (OUTN)
     set d6 [${L}::T $M6 d]
     set dlx [${L}::cx $d6]
-    foreach {row bus} [list $M4 $d4 $M6 $d6] {
+    foreach bus [list $d4 $d6] {
         if {$dlx - $h1 < [lindex $bus 0] || $dlx + $h1 > [lindex $bus 2]} {
             ${L}::add metal1 [list [${L}::min [lindex $bus 0] [expr {$dlx - $h1}]] [lindex $bus 1] [${L}::max [lindex $bus 2] [expr {$dlx + $h1}]] [lindex $bus 3]]
             ${L}::add metal1 [${L}::mirror [list [${L}::min [lindex $bus 0] [expr {$dlx - $h1}]] [lindex $bus 1] [${L}::max [lindex $bus 2] [expr {$dlx + $h1}]] [lindex $bus 3]]]

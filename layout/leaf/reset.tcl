@@ -63,8 +63,6 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     set xa [expr {[lindex $tm 2] + [${L}::I 1.20]}]
     ${L}::add metal1 [list [lindex $tm 0] [lindex $tm 1] [expr {$xa + $h1}] [lindex $tm 3]]
     set ya [${L}::cy $tm]
-    set dx0 [lindex [${L}::D $MR2] 0]
-    set dx1 [lindex [${L}::D $MSFP] 2]
     set nw1 [${L}::well_over $r1 [list $tA]]
     ${L}::add nwell $nw1
 

@@ -2,7 +2,7 @@
 
 `hodal` is the command of the sizing tool. Today it reads its spec file, builds device tables from
 ngspice runs of the kit's models and answers look-ups from them. The sizing search and the predictions
-come next and will use these look-ups. Until then design/tbstal.sizes is sized by hand, and the netlist
+come next and will use these look-ups. Until then design/tbstal.sizes is written without the tool, and the netlist
 writer (`make netlist`) turns it into the cells' netlists.
 
 ## Commands
