@@ -18,7 +18,7 @@ views: netlist layout
 netlist:
 	@$(TCLSH) lib/hodal/netlist.tcl design/tbstal.sizes cells
 
-LAYOUT_CELLS := inpair tail latch reset bstdrv cb tbstal_slice
+LAYOUT_CELLS := inpair tail latch reset cb tbstal_slice
 
 # The cells of design/tbstal.sizes (or $HODAL_SIZES). Old cells go first, so that a failed run leaves
 # none that disagree with the sizes.

@@ -1,7 +1,7 @@
 # The slice `tbstal_slice`: its leaves stacked edge to edge, the shared nets on trunks at either side.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
-foreach leaf {inpair tail latch reset bstdrv cb} {
+foreach leaf {inpair tail latch reset cb} {
     source [file join $here leaf $leaf.tcl]
 }
 

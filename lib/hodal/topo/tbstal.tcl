@@ -19,83 +19,52 @@ namespace eval ::hodal::topo::tbstal {
             about "clocked tail in the AVSS substrate, outside the deep n-well"
         }
         latch {
-            ports {OUTP OUTN AOP AON VDDB AVSS}
+            ports {OUTP OUTN AOP AON VDDB VBL AVDD AVSS}
             devices {
-                {M3 OUTN OUTP AON AVSS}
-                {M4 OUTP OUTN AOP AVSS}
+                {M3 OUTN OUTP AON VBL}
+                {M4 OUTP OUTN AOP VBL}
                 {M5 OUTN OUTP VDDB VDDB}
                 {M6 OUTP OUTN VDDB VDDB}
             }
-            about "stacked latch: nMOS on the pair's drains, pMOS on the boosted supply VDDB"
+            about "stacked latch: nMOS on the pair's drains in a p-well on VBL inside a deep n-well, pMOS on the boosted supply VDDB"
         }
         reset {
-            ports {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS VDDR}
+            ports {AOP AON OUTP OUTN CK AVDD VDDB VDDR}
             devices {
                 {MR1 AOP CK AVDD AVDD}
                 {MR2 AON CK AVDD AVDD}
                 {MR3 OUTP CK AVDD AVDD}
                 {MR4 OUTN CK AVDD AVDD}
-                {MSW VDDB SWG VDDR VDDB}
-                {MSGP SWG CKB VDDB VDDB}
-                {MSGN SWG CKB AVSS AVSS}
-                {MCL AVDD AVDD VDDB VDDB}
-                {MSWN VDDB CKB VDDR AVSS}
-                {MSFP CKS CK AVDD AVDD}
-                {MSFN CKS CK AVSS AVSS}
-                {MSGD SWG CKS AVSS AVSS}
-                {MSGU AVDD CK SWG AVSS}
-                {MCLR AVDD VRB VDDB VDDB}
+                {MSW VDDB CK VDDR VDDB}
             }
-            about "reset pMOS on AVDD; MSW returns VDDB to the rail VDDR in reset, its gate SWG from an inverter on VDDB; the reset order pulls SWG down from CK"
-        }
-        bstdrv {
-            ports {CK CKB BST AVDD AVSS VDDR}
-            devices {
-                {MB1P CKB CK AVDD AVDD}
-                {MB1N CKB CK AVSS AVSS}
-                {MB2P BST CKB VDDR VDDR}
-                {MB2N BST CKB AVSS AVSS}
-                {MBFP CKF CK AVDD AVDD}
-                {MBFN CKF CK AVSS AVSS}
-                {MBD BST CKF AVSS AVSS}
-            }
-            about "boost driver: CKB from CK on AVDD, BST from CKB on the rail VDDR, and the BST pull-down from CK"
+            about "reset pMOS on AVDD; MSW returns VDDB to the rail VDDR while CK is low"
         }
         cb {
-            ports {VDDB BST VCALP VCALN AVSS}
+            ports {VDDB CK VCALP VCALN VBL AVSS}
             devices {
-                {CB VDDB BST}
+                {CB VDDB CK}
+                {XV VDDB AVSS}
                 {CDP VCALP AVSS}
                 {CDN VCALN AVSS}
+                {CDL VBL AVSS}
             }
-            about "boost capacitor CB (top plate VDDB, bottom plate BST) and the decoupling capacitors of VCALP and VCALN"
+            about "boost capacitor CB (top plate VDDB, bottom plate CK), divider XV from VDDB, and the decoupling of VCALP, VCALN and VBL"
         }
     }
     variable slice {
         name tbstal_slice
-        ports {INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR}
+        ports {INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR VBL}
         instances {
             {xpair   inpair {AON AOP INP INN TAIL VCALP VCALN AVDD}}
             {xtail   tail   {TAIL CK AVSS}}
-            {xlatch  latch  {OUTP OUTN AOP AON VDDB AVSS}}
-            {xreset  reset  {AOP AON OUTP OUTN CK CKB AVDD VDDB AVSS VDDR}}
-            {xbstdrv bstdrv {CK CKB BST AVDD AVSS VDDR}}
-            {xcb     cb     {VDDB BST VCALP VCALN AVSS}}
+            {xlatch  latch  {OUTP OUTN AOP AON VDDB VBL AVDD AVSS}}
+            {xreset  reset  {AOP AON OUTP OUTN CK AVDD VDDB VDDR}}
+            {xcb     cb     {VDDB CK VCALP VCALN VBL AVSS}}
         }
     }
-    # Devices that a sizes file may leave out. The clamp MCL has no place in the floorplan yet. MSWN, an
-    # nMOS from VDDR to VDDB with its gate on CKB, lifts VDDB quickly after BST falls. The reset order: a
-    # small inverter from CK in bstdrv (MBFP, MBFN, net CKF) gates the BST pull-down MBD, and one in reset
-    # (MSFP, MSFN, net CKS) gates the SWG pull-down MSGD, so that BST falls and MSW turns on from CK itself
-    # as the reset pMOS turn on, not after the heavy CKB net has risen. MSGU, an nMOS from AVDD to SWG with
-    # its gate on CK, lifts MSW's gate (to CK less a threshold) as CK rises, before BST does, so that less
-    # of the boost leaks back through MSW while MSGP, on VDDB, is slow. MCLR is the limiter study's clamp
-    # with its gate on a reference VRB. VRB is no pin of the reset leaf, so a study variant that sizes MCLR
-    # adds the pin itself.
-    variable optional {MCL MSWN MBFP MBFN MBD MSFP MSFN MSGD MSGU MCLR}
-    # Optional devices that only work together: a sizes file names all of a group or none of it (a
-    # pull-down without its inverter would leave its gate net floating).
-    variable groups {{MBFP MBFN MBD} {MSFP MSFN MSGD}}
+    # Devices that a sizes file may leave out, and groups of optional devices that only work together.
+    variable optional {}
+    variable groups {}
 }
 
 proc ::hodal::topo::tbstal::leafnames {} {
