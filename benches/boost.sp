@@ -33,24 +33,19 @@
 * DUT and its supplies
 VAVDD AVDD 0 {vdd}
 VAVSS AVSS 0 0
-VCK CK 0 PULSE(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+VCK CKREF 0 PULSE(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 VTAP TAP 0 {kcal*vdd}
 RSELP TAP VCALP {rsel}
 RSELN TAP VCALN {rsel}
 CLP OUTP 0 {cload}
 CLN OUTN 0 {cload}
-xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR tbstal_slice
+xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR VBL tbstal_slice
 
-* The bench's model of the bank's regulator on VDDR, never part of the slice
-.param vrail = 0.90         $ regulated level, min(AVDD, vrail)
-.param rreg = 100           $ output impedance at the clock rate
-.param creg = 2p            $ decoupling to AVSS
-.param nothers = 6          $ more slices on the rail, on the same edges
-BREG AVDD VREG I = (min(V(AVDD,AVSS), {vrail}) + V(AVSS) - V(VREG))/{rreg}
-CREG VREG AVSS {creg}
-VSENSE VREG VDDR 0
-* The other slices' charge returns to AVDD, so that AVDD pays this slice's share alone.
-FOTHERS VREG AVDD VSENSE {nothers}
+* The bank's clock driver, latch body bias and regulator (bench models of benches/models.sp)
+VDRV DVDD 0 {vdd}
+xdrive CKREF CK DVDD AVSS ckdriver
+xbias VBL AVDD AVSS vblsource
+xrail VDDR AVDD AVSS regulator
 
 * Bench phases, and the sign of each cycle's input (set 100 ps after the clock falls)
 VINIT INIT 0 PULSE(1 0 50p 1p 1p 1 1)

@@ -34,24 +34,19 @@
 * DUT and its supplies
 VAVDD AVDD 0 {vdd}
 VAVSS AVSS 0 0
-VCK CK 0 PULSE(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+VCK CKREF 0 PULSE(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 VTAP TAP 0 {kcal*vdd}
 RSELP TAP VCALP {rsel}
 RSELN TAP VCALN {rsel}
 CLP OUTP 0 {cload}
 CLN OUTN 0 {cload}
-xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR tbstal_slice
+xdut INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR VBL tbstal_slice
 
-* The bench's model of the bank's regulator on VDDR, never part of the slice
-.param vrail = 0.90         $ regulated level, min(AVDD, vrail)
-.param rreg = 100           $ output impedance at the clock rate
-.param creg = 2p            $ decoupling to AVSS
-.param nothers = 6          $ more slices on the rail, on the same edges
-BREG AVDD VREG I = (min(V(AVDD,AVSS), {vrail}) + V(AVSS) - V(VREG))/{rreg}
-CREG VREG AVSS {creg}
-VSENSE VREG VDDR 0
-* The other slices' charge returns to AVDD, so that AVDD pays this slice's share alone.
-FOTHERS VREG AVDD VSENSE {nothers}
+* The bank's clock driver, latch body bias and regulator (bench models of benches/models.sp)
+VDRV DVDD 0 {vdd}
+xdrive CKREF CK DVDD AVSS ckdriver
+xbias VBL AVDD AVSS vblsource
+xrail VDDR AVDD AVSS regulator
 
 * Cycle kinds: the input of cycle n is set 100 ps after the clock falls that ends cycle n - 1
 VFH FH 0 PULSE(0 1 100p 10p 10p {tper-10p} {4*tper})
@@ -141,6 +136,16 @@ while sgn > -2
   let od = sgn*dpn
   meas tran tck when v(ck)=$&half rise=1 from=$&tfrom
   meas tran vddb_edge_v find v(xdut.vddb) at=$&t0
+  let tfall = t0 - tper/2 - 10e-12
+  let lo = 0.1*vd
+  let hi = 0.9*vd
+  meas tran tr10 when v(ck)=$&lo rise=1 from=$&tfrom
+  meas tran tr90 when v(ck)=$&hi rise=1 from=$&tfrom
+  meas tran tf90 when v(ck)=$&hi fall=1 from=$&tfall
+  meas tran tf10 when v(ck)=$&lo fall=1 from=$&tfall
+  let ck_rise_ps = (tr90 - tr10)/0.8*1e12
+  let ck_fall_ps = (tf10 - tf90)/0.8*1e12
+  meas tran vbl_min_v min v(vbl) from=$&t0 to=$&t1
   meas tran vprev find v(xdut.vddb) at=$&tprev
   let settle_mv = abs(vddb_edge_v - vprev)*1e3
   meas tran dmax max od from=$&t0 to=$&t1
@@ -186,6 +191,9 @@ while sgn > -2
   print tpd_amp_ps
   print vddb_edge_v
   print settle_mv
+  print ck_rise_ps
+  print ck_fall_ps
+  print vbl_min_v
   let sgn = sgn - 2
 end
 quit
