@@ -8,5 +8,81 @@ namespace eval ::hodal::study {
         [list drive-half [dict create about "the probe with the clock driver halved" \
             sizes [lean {}] models {drive_wp 30 drive_wn 15}]] \
         [list drive-double [dict create about "the probe with the clock driver doubled" \
-            sizes [lean {}] models {drive_wp 120 drive_wn 60}]]
+            sizes [lean {}] models {drive_wp 120 drive_wn 60}]] \
+        [list cb50-xv30 [dict create about "CB 5.0 um, XV 3.0 um" \
+            sizes [lean {CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}]]] \
+        [list cb55-xv25 [dict create about "CB 5.5 um, XV 2.5 um" \
+            sizes [lean {CB w 5.50 CB l 5.50 XV w 2.50 XV l 2.50}]]] \
+        [list cb60-xv30 [dict create about "CB 6.0 um, XV 3.0 um" \
+            sizes [lean {CB w 6.00 CB l 6.00 XV w 3.00 XV l 3.00}]]] \
+        [list cb60-xv20 [dict create about "CB 6.0 um, XV 2.0 um" \
+            sizes [lean {CB w 6.00 CB l 6.00 XV w 2.00 XV l 2.00}]]] \
+        [list msw10 [dict create about "the probe with MSW 10" \
+            sizes [lean {MSW m 10}]]] \
+        [list reset8 [dict create about "MR1 and MR2 8, MR3 and MR4 6, MSW 10, CB 5.0 um, XV 3.0 um" \
+            sizes [lean {MR1 m 8 MR2 m 8 MR3 m 6 MR4 m 6 MSW m 10 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}]]] \
+        [list reset12 [dict create about "MR1 and MR2 12, MR3 and MR4 8, MSW 10, CB 5.0 um, XV 3.0 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 10 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}]]] \
+        [list reset8-drive-double [dict create about "reset8 with the clock driver doubled" \
+            sizes [lean {MR1 m 8 MR2 m 8 MR3 m 6 MR4 m 6 MSW m 10 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60}]] \
+        [list reset8-xv35 [dict create about "reset8 with XV 3.5 um" \
+            sizes [lean {MR1 m 8 MR2 m 8 MR3 m 6 MR4 m 6 MSW m 10 CB w 5.00 CB l 5.00 XV w 3.50 XV l 3.50}]]] \
+        [list msw20-drive-double [dict create about "reset8 with MSW 20 and the clock driver doubled" \
+            sizes [lean {MR1 m 8 MR2 m 8 MR3 m 6 MR4 m 6 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 MSW m 20}] models {drive_wp 120 drive_wn 60}]] \
+        [list reset12-msw20-drive-double [dict create about "reset12 with MSW 20 and the clock driver doubled" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 MSW m 20}] models {drive_wp 120 drive_wn 60}]] \
+        [list msw20 [dict create about "reset8 with MSW 20" \
+            sizes [lean {MR1 m 8 MR2 m 8 MR3 m 6 MR4 m 6 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 MSW m 20}]]] \
+        [list msw30-drive-double [dict create about "reset8 with MSW 30 and the clock driver doubled" \
+            sizes [lean {MR1 m 8 MR2 m 8 MR3 m 6 MR4 m 6 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 MSW m 30}] models {drive_wp 120 drive_wn 60}]] \
+        [list r12-vbl45 [dict create about "reset12, MSW 20, driver doubled, VBL 0.45 V" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60 vbl_level 0.45}]] \
+        [list r12-vbl50 [dict create about "reset12, MSW 20, driver doubled, VBL 0.50 V" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]] \
+        [list r12-latch3 [dict create about "reset12, MSW 20, driver doubled, M3 and M4 3" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 M3 m 3 M4 m 3}] models {drive_wp 120 drive_wn 60}]] \
+        [list r12-pair32 [dict create about "reset12, MSW 20, driver doubled, pair and tail 32" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]] \
+        [list r12-cb55 [dict create about "reset12, MSW 20, driver doubled, CB 5.5 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.50 CB l 5.50 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60}]] \
+        [list r12-drive-triple [dict create about "reset12, MSW 20, driver tripled" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}] models {drive_wp 180 drive_wn 90}]] \
+        [list r12-mr16 [dict create about "MR1 to MR4 16 and 12, MSW 20, driver doubled" \
+            sizes [lean {MR1 m 16 MR2 m 16 MR3 m 12 MR4 m 12 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60}]] \
+        [list r12-latchp3 [dict create about "reset12, MSW 20, driver doubled, M5 and M6 3" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 M5 m 3 M6 m 3}] models {drive_wp 120 drive_wn 60}]] \
+        [list x-drive-huge [dict create about "reset12, MSW 20, a clock driver of 600 and 300 um a slice" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}] models {drive_wp 600 drive_wn 300}]] \
+        [list x-msw10 [dict create about "reset12, MSW 10, driver doubled" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 10 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60}]] \
+        [list x-latch4 [dict create about "reset12, MSW 20, driver doubled, M3 and M4 4" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 M3 m 4 M4 m 4}] models {drive_wp 120 drive_wn 60}]] \
+        [list x-latchp4 [dict create about "reset12, MSW 20, driver doubled, M5 and M6 4" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 M5 m 4 M6 m 4}] models {drive_wp 120 drive_wn 60}]] \
+        [list x-both4 [dict create about "reset12, MSW 20, driver doubled, M3 to M6 4" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 M3 m 4 M4 m 4 M5 m 4 M6 m 4}] models {drive_wp 120 drive_wn 60}]] \
+        [list x-mswl05 [dict create about "reset12, MSW 20 at L 0.5 um, driver doubled" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 20 CB w 5.00 CB l 5.00 XV w 3.00 XV l 3.00 MSW l 0.50}] models {drive_wp 120 drive_wn 60}]] \
+        [list y-probe-huge [dict create about "the probe with a clock driver of 600 and 300 um a slice" \
+            sizes [lean {}] models {drive_wp 600 drive_wn 300}]] \
+        [list y-probe-huge-vbl [dict create about "y-probe-huge with the body bias behind 100 Ohm" \
+            sizes [lean {}] models {drive_wp 600 drive_wn 300 vbl_resistance 100}]] \
+        [list y-probe-huge-vbl-rail90 [dict create about "y-probe-huge-vbl with the rail at 0.90 V and no dropout" \
+            sizes [lean {}] models {drive_wp 600 drive_wn 300 vbl_resistance 100 rail_level 0.90 rail_dropout 0}]] \
+        [list y-probe-huge-vbl0 [dict create about "y-probe-huge with VBL at 0" \
+            sizes [lean {}] models {drive_wp 600 drive_wn 300 vbl_level 0}]] \
+        [list y-probe-huge-nowire [dict create about "y-probe-huge-vbl-rail90 without the wiring allowance" \
+            sizes [lean {}] models {drive_wp 600 drive_wn 300 vbl_resistance 100 rail_level 0.90 rail_dropout 0} wiring 0]] \
+        [list z-mswl1-cb6 [dict create about "MSW 30 at L 1.0 um, CB 6.0 um, XV 3.0 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 30 MSW l 1.00 CB w 6.00 CB l 6.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60}]] \
+        [list z-mswl1-cb6-xv25 [dict create about "MSW 30 at L 1.0 um, CB 6.0 um, XV 2.5 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 30 MSW l 1.00 CB w 6.00 CB l 6.00 XV w 2.50 XV l 2.50}] models {drive_wp 120 drive_wn 60}]] \
+        [list z-mswl05-cb6 [dict create about "MSW 24 at L 0.5 um, CB 6.0 um, XV 3.0 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60}]] \
+        [list z-mswl05-cb6-vbl0 [dict create about "z-mswl05-cb6 with VBL at 0" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60 vbl_level 0}]] \
+        [list z-mswl05-cb6-vbl2 [dict create about "z-mswl05-cb6 with VBL at 0.2 V" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60 vbl_level 0.2}]] \
+        [list z-mswl05-cb7 [dict create about "MSW 24 at L 0.5 um, CB 7.0 um, XV 3.5 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 MSW l 0.50 CB w 7.00 CB l 7.00 XV w 3.50 XV l 3.50}] models {drive_wp 120 drive_wn 60}]]
 }
