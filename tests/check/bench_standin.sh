@@ -3,23 +3,66 @@
 set -u
 cd "$(dirname "$0")/../.."
 command -v ngspice >/dev/null || { echo "FAIL bench-standin ngspice is not on the PATH"; exit 1; }
+[ -n "${PDK_ROOT:-}" ] || { echo "FAIL bench-standin PDK_ROOT is not set"; exit 1; }
+kit=$PDK_ROOT/sky130A/libs.tech/combined
 w=build/tests/standin; rm -rf "$w"; mkdir -p "$w"
-run() {  # NAME BENCH "instance params" [VDD]
+
+# the kit's device models at tt, as the sign-off's run decks include them
+kitfiles="continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom
+  continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes
+  continuous/models_resistors continuous/models_capacitors corners/tt corners/tt/specialized_cells
+  rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin"
+for f in $kitfiles; do
+    [ -r "$kit/$f.spice" ] || { echo "FAIL bench-standin the kit's model file $kit/$f.spice is missing"; exit 1; }
+done
+{ for p in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do echo ".param $p"; done
+  for f in $kitfiles; do echo ".include $kit/$f.spice"; done
+  echo ".temp 27"; } > "$w/kit_tt.sp"
+
+run() {  # NAME BENCH "instance params" [VDD] [MODELS]
     local d="$w/$1"; mkdir -p "$d"
-    { echo "* stand-in run $1"; echo ".param vdd=${4:-1.0}"; cat tests/check/standin/ideal_slice.spice;
+    { echo "* stand-in run $1"; cat "$w/kit_tt.sp"; echo ".param vdd=${4:-1.0}"
+      echo ".include $PWD/${5:-benches/models.sp}"; cat tests/check/standin/ideal_slice.spice
       sed -e '1d' -e "s/^xdut \(.*\) tbstal_slice\$/xdut \1 tbstal_slice $3/" "benches/$2.sp"; } > "$d/run.sp"
-    (cd "$d" && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1)
+    (cd "$d" && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1); echo $? > "$d/rc"
 }
-fig() { grep -E "^$2 = " "$w/$1/run.log" | awk '{print $3}' | sed -n "${3:-1}p"; }
+
+# A copy of benches/models.sp with sed edits, as a study variant would have. An edit that changes
+# nothing leaves no copy, so the runs on it fail.
+variant() {  # NAME EDIT...
+    local name=$1 e; shift
+    cp benches/models.sp "$w/$name.sp"
+    for e in "$@"; do
+        sed -e "$e" "$w/$name.sp" > "$w/$name.edit"
+        if cmp -s "$w/$name.sp" "$w/$name.edit"; then
+            echo "FAIL bench-standin the edit '$e' changes nothing in benches/models.sp"; rm -f "$w/$name.sp" "$w/$name.edit"; return
+        fi
+        mv "$w/$name.edit" "$w/$name.sp"
+    done
+}
+fig() { grep -E "^$2 = " "$w/$1/run.log" 2>/dev/null | awk '{print $3}' | sed -n "${3:-1}p"; }
 most() { grep -E "^$2 = " "$w/$1/run.log" | awk 'NR == 1 || $3 > m { m = $3 } END { if (NR) print m }'; }
+isnum() { [[ "$1" =~ ^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]; }
 check() {  # NAME VALUE LO HI
     if [ -z "$2" ]; then echo "FAIL $1 no value printed"; return; fi
+    if ! isnum "$2"; then echo "FAIL $1 '$2' is no number"; return; fi
     if awk -v v="$2" -v lo="$3" -v hi="$4" 'BEGIN{exit !(v>=lo && v<=hi)}'; then echo "PASS $1 $2 in [$3, $4]"
     else echo "FAIL $1 $2 not in [$3, $4]"; fi
 }
+more() {  # NAME LARGER SMALLER [MARGIN]
+    if ! isnum "$2" || ! isnum "$3"; then echo "FAIL $1 no two numbers to compare ('$2', '$3')"; return; fi
+    if awk -v a="$2" -v b="$3" -v m="${4:-0}" 'BEGIN{exit !(a > b + m)}'; then echo "PASS $1 $2 above $3${4:+ by more than $4}"
+    else echo "FAIL $1 $2 not above $3${4:+ by more than $4}"; fi
+}
+none() {  # NAME RUN FIGURE [N]: a tpd run that prints its delays but no N-th value of FIGURE
+    local v; v=$(fig "$2" "$3" "${4:-1}")
+    if [ -z "$(fig "$2" tpd_ps 1)" ]; then echo "FAIL $1 run $2 printed no tpd_ps"
+    elif [ -z "$v" ]; then echo "PASS $1 no $3 printed"
+    else echo "FAIL $1 $3 printed as $v"; fi
+}
 
-# tpd: the stand-in's outputs' difference reaches 0.9 VDD td after CK's 50% point, so a 400 ps stand-in
-# reads 400 ps and a 300 ps one 300 ps: the bench follows the delay, not a constant.
+# tpd: the stand-in's outputs' difference reaches 0.9 VDD td after CK's 50% point at its pin, so a 400 ps
+# stand-in reads 400 ps and a 300 ps one 300 ps: the bench follows the delay, not a constant.
 run d400 tpd "td=400p"
 check tpd-delay-400-pos "$(fig d400 tpd_ps 1)" 395 405
 check tpd-delay-400-neg "$(fig d400 tpd_ps 2)" 395 405
@@ -94,9 +137,10 @@ check tpd-slow-supply-steady-neg-fails "$(fig slow tpd_ps 2)" 600.1 720
 check tpd-slow-supply-steady-edge "$(fig slow vddb_edge_v 1)" 0.869 0.871
 check tpd-slow-supply-steady-settled "$(fig slow settle_mv 1)" 0 5
 d="$w/slow2"; mkdir -p "$d"
-{ echo "* two-cycle trial on the stand-in"; echo ".param vdd=1.0"; cat tests/check/standin/ideal_slice.spice
+{ echo "* two-cycle trial on the stand-in"; cat "$w/kit_tt.sp"; echo ".param vdd=1.0"
+  echo ".include $PWD/benches/models.sp"; cat tests/check/standin/ideal_slice.spice
   sed -n '/^\.param vcm/,/^\.param vjudge/p' benches/tpd.sp
-  sed -n '/^\* DUT and its supplies/,/^FOTHERS/p' benches/tpd.sp | sed "s/^xdut \(.*\) tbstal_slice\$/xdut \1 tbstal_slice $slow/"
+  sed -n '/^\* DUT and its supplies/,/^xrail/p' benches/tpd.sp | sed "s/^xdut \(.*\) tbstal_slice\$/xdut \1 tbstal_slice $slow/"
   cat <<'EOF'
 VVIN VIN 0 PWL(0 {-vforce} 2.1n {-vforce} 2.11n {vjudge})
 BINP INP 0 V = {vcm} + v(VIN)/2
@@ -119,16 +163,101 @@ EOF
 check tpd-slow-supply-two-cycle-passes "$(fig slow2 tpd_ps 1)" 400 600
 check tpd-slow-supply-two-cycle-edge "$(fig slow2 vddb_edge_v 1)" 0.9 0.97
 
-# the bench's regulator on VDDR: min(AVDD, 0.90 V) with no load, and 100 Ohm carrying this slice's
-# current and six more (100 uA drawn: 0.90 - 7 x 100 uA x 100 Ohm = 0.83 V)
+# the bench's regulator on VDDR holds min(AVDD - 0.05 V, 0.85 V) with no load (its level and dropout in
+# benches/models.sp), and 100 Ohm carries this slice's current and six more (100 uA drawn:
+# 0.85 - 7 x 100 uA x 100 Ohm = 0.78 V)
 run rail tpd "rail=1"
-check tpd-rail-level "$(fig rail vddb_edge_v 1)" 0.899 0.901
+check tpd-rail-level "$(fig rail vddb_edge_v 1)" 0.849 0.851
 run raillow tpd "rail=1" 0.85
-check tpd-rail-follows-low-avdd "$(fig raillow vddb_edge_v 1)" 0.849 0.851
+check tpd-rail-follows-low-avdd "$(fig raillow vddb_edge_v 1)" 0.799 0.801
 run railload tpd "rail=1 irail=100u"
-check tpd-rail-load-seven-slices "$(fig railload vddb_edge_v 1)" 0.829 0.831
+check tpd-rail-load-seven-slices "$(fig railload vddb_edge_v 1)" 0.779 0.781
 run railboost boost "rail=1 irail=100u"
-check boost-rail-load-seven-slices "$(fig railboost vddb_edge_v)" 0.829 0.831
+check boost-rail-load-seven-slices "$(fig railboost vddb_edge_v)" 0.779 0.781
+
+# the rail at AVDD 0.9 V sits at AVDD less the dropout and at 1.1 V at the regulated level, with no load
+# and with 1 nA drawn (the seven slices' 7 nA drop 0.7 uV in 100 Ohm)
+run rail09 tpd "rail=1" 0.9
+check regulator-dropout-at-0v9 "$(fig rail09 vddb_edge_v 1)" 0.849 0.851
+run rail11 tpd "rail=1" 1.1
+check regulator-level-at-1v1 "$(fig rail11 vddb_edge_v 1)" 0.849 0.851
+run rail09leak tpd "rail=1 irail=1n" 0.9
+check regulator-dropout-at-0v9-drawn "$(fig rail09leak vddb_edge_v 1)" 0.849 0.851
+run rail11leak tpd "rail=1 irail=1n" 1.1
+check regulator-level-at-1v1-drawn "$(fig rail11leak vddb_edge_v 1)" 0.849 0.851
+
+# The regulator only sources. Seven slices pushing 0.5 uA each into the rail while CK is high (about
+# 1 ns a cycle) charge its 2 pF by some 2 mV a cycle, so by the judged edge, 47 cycles on, the rail stands
+# 50 to 150 mV above its level. A copy of the model that can also sink holds the rail within 1 mV of it.
+run railpush tpd "rail=1 ipush=0.5u"
+check regulator-never-sinks "$(fig railpush vddb_edge_v 1)" 0.90 1.0
+variant sinking 's/I = max(0, \(min(V(AVDD,AVSS) - {rail_dropout}, {rail_level}) + V(AVSS) - V(VREG)\))/I = (\1)/'
+run railsink tpd "rail=1 ipush=0.5u" 1.0 "$w/sinking.sp"
+check regulator-sinking-copy-held "$(fig railsink vddb_edge_v 1)" 0.849 0.851
+
+# The latch body bias droops by 7 x ivbl x vbl_resistance while the stand-in draws ivbl, since the
+# stand-in holds no charge on VBL: 1 uA leaves 0.26 V of 0.40 V at 20k and 0.12 V at 40k, twice the droop.
+check vbl-level-no-draw "$(fig d400 vbl_min_v 1)" 0.399 0.401
+run vbl20 tpd "ivbl=1u"
+check vbl-droop-20k "$(fig vbl20 vbl_min_v 1)" 0.259 0.261
+variant vbl40k 's/^\.param vbl_resistance = 20k /.param vbl_resistance = 40k /'
+run vbl40 tpd "ivbl=1u" 1.0 "$w/vbl40k.sp"
+check vbl-droop-40k "$(fig vbl40 vbl_min_v 1)" 0.119 0.121
+more vbl-more-resistance-droops-further "$(fig vbl20 vbl_min_v 1)" "$(fig vbl40 vbl_min_v 1)"
+l=$(fig d400 vbl_min_v 1); a=$(fig vbl20 vbl_min_v 1); b=$(fig vbl40 vbl_min_v 1)
+if isnum "$l" && isnum "$a" && isnum "$b"; then
+    check vbl-droop-doubles-with-resistance "$(awk -v l="$l" -v a="$a" -v b="$b" 'BEGIN{ if (l > a) printf "%.4f", (l - b)/(l - a) }')" 1.99 2.01
+else echo "FAIL vbl-droop-doubles-with-resistance no three levels to compare ('$l', '$a', '$b')"; fi
+
+# A deleted model parameter stops the run with ngspice's one line naming it, and no figure is printed.
+for p in drive_wn vbl_resistance rail_dropout; do
+    name=missing-${p//_/-}-fails
+    variant "no-$p" "/^\.param $p /d"
+    run "no-$p" tpd "" 1.0 "$w/no-$p.sp"
+    rc=$(cat "$w/no-$p/rc"); line=$(grep -m 1 -F "Undefined parameter [$p]" "$w/no-$p/run.log")
+    if [ "$rc" -ne 0 ] && [ -n "$line" ] && [ -z "$(fig "no-$p" tpd_ps 1)" ]; then echo "PASS $name exit $rc, '$line'"
+    else echo "FAIL $name exit $rc, line '$line', tpd_ps '$(fig "no-$p" tpd_ps 1)'"; fi
+done
+
+# CK's edges at the pin. The stand-in loads CK with 100 fF a slice: with no load the driver's own
+# capacitance scales with its width and its edge hardly changes. A driver of half the width gives longer
+# edges. A stand-in whose delay starts at 0.9 AVDD on CK then decides later, by the longer 50 to 90% part of
+# the edge; one that starts at 0.5 AVDD reads td behind either driver, since the bench times from CK's 50%
+# point at the pin. The differences must pass 10 ps, far above the 0.2 ps by which the stand-in's td and
+# the edges of equal drivers read apart.
+variant drivehalf 's/^\.param drive_wp = 60 /.param drive_wp = 30 /' 's/^\.param drive_wn = 30 /.param drive_wn = 15 /'
+run ckload tpd "cck=100f"
+check ck-rise-default-driver "$(fig ckload ck_rise_ps 1)" 1 1000
+check ck-fall-default-driver "$(fig ckload ck_fall_ps 1)" 1 1000
+check tpd-from-ck-midpoint-default-driver "$(fig ckload tpd_ps 1)" 395 405
+run ckhalf tpd "cck=100f" 1.0 "$w/drivehalf.sp"
+check tpd-from-ck-midpoint-half-driver "$(fig ckhalf tpd_ps 1)" 395 405
+more ck-rise-half-driver-slower "$(fig ckhalf ck_rise_ps 1)" "$(fig ckload ck_rise_ps 1)" 10
+more ck-fall-half-driver-slower "$(fig ckhalf ck_fall_ps 1)" "$(fig ckload ck_fall_ps 1)" 10
+edge="cck=100f ckstart=0.9 ckwin=0.02"
+run edgedefault tpd "$edge"
+run edgehalf tpd "$edge" 1.0 "$w/drivehalf.sp"
+more tpd-slower-edge-longer-pos "$(fig edgehalf tpd_ps 1)" "$(fig edgedefault tpd_ps 1)" 10
+more tpd-slower-edge-longer-neg "$(fig edgehalf tpd_ps 2)" "$(fig edgedefault tpd_ps 2)" 10
+more ck-rise-slower-edge-longer "$(fig edgehalf ck_rise_ps 1)" "$(fig edgedefault ck_rise_ps 1)" 10
+
+# the edge's 10 and 90% points: a CK held just short of 0.9 AVDD (or just above 0.1 AVDD) has no rise
+# (fall) time to print; one just past them has
+run ckmax89 tpd "ckmax=0.89"
+none ck-rise-short-of-90-percent ckmax89 ck_rise_ps
+run ckmax91 tpd "ckmax=0.91"
+check ck-rise-just-past-90-percent "$(fig ckmax91 ck_rise_ps 1)" 1 1000
+run ckmin11 tpd "ckmin=0.11"
+none ck-fall-short-of-10-percent ckmin11 ck_fall_ps
+run ckmin09 tpd "ckmin=0.09"
+check ck-fall-just-past-10-percent "$(fig ckmin09 ck_fall_ps 1)" 1 1000
+
+# CK held short of both until 93 ns: the last judged cycle (95 ns) has both edges and the one before
+# (91 ns, printed second) has neither, so the bench must print no second rise or fall time
+run ckonce tpd "ckmax=0.89 ckmin=0.11 cktill=93n"
+check ck-rise-whole-cycle-printed "$(fig ckonce ck_rise_ps 1)" 1 1000
+none ck-rise-short-in-one-cycle ckonce ck_rise_ps 2
+none ck-fall-short-in-one-cycle ckonce ck_fall_ps 2
 
 # boost: the threshold is found where the stand-in has it
 run bthr boost "off=2.03m"
