@@ -40,6 +40,8 @@ FOTHERS VBLN AVSS VPIN {vbl_slices - 1}
 .subckt regulator VDDR AVDD AVSS
 BREG AVDD VREG I = max(0, min(V(AVDD,AVSS) - {rail_dropout}, {rail_level}) + V(AVSS) - V(VREG))/{rail_resistance}
 CREG VREG AVSS {rail_decoupling}
+* The pass device's feedback divider, 1 uA, loads the rail so that its level is defined with no slice drawing.
+RDIV VREG AVSS 850k
 VPIN VREG VDDR 0
 FOTHERS VREG AVDD VPIN {rail_slices - 1}
 .ends regulator

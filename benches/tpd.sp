@@ -136,16 +136,35 @@ while sgn > -2
   let od = sgn*dpn
   meas tran tck when v(ck)=$&half rise=1 from=$&tfrom
   meas tran vddb_edge_v find v(xdut.vddb) at=$&t0
+
+  * CK's edges at the pin: the judged rise, and the fall that began this cycle's reset, each measured
+  * inside its own half period. A measure that finds nothing keeps an older value, so each is cleared
+  * first.
   let tfall = t0 - tper/2 - 10e-12
   let lo = 0.1*vd
   let hi = 0.9*vd
-  meas tran tr10 when v(ck)=$&lo rise=1 from=$&tfrom
-  meas tran tr90 when v(ck)=$&hi rise=1 from=$&tfrom
-  meas tran tf90 when v(ck)=$&hi fall=1 from=$&tfall
-  meas tran tf10 when v(ck)=$&lo fall=1 from=$&tfall
-  let ck_rise_ps = (tr90 - tr10)/0.8*1e12
-  let ck_fall_ps = (tf10 - tf90)/0.8*1e12
-  meas tran vbl_min_v min v(vbl) from=$&t0 to=$&t1
+  let tr10 = -1
+  let tr90 = -1
+  let tf90 = -1
+  let tf10 = -1
+  meas tran tr10 when v(ck)=$&lo rise=1 from=$&tfrom to=$&t1
+  meas tran tr90 when v(ck)=$&hi rise=1 from=$&tfrom to=$&t1
+  meas tran tf90 when v(ck)=$&hi fall=1 from=$&tfall to=$&t0
+  meas tran tf10 when v(ck)=$&lo fall=1 from=$&tfall to=$&t0
+  let rise_ok = 0
+  let fall_ok = 0
+  if tr10 > 0 and tr90 > tr10
+    let rise_ok = 1
+    let ck_rise_ps = (tr90 - tr10)/0.8*1e12
+  else
+    echo "note: CK did not rise from 10 to 90% of AVDD in the judged comparison phase; no ck_rise_ps"
+  end
+  if tf90 > 0 and tf10 > tf90
+    let fall_ok = 1
+    let ck_fall_ps = (tf10 - tf90)/0.8*1e12
+  else
+    echo "note: CK did not fall from 90 to 10% of AVDD in the reset phase before the judged edge; no ck_fall_ps"
+  end
   meas tran vprev find v(xdut.vddb) at=$&tprev
   let settle_mv = abs(vddb_edge_v - vprev)*1e3
   meas tran dmax max od from=$&t0 to=$&t1
@@ -157,6 +176,9 @@ while sgn > -2
     let tpd_measured_ps = 1000
   end
   let tpd_ps = tpd_measured_ps
+
+  * VBL over the judged decision, from CK's midpoint at the pin to the end of the phase
+  meas tran vbl_min_v min v(vbl) from=$&tck to=$&t1
   if dmax < lvl
     echo "note: no decision of the right sign reached 0.9 VDD in the comparison phase; tpd_ps is printed as the phase length"
   end
@@ -191,8 +213,12 @@ while sgn > -2
   print tpd_amp_ps
   print vddb_edge_v
   print settle_mv
-  print ck_rise_ps
-  print ck_fall_ps
+  if rise_ok > 0
+    print ck_rise_ps
+  end
+  if fall_ok > 0
+    print ck_fall_ps
+  end
   print vbl_min_v
   let sgn = sgn - 2
 end

@@ -84,5 +84,27 @@ namespace eval ::hodal::study {
         [list z-mswl05-cb6-vbl2 [dict create about "z-mswl05-cb6 with VBL at 0.2 V" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 3.00 XV l 3.00}] models {drive_wp 120 drive_wn 60 vbl_level 0.2}]] \
         [list z-mswl05-cb7 [dict create about "MSW 24 at L 0.5 um, CB 7.0 um, XV 3.5 um" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 MSW l 0.50 CB w 7.00 CB l 7.00 XV w 3.50 XV l 3.50}] models {drive_wp 120 drive_wn 60}]]
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 MSW l 0.50 CB w 7.00 CB l 7.00 XV w 3.50 XV l 3.50}] models {drive_wp 120 drive_wn 60}]] \
+        [list b3 [dict create about "MR1 and MR2 12, MR3 and MR4 8, MSW 24, CB 5.0 um, XV 3.3 um, driver doubled" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30}] models {drive_wp 120 drive_wn 60}]] \
+        [list b3-pair32 [dict create about "b3 with the pair and tail at 32" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]] \
+        [list b3-xv35 [dict create about "b3 with XV 3.5 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.50 XV l 3.50}] models {drive_wp 120 drive_wn 60}]] \
+        [list b3-cb55-xv35 [dict create about "b3 with CB 5.5 um, XV 3.5 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.50 CB l 5.50 XV w 3.50 XV l 3.50}] models {drive_wp 120 drive_wn 60}]] \
+        [list b3-msw30 [dict create about "b3 with MSW 30" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 30 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30}] models {drive_wp 120 drive_wn 60}]] \
+        [list b3-mr10 [dict create about "b3 with MR3 and MR4 10" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30}] models {drive_wp 120 drive_wn 60}]] \
+        [list b4-tap22 [dict create about "b3-pair32 with the taps' common mode at 0.22 AVDD" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60} bench {kcal 0.22}]] \
+        [list b4-tap25 [dict create about "b3-pair32 with the taps' common mode at 0.25 AVDD" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
+        [list b4-vbl50 [dict create about "b3-pair32 with VBL at 0.50 V" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]] \
+        [list b4-msw30l05 [dict create about "b3-pair32 with MSW 30 at L 0.5 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 30 MSW l 0.50 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]] \
+        [list b4-msw36l05-cb55 [dict create about "b3-pair32 with MSW 36 at L 0.5 um, CB 5.5 um, XV 3.5 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 36 MSW l 0.50 CB w 5.50 CB l 5.50 XV w 3.50 XV l 3.50 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]]
 }
