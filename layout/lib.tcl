@@ -311,17 +311,6 @@ proc ::hodal::layout::device {sizes leaf name} {
     fail "topology: leaf $leaf has no device '$name'"
 }
 
-# Whether a device is in the sizes dict (optional devices such as MCL may be left out).
-proc ::hodal::layout::has {sizes name} {
-    dict exists [dict get $sizes devices] $name
-}
-
-
-
-
-
-
-
 # Whether the script that Magic was started with is this one (a leaf script run on its own).
 proc ::hodal::layout::is_main {script} {
     global argv

@@ -6,11 +6,12 @@ foreach leaf {inpair tail latch reset cb} {
 }
 
 namespace eval ::hodal::layout::slice {
-    variable order {tail inpair latch reset bstdrv cb}
-    # trunk nets from the leaves outwards; VDDB is innermost on the left because cb brings it on metal4
-    variable left {VDDB VDDR AVSS VCALP}
-    variable right {BST CKB CK AVDD VCALN}
-    variable probes {AOP AON VDDB BST}
+    # reset lies between the pair and the latch, whose deep n-wells must stand a deep n-well spacing apart
+    variable order {tail inpair reset latch cb}
+    # trunk nets from the leaves outwards; VCALP and VDDB are innermost because cb brings them on metal4
+    variable left {VCALP AVSS VBL}
+    variable right {VDDB VDDR CK AVDD VCALN}
+    variable probes {AOP AON VDDB}
 }
 
 proc ::hodal::layout::slice::draw {sizes} {
@@ -106,7 +107,7 @@ proc ::hodal::layout::slice::draw {sizes} {
     }
 
     # labels on the leaves' own ports for the nets without a trunk
-    foreach {net leaf side} {INP inpair left INN inpair right OUTP latch top OUTN latch top AOP latch top AON latch top} {
+    foreach {net leaf side} {INP inpair left INN inpair right OUTP latch bottom OUTN latch bottom AOP latch bottom AON latch bottom} {
         foreach q [dict get $placed $leaf ports] {
             lassign $q n s layer r
             if {$n eq $net && $s eq $side} { dict set labels $net [list $layer [${L}::shift $r 0 [dict get $placed $leaf dy]]] }
@@ -121,7 +122,7 @@ proc ::hodal::layout::slice::draw {sizes} {
         ${L}::pin_label $net $layer $r [expr {$net in $ports ? $i : 0}]
     }
     save $top
-    puts "layout: $top [${L}::um [${L}::width $bb]] x [${L}::um [${L}::height $bb]] um"
+    puts "layout: $top [${L}::um [${L}::width $bb]] x [${L}::um [${L}::height $bb]] um, [format %.1f [expr {[${L}::um [${L}::width $bb]] * [${L}::um [${L}::height $bb]]}]] um2"
     return $bb
 }
 

@@ -1,4 +1,4 @@
-# Leaf `cb`: CDP and CDN on one AVSS plate, CB over them; the MIM layers painted here from the sizes.
+# Leaf `cb`: CDP, CDL, CDN and XV in a row on one AVSS plate, CB on its CK plate beside them.
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
 
 proc ::hodal::layout::leaf::cb {sizes {below {}}} {
@@ -7,74 +7,82 @@ proc ::hodal::layout::leaf::cb {sizes {below {}}} {
     set ce  [${L}::R m3.capm.enc]
     set cce [${L}::R capm.mimcc.enc]
     set cm3 [${L}::R capm.m3.sp]
+    set csp [${L}::R capm.sp]
     set m3a [${L}::area_side m3.area]
     set mb  [${L}::I 0.20]
+    set sw4 [${L}::max [${L}::R m4.w] [expr {[${L}::R via3.w] + 2 * [${L}::R m4.via3.enc]}]]
+    set hw4 [expr {$sw4 / 2}]
+    set row {CDP CDL CDN XV}
     set caps {}
-    foreach name {CB CDP CDN} {
+    foreach name [concat $row CB] {
         set dev [${L}::device $sizes cb $name]
         if {[::hodal::sizes::kind [dict get $dev model]] ne "mim"} { ${L}::fail "cb: $name is no MIM" }
+        foreach k {w l} {
+            if {[dict get $dev $k] < [${L}::um [${L}::R capm.w]]} {
+                ${L}::fail "cb: $name $k [dict get $dev $k] um is below the MIM's least side of [${L}::um [${L}::R capm.w]] um (capm.1)"
+            }
+        }
         set Wc [expr {round(double([dict get $dev w]) / [dict get $::hodal::layout::rules grid])}]
         set Lc [expr {round(double([dict get $dev l]) / [dict get $::hodal::layout::rules grid])}]
-        if {[${L}::min $Wc $Lc] - 2 * $cce < [${L}::R mimcc.w]} {
-            ${L}::fail "cb: $name w [dict get $dev w] l [dict get $dev l] um leaves no room for its top-plate contact"
-        }
         dict set caps $name [dict create dev $dev W $Wc L $Lc]
     }
 
-    # CDP and CDN side by side on one AVSS plate, over the VCALP and VCALN stubs' row
-    set half [expr {[${L}::R capm.sp] / 2}]
-    set yd [expr {$mb + $m3a + [${L}::R m3.sp] + $ce}]
-    set Ln [${L}::max [dict get $caps CDP L] [dict get $caps CDN L]]
-    dict set caps CDN capm [list $half $yd [expr {$half + [dict get $caps CDN W]}] [expr {$yd + [dict get $caps CDN L]}]]
-    dict set caps CDP capm [list [expr {-$half - [dict get $caps CDP W]}] $yd [expr {-$half}] [expr {$yd + [dict get $caps CDP L]}]]
-    set plate [${L}::grow [${L}::union [dict get $caps CDP capm] [dict get $caps CDN capm]] $ce]
+    # the row over a metal3 stub row, bottoms level, a capm spacing apart, the row and CB centred on the axis
+    set ys [expr {$mb + $m3a / 2}]
+    set yc [expr {$mb + $m3a + $cm3}]
+    set span [expr {([llength $row] - 1) * $csp + $ce + $cm3 + [dict get $caps CB W] + $ce}]
+    foreach name $row { incr span [dict get $caps $name W] }
+    set x [expr {-$span / 2 + $ce}]
+    foreach name $row {
+        dict set caps $name capm [list $x $yc [expr {$x + [dict get $caps $name W]}] [expr {$yc + [dict get $caps $name L]}]]
+        set x [expr {$x + [dict get $caps $name W] + $csp}]
+    }
+    set plate {}
+    foreach name $row { set plate [${L}::union $plate [${L}::grow [dict get $caps $name capm] $ce]] }
     ${L}::add metal3 $plate
 
-    # CB centred over them, its BST plate clear of the AVSS plate
-    set yc [expr {[lindex $plate 3] + $cm3}]
-    set Wb [dict get $caps CB W]
-    dict set caps CB capm [list [expr {-$Wb / 2}] $yc [expr {$Wb - $Wb / 2}] [expr {$yc + [dict get $caps CB L]}]]
-    set bst [${L}::grow [dict get $caps CB capm] $ce]
-    ${L}::add metal3 $bst
+    # CB right of the row, its CK plate a capm-to-metal3 spacing clear of the AVSS plate
+    set xb [expr {[lindex $plate 2] + $cm3}]
+    dict set caps CB capm [list $xb $yc [expr {$xb + [dict get $caps CB W]}] [expr {$yc + [dict get $caps CB L]}]]
+    set ck [${L}::grow [dict get $caps CB capm] $ce]
+    ${L}::add metal3 $ck
 
     # capm, contact and metal4 of each top plate
-    set sw4 [${L}::max [${L}::R m4.w] [expr {[${L}::R via3.w] + 2 * [${L}::R m4.via3.enc]}]]
-    set hw4 [expr {$sw4 / 2}]
-    foreach name {CB CDP CDN} {
-        set c [dict get $caps $name capm]
-        ${L}::add mimcap $c
-        set cc [${L}::grow $c [expr {-$cce}]]
+    dict for {name c} $caps {
+        set r [dict get $c capm]
+        ${L}::add mimcap $r
+        set cc [${L}::grow $r [expr {-$cce}]]
         ${L}::add mimcc $cc
         ${L}::add metal4 [${L}::grow $cc [${L}::R m4.mimcc.enc]]
+        dict set caps $name top [${L}::grow $cc [${L}::R m4.mimcc.enc]]
     }
 
-    # VDDB: CB's top plate out to the left on metal4
-    set c [dict get $caps CB capm]
-    set y [${L}::cy $c]
-    ${L}::leafport VDDB left metal4 [list [expr {[lindex $c 0] + $cce}] [expr {$y - $hw4}] [expr {[lindex $c 0] + $cce + $sw4}] [expr {$y + $hw4}]]
+    # VDDB: XV's and CB's top plates joined on metal4, out to the right
+    set tx [dict get $caps XV top]
+    set tb [dict get $caps CB top]
+    set y [expr {([${L}::max [lindex $tx 1] [lindex $tb 1]] + [${L}::min [lindex $tx 3] [lindex $tb 3]]) / 2}]
+    ${L}::add metal4 [list [lindex $tx 2] [expr {$y - $hw4}] [lindex $tb 0] [expr {$y + $hw4}]]
+    ${L}::leafport VDDB right metal4 [list [expr {[lindex $tb 2] - $sw4}] [expr {$y - $hw4}] [lindex $tb 2] [expr {$y + $hw4}]]
 
-    # BST: CB's plate out to the right on metal3
-    ${L}::leafport BST right metal3 [list [expr {[lindex $bst 2] - $m3a}] [expr {$y - $m3a / 2}] [lindex $bst 2] [expr {$y + $m3a / 2}]]
+    # CK: CB's plate out to the right, under VDDB
+    ${L}::leafport CK right metal3 [list [expr {[lindex $ck 2] - $m3a}] [lindex $ck 1] [lindex $ck 2] [expr {[lindex $ck 1] + $m3a}]]
 
-    # VCALP, VCALN: each top plate on metal4 clear of the capm, down to metal3, out to its side
-    set ys [expr {$mb + $m3a / 2}]
-    foreach {name net side sign} {CDP VCALP left -1 CDN VCALN right 1} {
-        set c [dict get $caps $name capm]
-        set edge [expr {$sign < 0 ? [lindex $c 0] : [lindex $c 2]}]
-        set xv [expr {$edge + $sign * ($cm3 + $m3a / 2)}]
-        set yc4 [${L}::cy $c]
-        ${L}::add metal4 [list [${L}::min $xv [expr {$edge - $sign * $cce}]] [expr {$yc4 - $hw4}] [${L}::max $xv [expr {$edge - $sign * $cce}]] [expr {$yc4 + $hw4}]]
-        ${L}::add metal4 [list [expr {$xv - $hw4}] [expr {$ys - $hw4}] [expr {$xv + $hw4}] [expr {$yc4 + $hw4}]]
+    # VCALP: CDP's top plate out to the left on metal4
+    set tp [dict get $caps CDP top]
+    set y [${L}::cy $tp]
+    ${L}::leafport VCALP left metal4 [list [lindex $tp 0] [expr {$y - $hw4}] [expr {[lindex $tp 0] + $sw4}] [expr {$y + $hw4}]]
+
+    # AVSS: the plate's lower left corner out to the left, under VCALP
+    ${L}::leafport AVSS left metal3 [list [lindex $plate 0] [lindex $plate 1] [expr {[lindex $plate 0] + $m3a}] [expr {[lindex $plate 1] + $m3a}]]
+
+    # VBL and VCALN: each top plate down on metal4 to the stub row, out on metal3 to its side
+    foreach {name net side} {CDL VBL left CDN VCALN right} {
+        set t [dict get $caps $name top]
+        set xv [${L}::cx $t]
+        ${L}::add metal4 [list [expr {$xv - $hw4}] [expr {$ys - $m3a / 2}] [expr {$xv + $hw4}] [lindex $t 3]]
         ${L}::adds [list [list via3 [${L}::pad $xv $ys [${L}::R via3.w]]] [list metal4 [${L}::pad $xv $ys $m3a]]]
         ${L}::leafport $net $side metal3 [${L}::pad $xv $ys $m3a]
     }
-
-    # AVSS: the plate's lower left corner out to the left, under the VCALP stub's row
-    set ya [expr {[lindex $plate 1] + $m3a / 2}]
-    if {$ya - $m3a / 2 < $ys + $m3a / 2 + [${L}::R m3.sp]} { set ya [expr {$ys + $m3a + [${L}::R m3.sp]}] }
-    ${L}::add metal3 [list [lindex $plate 0] [lindex $plate 1] [expr {[lindex $plate 0] + $m3a}] [expr {$ya + $m3a / 2}]]
-    set xl [expr {[lindex [dict get $caps CDP capm] 0] - $cm3 - $m3a - [${L}::R m3.sp]}]
-    ${L}::leafport AVSS left metal3 [list $xl [expr {$ya - $m3a / 2}] [expr {[lindex $plate 0] + $m3a}] [expr {$ya + $m3a / 2}]]
 
     set r [${L}::finish [list [${L}::I 0.30] $mb [${L}::I 0.30] [${L}::I 0.30]]]
 

@@ -1,114 +1,180 @@
-# Leaf `reset`: the reset pMOS over the latch, MSW and the SWG inverter on VDDB, the reset order's nMOS.
+# Leaf `reset`: the reset pMOS in an AVDD n-well between the pair's and the latch's deep n-wells, MSW beside.
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
+source [file join [file dirname [file normalize [info script]]] latch.tcl]
 
+# The leaf sits between two deep n-wells whose AVDD rings reach its bottom and top edges. Its AVDD n-well
+# runs from edge to edge and joins both rings, so the reset pMOS need no deep n-well clearance. MSW's
+# VDDB n-well keeps that clearance from both: up from the pair's, out from the latch's.
 proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     set L ::hodal::layout
     ${L}::begin reset
-    foreach opt {MCL MCLR} {
-        if {[${L}::has $sizes $opt]} { ${L}::fail "reset: the layout has no place for the clamp $opt" }
-    }
-    foreach need {MSWN MSFP MSFN MSGD MSGU} {
-        if {![${L}::has $sizes $need]} { ${L}::fail "reset: the layout draws the reset order and needs $need in the sizes" }
-    }
+    set sp1  [${L}::R m1.sp]
+    set sp2  [${L}::R m2.sp]
     set enc  [${L}::max [${L}::R nwell.pdiff.enc] [${L}::R nwell.nsd.enc]]
     set dsp  [${L}::R diff.sp]
-    set g    [${L}::I [dict get $::hodal::layout::rules grid]]
+    set dout [${L}::R nwell.dnwell.out]
+    set tapH [expr {[${L}::R licon.w] + 2 * [${L}::R tap.licon.enc]}]
     set vp1  [expr {[${L}::R via1.w] + 2 * [${L}::max [${L}::R m1.via1.enc1] [${L}::R m2.via1.enc1]]}]
     set h1   [expr {$vp1 / 2}]
-    set pitch [${L}::R track.pitch]
-    set mb   [${L}::I 0.36]
-    set gap  [${L}::I 0.50]
+    set h2   [expr {([${L}::R via2.w] + 2 * [${L}::R m2.via2.enc1]) / 2}]
+    set h3   [expr {[${L}::area_side m3.area] / 2}]
+    set mb   [${L}::I 0.20]
 
-    # the reset pMOS, drains down: MR3 (OUTP) and MR1 (AOP) right of the axis, MR4 and MR2 mirrored
-    set x3 [${L}::I 0.15]
-    set tall 0
-    foreach name {MR1 MR3 MSFP} { set tall [${L}::max $tall [${L}::height [dict get [${L}::mkrow $sizes reset $name] bbox]]] }
-    set r3 [${L}::mkrow $sizes reset MR3]
-    set rr1 [${L}::mkrow $sizes reset MR1]
-    set y3 [expr {$mb + $tall - [${L}::height [dict get $r3 bbox]] - [lindex [${L}::B [${L}::place_row $r3 0 1 0 0]] 1]}]
-    lassign [${L}::mirrored $r3 [${L}::mkrow $sizes reset MR4] 0 1 $x3 $y3] MR3 MR4
-    set x1 [expr {[lindex [${L}::B $MR3] 2] + $dsp}]
-    set y1 [expr {$mb + $tall - [${L}::height [dict get $rr1 bbox]] - [lindex [${L}::B [${L}::place_row $rr1 0 1 0 0]] 1]}]
-    lassign [${L}::mirrored $rr1 [${L}::mkrow $sizes reset MR2] 0 1 $x1 $y1] MR1 MR2
-    set rF [${L}::mkrow $sizes reset MSFP]
-    set MSFP [${L}::row_at $sizes reset MSFP 0 1 [expr {[lindex [${L}::B $MR1] 2] + $gap}] [expr {$mb + $tall - [${L}::height [dict get $rF bbox]]}]]
-    set r1 [list $MR2 $MR4 $MR3 $MR1 $MSFP]
-    foreach r $r1 { ${L}::addrow $r }
-
-    # the latch's lines landed on the drain buses
-    foreach {net row} [list OUTP $MR3 AOP $MR1 OUTN $MR4 AON $MR2] {
-        if {[llength $below]} {
-            set sp [${L}::span $below $net metal2 reset]
-        } else {
-            set d [${L}::T $row d]
-            set sp [list [expr {[${L}::cx $d] - $h1}] [expr {[${L}::cx $d] + $h1}]]
-        }
-        ${L}::land $net $sp [${L}::T $row d]
-    }
-
-    # CK along the gate contacts of MR2 to MR1, out to the right under MSFP; AVDD buses and tap on top
-    set gL [${L}::T $MR2 g]
-    set gR [${L}::T $MR1 g]
-    set yg [${L}::gate_y $MR1]
-    foreach r [list $MR2 $MR4 $MR3 $MR1] { ${L}::adds [${L}::via1 [${L}::cx [${L}::T $r g]] $yg] }
-    ${L}::add {*}[${L}::wire metal2 [${L}::cx $gL] $yg [${L}::cx $gR] $yg $vp1]
-    set xk [expr {[lindex $gR 2] + $h1 + [${L}::R m2.sp]}]
-    ${L}::add {*}[${L}::wire metal2 [${L}::cx $gR] $yg $xk $yg $vp1]
-    set sL [${L}::T $MR2 s]
-    set sF [${L}::T $MSFP s]
-    ${L}::add metal1 [list [lindex $sL 0] [lindex $sL 1] [lindex $sF 2] [lindex $sL 3]]
-    set tA [${L}::band_tap nsd AVDD $r1 1]
+    # two rows about the axis on one AVDD tap strip: MR2 and MR1 drains down onto the pair's AON and AOP,
+    # MR3 and MR4 over them drains up under the latch's OUTP and OUTN
+    set r1 [${L}::mkrow $sizes reset MR1]
+    set r4 [${L}::mkrow $sizes reset MR4]
+    set x0 [expr {($dsp + 1) / 2}]
+    set y1 [expr {$mb - [lindex [${L}::B [${L}::place_row $r1 0 1 0 0]] 1]}]
+    lassign [${L}::mirrored $r1 [${L}::mkrow $sizes reset MR2] 0 1 $x0 $y1] MR1 MR2
+    set yj [lindex [${L}::T $MR1 s] 3]
+    set y4 [expr {$yj - [lindex [${L}::T [${L}::place_row $r4 0 0 0 0] s] 1]}]
+    lassign [${L}::mirrored $r4 [${L}::mkrow $sizes reset MR3] 0 0 $x0 $y4] MR4 MR3
+    set rows [list $MR2 $MR1 $MR3 $MR4]
+    foreach r $rows { ${L}::addrow $r }
+    set xs {}
+    foreach r $rows { lappend xs [lindex [${L}::D $r] 0] [lindex [${L}::D $r] 2] }
+    set tA [${L}::tap_at nsd AVDD [${L}::min {*}$xs] [expr {$yj - $tapH / 2}] [expr {[${L}::max {*}$xs] - [${L}::min {*}$xs]}]]
     ${L}::adds [dict get $tA shapes]
-    set tm [${L}::T $tA m]
-    set xa [expr {[lindex $tm 2] + [${L}::I 1.20]}]
-    ${L}::add metal1 [list [lindex $tm 0] [lindex $tm 1] [expr {$xa + $h1}] [lindex $tm 3]]
-    set ya [${L}::cy $tm]
-    set nw1 [${L}::well_over $r1 [list $tA]]
-    ${L}::add nwell $nw1
+    set nw [${L}::well_over $rows [list $tA]]
 
-    # MSGP and MSW on VDDB, drains up, an n-well spacing over the reset pMOS' n-well
-    set r [${L}::mkrow $sizes reset MSGP]
-    set tapH [expr {[${L}::R licon.w] + 2 * [${L}::R tap.licon.enc]}]
-    set lo [expr {[lindex [dict get $r terms s] 1] - $tapH / 2}]
-    set y2 [expr {[lindex $nw1 3] + [${L}::R nwell.sp] + $enc + ([lindex [dict get $r bbox] 1] - $lo)}]
-    # MSGP, MSW and the nMOS band above end left of the CK line from the reset pMOS, so that it and
-    # MSFP's lines up to the channel pass beside them
-    set xe [expr {$xk - $h1 - [${L}::I 0.60]}]
-    set r2 [${L}::band $sizes reset {MSGP MSW} 0 0 $y2 $gap]
-    set r2 [lmap r $r2 { ${L}::move $r [expr {$xe - [lindex [${L}::B [lindex $r2 end]] 2]}] 0 }]
-    foreach r $r2 { ${L}::addrow $r }
-    lassign $r2 MSGP MSW
-    set tV [${L}::band_tap nsd VDDB [list $MSGP] 0]
+    # CK: a stack on each gate contact, one metal3 line at the lower row's stacks, the upper row's down to it
+    set yk [${L}::gate_y $MR1]
+    foreach r $rows { ${L}::adds [${L}::stack [${L}::cx [${L}::T $r g]] [${L}::gate_y $r] metal3] }
+    foreach r [list $MR3 $MR4] {
+        set x [${L}::cx [${L}::T $r g]]
+        ${L}::add metal3 [list [expr {$x - $h3}] [expr {$yk - $h3}] [expr {$x + $h3}] [expr {[${L}::gate_y $r] + $h3}]]
+    }
+
+    # AOP and AON from the pair's straps onto the lower drain buses and on up to the top edge
+    set d1 [${L}::T $MR1 d]
+    set xa [${L}::cx $d1]
+    lassign [list [expr {$xa - $h1}] [expr {$xa + $h1}]] j0 j1
+    if {[llength $below]} {
+        lassign [${L}::span $below AOP metal1 reset] j0 j1
+        set xa [expr {($j0 + $j1) / 2}]
+    }
+    set xo [${L}::cx [${L}::T [dict get [latch_plan $sizes] M4] g]]
+
+    # the AOP line over the strap, or beside a CK stack in its way; it clears the stacks and the OUTN line
+    # by a metal2 spacing
+    set need [expr {$h2 + $sp2 + $h1}]
+    set gs [lmap r $rows { ${L}::cx [${L}::T $r g] }]
+    set cands [list $xa]
+    foreach g $gs { if {abs($xa - $g) < $need} { lappend cands [expr {$g + $need}] [expr {$g - $need}] } }
+    set ok {}
+    foreach x $cands {
+        set bad [expr {abs($x - $xo) < 2 * $h1 + $sp2 || $x - $h1 < $sp1 / 2}]
+        foreach g $gs { if {abs($x - $g) < $need} { set bad 1 } }
+        if {!$bad} { set ok $x; break }
+    }
+    if {$ok eq ""} { ${L}::fail "reset: no place for the AOP line from MR1's drain within met2.2 of the CK stacks and the OUTN line" }
+    set xa $ok
+    set bus1 [list [${L}::min $j0 [lindex $d1 0] [expr {$xa - $h1}]] [lindex $d1 1] [${L}::max $j1 [lindex $d1 2] [expr {$xa + $h1}]] [lindex $d1 3]]
+    if {[lindex $bus1 0] < $sp1 / 2} { ${L}::fail "reset: AOP's metal1 from the pair's strap to MR1's drain comes within met1.2 of AON's" }
+    ${L}::add metal1 $bus1
+    ${L}::add metal1 [${L}::mirror $bus1]
+    ${L}::leafport AOP bottom metal1 [list $j0 [lindex $d1 1] $j1 [lindex $d1 3]]
+    ${L}::leafport AON bottom metal1 [${L}::mirror [list $j0 [lindex $d1 1] $j1 [lindex $d1 3]]]
+
+    # OUTP and OUTN straight up from the upper drain buses under the latch's gate risers
+    set d4 [${L}::T $MR4 d]
+    set bus4 [list [${L}::min [lindex $d4 0] [expr {$xo - $h1}]] [lindex $d4 1] [${L}::max [lindex $d4 2] [expr {$xo + $h1}]] [lindex $d4 3]]
+    if {[lindex $bus4 0] < $sp1 / 2} { ${L}::fail "reset: MR4's drain bus under the latch's OUTN line comes within met1.2 of MR3's" }
+    ${L}::add metal1 $bus4
+    ${L}::add metal1 [${L}::mirror $bus4]
+
+    foreach r $rows {
+        if {abs($xo - [${L}::cx [${L}::T $r g]]) < $need} {
+            ${L}::fail "reset: the OUTN line comes within met2.2 of the CK stack on [dict get $r name]'s gate"
+        }
+    }
+
+    # MSW in two rows, drains facing across one VDDB tap strip, so that every finger is near a tap
+    # however many there are; its n-well a deep n-well clearance over the pair's and out from the
+    # latch's, its VDDR stack a metal3 spacing over the CK line
+    set ldn [dict get [latch_plan $sizes] dnwell]
+    set xw [${L}::max [expr {[lindex $nw 2] + [${L}::R nwell.sp]}] [expr {[lindex $ldn 2] + [${L}::R dnwell.nwell.sp]}]]
+    set dev [${L}::device $sizes reset MSW]
+    set m [dict get $dev m]
+    set halves [list [expr {($m + 1) / 2}] [expr {$m / 2}]]
+    set split {}
+    foreach n $halves {
+        if {$n > 0} { lappend split [${L}::mos_row MSW [dict get $dev model] [dict get $dev w] [dict get $dev l] $n $dev] }
+    }
+    set rw [lindex $split 0]
+    set sm [${L}::cy [${L}::T [${L}::place_row $rw 1 0 0 0] s]]
+    set yw [${L}::max [expr {[${L}::R dnwell.nwell.sp] - $dout + $enc}] [expr {$yk + 2 * $h3 + [${L}::R m3.sp] - $sm}]]
+    set MSW [${L}::place_row $rw 1 0 [expr {$xw + $enc}] $yw]
+    set yd [lindex [${L}::T $MSW d] 3]
+    set msw [list $MSW]
+    if {[llength $split] > 1} {
+        set ru [lindex $split 1]
+        set du [lindex [${L}::T [${L}::place_row $ru 1 1 0 0] d] 1]
+        lappend msw [${L}::place_row $ru 1 1 [expr {$xw + $enc}] [expr {$yd - $du}]]
+    }
+    foreach r $msw { ${L}::addrow $r }
+    set D [${L}::D $MSW]
+    set xr [${L}::min {*}[lmap r $msw { lindex [${L}::T $r s] 2 }]]
+    set xr [expr {$xr - $h1}]
+    set xt [${L}::max [expr {[lindex $D 2] + $dsp + $tapH / 2}] [expr {$xr + $h1 + $sp2 + $h2}]]
+    set tV [${L}::tap_at nsd VDDB [lindex $D 0] [expr {$yd - $tapH / 2}] [expr {$xt + $tapH / 2 - [lindex $D 0]}]]
     ${L}::adds [dict get $tV shapes]
-    set top2 [${L}::max {*}[lmap r $r2 { lindex [${L}::B $r] 3 }]]
-    set nw2 [${L}::well_over $r2 [list $tV]]
+    set nw2 [${L}::well_over $msw [list $tV]]
     ${L}::add nwell $nw2
+    set top [lindex $msw end]
 
-    # the channel's tracks, then the nMOS drains down over it, their AVSS tap on top
-    set nets {VDDB VDDR SWG CKB CK CKS AVDD}
-    set t0 [expr {$top2 + [${L}::R m3.sp] + [${L}::area_side m3.area] / 2}]
-    set yr3 [expr {$t0 + ([llength $nets] - 1) * $pitch + [${L}::R m3.sp] + [${L}::area_side m3.area] / 2}]
-    set r3 [${L}::band $sizes reset {MSGN MSFN MSGD MSWN MSGU} 1 0 $yr3 $gap]
-    set r3 [lmap r $r3 { ${L}::move $r [expr {$xe - [lindex [${L}::B [lindex $r3 end]] 2]}] 0 }]
-    foreach r $r3 { ${L}::addrow $r }
-    set tS [${L}::band_tap psd AVSS [lrange $r3 0 2] 1]
-    ${L}::adds [dict get $tS shapes]
-    set points {}
-    foreach r [concat $r2 $r3] {
-        lappend points {*}[${L}::terminals $r {VDDB AVSS}]
-    }
-    lappend points [list CK m2 $xk $yg {} {}] [list AVDD fix $xa $ya {} {}]
-    lappend points {*}[${L}::terminals $MSFP {AVDD}]
-    set tv [${L}::T $tV m]
-    lappend points [list VDDB s [expr {[lindex $tv 0] + $h1}] [${L}::cy $tv] $tv {}]
-    set tr [${L}::tracks $nets $t0 $points]
-    foreach {net side} {VDDB left VDDR left CKB right CK right AVDD right} {
-        ${L}::leafport $net $side {*}[dict get $tr $net]
-    }
-    set ts [${L}::T $tS m]
-    ${L}::side_port AVSS left [expr {[lindex $ts 0] + $h1}] [${L}::cy $ts]
+    # the top edge: the gap between the deep n-wells, and room over the upper rows and MSW's n-well
+    set H [${L}::max [expr {[${L}::R dnwell.sp] - 2 * $dout}] [expr {[lindex $d4 3] + $sp1 / 2}] \
+        [expr {[lindex [${L}::B $top] 3] + $sp1 / 2}] [lindex $nw2 3]]
+    ${L}::add nwell [list [lindex $nw 0] 0 [lindex $nw 2] $H]
 
-    ${L}::finish [list [${L}::I 0.14] $mb [${L}::I 0.14] [${L}::I 0.20]]
+    # the lines to the top edge, AOP turned onto metal1 for the latch's source bus; mirrored for AON, OUTP
+    set up {}
+    set dy [${L}::cy $d1]
+    lappend up {*}[${L}::via1 $xa $dy] {*}[${L}::via1 $xa [expr {$H - $sp1 / 2 - $h1}]]
+    lappend up [list metal2 [list [expr {$xa - $h1}] [expr {$dy - $h1}] [expr {$xa + $h1}] [expr {$H - $sp1 / 2}]]]
+    lappend up {*}[${L}::via1 $xo [${L}::cy $d4]]
+    ${L}::adds $up
+    ${L}::adds [${L}::mirror_shapes $up]
+    set ta [list [expr {$xa - $h1}] [expr {$H - $sp1 / 2 - $vp1}] [expr {$xa + $h1}] $H]
+    ${L}::leafport AOP top metal1 $ta
+    ${L}::leafport AON top metal1 [${L}::mirror $ta]
+    set to [list [expr {$xo - $h1}] [expr {[${L}::cy $d4] - $h1}] [expr {$xo + $h1}] $H]
+    ${L}::leafport OUTN top metal2 $to
+    ${L}::leafport OUTP top metal2 [${L}::mirror $to]
+
+    # MSW's gates down to the CK line, which runs on to the right edge
+    set xk [${L}::cx [${L}::T $MSW g]]
+    set yg [${L}::gate_y $MSW]
+    set yu [${L}::gate_y $top]
+    foreach r $msw { ${L}::adds [${L}::via1 $xk [${L}::gate_y $r]] }
+    ${L}::adds [${L}::via2 $xk $yk]
+    ${L}::add metal2 [list [expr {$xk - $h1}] [expr {$yk - $h2}] [expr {$xk + $h1}] [expr {[${L}::max $yg $yu] + $h1}]]
+    set gl [${L}::cx [${L}::T $MR2 g]]
+    ${L}::add metal3 [list [expr {$gl - $h3}] [expr {$yk - $h3}] [expr {$xk + $h3}] [expr {$yk + $h3}]]
+    ${L}::leafport CK right metal3 [list [expr {$xk - $h3}] [expr {$yk - $h3}] [expr {$xk + $h3}] [expr {$yk + $h3}]]
+
+    # AVDD: the tap strip on past the CK stacks and the AOP line, down under the CK line to the right edge
+    set tm [${L}::T $tA m]
+    set gx [${L}::max [${L}::cx [${L}::T $MR1 g]] [${L}::cx [${L}::T $MR4 g]]]
+    set xp [${L}::max [expr {$gx + $h1 + $sp1 + $h1}] [expr {[lindex $bus1 2] + $sp1 + $h1}] [expr {$xa + $h1 + $sp2 + $h2}]]
+    set yp [expr {$mb + $h3}]
+    if {$xp + $h1 + $sp1 > $xk - $h1 && [lindex $tm 3] + $sp1 > $yg - $h1} { ${L}::fail "reset: AVDD's line past MR1 comes within met1.2 of MSW's gate contact" }
+    if {$yp + $h3 + [${L}::R m3.sp] > $yk - $h3} { ${L}::fail "reset: AVDD's port under the CK line comes within met3.2 of it" }
+    ${L}::add metal1 [list [lindex $tm 0] [lindex $tm 1] [expr {$xp + $h1}] [lindex $tm 3]]
+    ${L}::add metal1 [list [expr {$xp - $h1}] [expr {$yp - $h1}] [expr {$xp + $h1}] [lindex $tm 3]]
+    ${L}::side_port AVDD right $xp $yp
+
+    # VDDR: the source buses joined on metal2 at their right ends; VDDB from the tap strip's right end
+    set s [${L}::T $MSW s]
+    set su [${L}::T $top s]
+    foreach y [list [${L}::cy $s] [${L}::cy $su]] { ${L}::adds [${L}::via1 $xr $y] }
+    ${L}::add metal2 [list [expr {$xr - $h1}] [expr {[${L}::min [${L}::cy $s] [${L}::cy $su]] - $h1}] [expr {$xr + $h1}] [expr {[${L}::max [${L}::cy $s] [${L}::cy $su]] + $h1}]]
+    ${L}::side_port VDDR right $xr [${L}::cy $s]
+    ${L}::side_port VDDB right $xt [${L}::cy [${L}::T $tV m]]
+
+    ${L}::finish [list [${L}::I 0.14] 0 [${L}::I 0.14] 0]
 }
 
 if {[::hodal::layout::is_main [info script]]} {
