@@ -6,13 +6,12 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 source [file join $here figures.tcl]
 source [file join $here ngspice.tcl]
-source [file join $here study_boost.tcl]
 
 namespace eval ::hodal::parasitics {
-    variable leaves {inpair tail latch reset bstdrv cb}
+    variable leaves {inpair tail latch reset cb}
     variable slice tbstal_slice
 
-    # Inner nets: name, the schematic cell that holds it, the names it may carry in the extracted slice.
+    # Nets: name, the schematic cell that holds it, the names it may carry in the extracted slice.
     # A net of a leaf is flattened by Magic under its instance's name.
     variable nets {
         {AOP  tbstal_slice {AOP}}
@@ -20,21 +19,24 @@ namespace eval ::hodal::parasitics {
         {OUTP tbstal_slice {OUTP}}
         {OUTN tbstal_slice {OUTN}}
         {VDDB tbstal_slice {VDDB}}
-        {BST  tbstal_slice {BST}}
+        {CK   tbstal_slice {CK}}
+        {VBL  tbstal_slice {VBL}}
         {TAIL tbstal_slice {TAIL}}
-        {SWG  reset        {SWG xreset_SWG xreset/SWG}}
     }
 
-    # Reset operating point of the capacitance runs: each port's source; OUTP and OUTN stay open.
-    variable levels {AVDD 1.0 AVSS 0 CK 0 INP 0.8 INN 0.8 VCALP 0.185 VCALN 0.185 VDDR 0.9}
+    # Reset operating point of the capacitance runs: each port's source; OUTP and OUTN stay open. VDDR
+    # and VBL are the bench models' regulated rail and latch body bias.
+    variable levels {AVDD 1.0 AVSS 0 CK 0 INP 0.8 INN 0.8 VCALP 0.185 VCALN 0.185 VDDR 0.85 VBL 0.40}
     variable open_ports {OUTP OUTN}
+    # A probed port keeps its level through this resistance, which adds to the real part of the
+    # admittance only.
+    variable hold_ohms 1e9
     variable frequency 1e7
     variable flatness 0.01
     variable agreement 0.20
 
     variable corners {tt ss_0v9_m40 fs_0v9_125}
     variable bounds {tt 1.25 ss_0v9_m40 1.57 fs_0v9_125 1.35}
-    variable hold 1.40
     # The tpd bench prints the phase length for a decision it does not judge.
     variable phase_ps 1000
 }
@@ -255,13 +257,18 @@ proc ::hodal::parasitics::ac_deck {files ports probe title} {
     variable levels
     variable open_ports
     variable frequency
+    variable hold_ohms
     set t "* parasitics: $title\n.lib \"[kit_lib]\" tt\n.temp 27\n.options num_threads=1\n"
     foreach f $files { append t ".include $f\n" }
     foreach p $ports {
         set key [string toupper $p]
         if {$key in $open_ports} continue
         if {![dict exists $levels $key]} { fail "port $p of the slice has no level in the capacitance runs" }
-        append t "V$key $p 0 [dict get $levels $key]\n"
+        if {[string equal -nocase $p $probe]} {
+            append t "V$key ${p}_level 0 [dict get $levels $key]\nR$key $p ${p}_level $hold_ohms\n"
+        } else {
+            append t "V$key $p 0 [dict get $levels $key]\n"
+        }
     }
     append t "xdut [join $ports] tbstal_slice\n"
     append t ".control\nop\nac dec 1 [expr {$frequency / 10}] $frequency\n"
@@ -341,21 +348,17 @@ proc ::hodal::parasitics::tpd_jobs {root cells extracted} {
     variable leaves
     variable slice
     variable corners
-    variable hold
     set jobs {}
-    foreach way {held drawn} {
-        foreach view {schematic extracted} {
-            set dir [file join $root tpd $way-$view]
-            file delete -force $dir
-            file mkdir [file join $dir cells]
-            foreach c [concat $leaves $slice] { file copy [file join $cells $c.spice] [file join $dir cells] }
-            if {$view eq "extracted"} { file copy -force $extracted [file join $dir cells $slice.spice] }
-            if {$way eq "held"} { ::hodal::study::probe_hold [file join $dir cells $slice.spice] $hold }
-            foreach c $corners {
-                set out [file join $dir tpd-$c]
-                lappend jobs [dict create kind tpd way $way view $view corner $c dir $out label "tpd $way $view $c" \
-                    command "signoff sim -j 1 signoff/tbstal.toml tpd --corner $c --schematic --at vcm=0.8 -D views=$dir/cells --out $out > $out.out 2>&1"]
-            }
+    foreach view {schematic extracted} {
+        set dir [file join $root tpd $view]
+        file delete -force $dir
+        file mkdir [file join $dir cells]
+        foreach c [concat $leaves $slice] { file copy [file join $cells $c.spice] [file join $dir cells] }
+        if {$view eq "extracted"} { file copy -force $extracted [file join $dir cells $slice.spice] }
+        foreach c $corners {
+            set out [file join $dir tpd-$c]
+            lappend jobs [dict create kind tpd view $view corner $c dir $out label "tpd $view $c" \
+                command "signoff sim -j 1 signoff/tbstal.toml tpd --corner $c --schematic --at vcm=0.8 -D views=$dir/cells --out $out > $out.out 2>&1"]
         }
     }
     return $jobs
@@ -523,7 +526,7 @@ proc ::hodal::parasitics::run {root cells extracted ext jobs out args_text} {
         if {[dict get $job kind] eq "ac"} {
             dict set cap [dict get $job net] [dict get $job view] $r
         } else {
-            dict set tpd [dict get $job way] [dict get $job view] [dict get $job corner] $r
+            dict set tpd [dict get $job view] [dict get $job corner] $r
         }
     }
     set command "tclsh lib/hodal/parasitics.tcl $args_text"
@@ -565,8 +568,8 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
     variable agreement
     variable corners
     variable bounds
-    variable hold
     variable levels
+    variable hold_ohms
     set t "<!-- Generated by lib/hodal/parasitics.tcl (make parasitics) from the netlists in $cells and the extracted slice $extracted: do not edit; the prose is in the generator. -->\n"
     append t "# Parasitics of the TB-STAL slice\n\n"
     append t "Run: `$command` at $stamp, one ngspice thread a run.\n"
@@ -575,7 +578,7 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
 
     append t "## Net capacitance\n\n"
     append t "Each capacitance is read from an ngspice AC run of the slice at its reset operating point: CK low,\n"
-    append t "INP and INN at [dict get $levels INP] V, AVDD [dict get $levels AVDD] V, VDDR [dict get $levels VDDR] V where the slice has that port, VCALP and VCALN\n"
+    append t "INP and INN at [dict get $levels INP] V, AVDD [dict get $levels AVDD] V, VDDR [dict get $levels VDDR] V, VBL [dict get $levels VBL] V, VCALP and VCALN\n"
     append t "[dict get $levels VCALP] V, each from an ideal source, OUTP and OUTN open, tt models at 27 C. A 1 A AC source drives\n"
     append t "the net while every driven port is an AC ground, and the capacitance is the imaginary part of the\n"
     append t "net's admittance over 2 pi f, C = Im(1/V) / (2 pi f), at [format %g [expr {$frequency / 1e6}]] MHz. The schematic's estimate is this\n"
@@ -584,10 +587,11 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
     append t "joined into one node, its wiring resistors shorted. A run driven at one end of a resistive net whose\n"
     append t "other end a device holds would read the far pieces through the divider of wire and device, and not\n"
     append t "their whole capacitance. The resistance counts in the delay runs below. The layout adds the\n"
-    append t "difference of the two figures.\n\n"
+    append t "difference of the two figures. CK and VBL are ports: in its own run each keeps its level through\n"
+    append t "[format %g $hold_ohms] Ohm from its source, which adds to the real part of the admittance only.\n\n"
     append t "The runs read the admittance well below the frequency at which a net looks like a pure capacitance.\n"
-    append t "In reset the reset pMOS hold AOP, AON, OUTP and OUTN, so their phase nears -90 degrees only at tens\n"
-    append t "of GHz, where VDDB already sees CB in series with BST's own capacitance. At [format %g [expr {$frequency / 1e6}]] MHz each neighbour\n"
+    append t "In reset the reset pMOS hold AOP, AON, OUTP and OUTN and MSW holds VDDB, so their phase nears\n"
+    append t "-90 degrees only at tens of GHz. At [format %g [expr {$frequency / 1e6}]] MHz each neighbour\n"
     append t "is held by its own devices, so a coupling capacitance counts in full, as it does in a sum of the\n"
     append t "netlist's capacitors. Each run also reads [format %g [expr {$frequency / 10 / 1e6}]] MHz, and a net whose figure moves by more than\n"
     append t "[format %g [expr {$flatness * 100}]]% between the two stops the generator.\n\n"
@@ -616,27 +620,22 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
     append t "Extracted over schematic tpd, from the tpd bench at VCM 0.8 V on copies of the netlists, with the\n"
     append t "extracted slice in place of the schematic one for the extracted runs. tpd is the worse of the two\n"
     append t "signs as the bench prints it (1000 ps: no judged decision in the phase, or VDDB still moving), and\n"
-    append t "\"as measured\" is the delay before that judgement. In the held rows an ideal source holds VDDB at\n"
-    append t "$hold V inside the slice (a study probe on the run's copy, never a signed-off netlist), so the ratio\n"
-    append t "is the layout's cost to the latch at a given VDDB. The rows as drawn run the slice with its own\n"
-    append t "boost. Each bound is the extraction ratio that the need map of the steady-state boost study assumed\n"
-    append t "at its corner (Steady-state boost study, Extraction ratio).\n\n"
-    append t "| corner | VDDB | schematic tpd ps | extracted tpd ps | ratio | bound | verdict | schematic as measured ps | extracted as measured ps |\n"
-    append t "|---|---|---|---|---|---|---|---|---|\n"
+    append t "\"as measured\" is the delay before that judgement. Both views run the slice as drawn, with its own\n"
+    append t "boost and the bench models. Each bound is the extraction ratio that the need map of the steady-state\n"
+    append t "boost study assumed at its corner.\n\n"
+    append t "| corner | schematic tpd ps | extracted tpd ps | ratio | bound | verdict | schematic as measured ps | extracted as measured ps |\n"
+    append t "|---|---|---|---|---|---|---|---|\n"
     set within 0
     set rows 0
-    foreach way {held drawn} {
-        foreach c $corners {
-            set s [dict get $tpd $way schematic $c]
-            set e [dict get $tpd $way extracted $c]
-            set bound [dict get $bounds $c]
-            lassign [judge_ratio [dict get $s tpd] [dict get $e tpd] $bound] r verdict
-            incr rows
-            if {$verdict eq "within"} { incr within }
-            append t [format "| %s | %s | %.0f | %.0f | %s | %.2f | %s | %.0f | %.0f |\n" $c \
-                [expr {$way eq "held" ? "held at $hold V" : "as drawn"}] [dict get $s tpd] [dict get $e tpd] \
-                [two $r] $bound $verdict [dict get $s measured] [dict get $e measured]]
-        }
+    foreach c $corners {
+        set s [dict get $tpd schematic $c]
+        set e [dict get $tpd extracted $c]
+        set bound [dict get $bounds $c]
+        lassign [judge_ratio [dict get $s tpd] [dict get $e tpd] $bound] r verdict
+        incr rows
+        if {$verdict eq "within"} { incr within }
+        append t [format "| %s | %.0f | %.0f | %s | %.2f | %s | %.0f | %.0f |\n" $c \
+            [dict get $s tpd] [dict get $e tpd] [two $r] $bound $verdict [dict get $s measured] [dict get $e measured]]
     }
     append t "\n$within of $rows rows are within their bounds.\n"
     return $t

@@ -77,9 +77,16 @@ test parasitics-node-missing {a net missing from the extracted slice fails and i
     list [lindex $r 0] [string match "net VDDB: not in the extracted slice*" [lindex $r 1]]
 } {HODAL 1}
 test parasitics-node-ambiguous {a net under two of its names fails} {
-    set ext [::hodal::parasitics::read_extracted [put two.spice ".subckt tbstal_slice A\nC1 swg A 1f\nC2 xreset_swg A 1f\n.ends tbstal_slice\n"] tbstal_slice]
-    lindex [err {::hodal::parasitics::find_node $ext SWG {SWG xreset_SWG}}] 0
+    set ext [::hodal::parasitics::read_extracted [put two.spice ".subckt tbstal_slice A\nC1 tail A 1f\nC2 xtail_tail A 1f\n.ends tbstal_slice\n"] tbstal_slice]
+    lindex [err {::hodal::parasitics::find_node $ext TAIL {TAIL xtail_TAIL}}] 0
 } HODAL
+test parasitics-node-port {a port of the extracted slice stands for its net} {
+    set ext [::hodal::parasitics::read_extracted [put port.spice ".subckt tbstal_slice CK VBL\nC1 CK__a1 VBL 1f\nR1 CK CK__a1 5\n.ends tbstal_slice\n"] tbstal_slice]
+    list [::hodal::parasitics::find_node $ext CK {CK}] [::hodal::parasitics::find_node $ext VBL {VBL}]
+} {CK VBL}
+test parasitics-nets {the lean slice's nets: CK and VBL, no nets of the old boost driver} {
+    lsort [lmap n $::hodal::parasitics::nets { lindex $n 0 }]
+} {AON AOP CK OUTN OUTP TAIL VBL VDDB}
 test parasitics-no-capacitor-on-net {a net with no capacitor fails} {
     set ext [::hodal::parasitics::read_extracted [put ok.spice $slice] tbstal_slice]
     lindex [err {::hodal::parasitics::wiring $ext inp}] 0
@@ -118,6 +125,40 @@ test parasitics-join-pieces {joined pieces: resistors within a net go, one node 
     list [regexp -line {^R} $j] [regexp {aop__|tail__} $j] [regexp -line {^C3} $j] [regexp -line {^C2 aop outp 2.5e-16$} $j] \
         [regexp -line {^X1 aop inp avss avss sky130_fd_pr__nfet_01v8_lvt} $j] [regexp -line {^C} $b]
 } {0 0 0 1 1 0}
+
+# --- capacitance decks ---
+set deckports {INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR VBL}
+test parasitics-deck-inner {an inner net's run holds every port but OUTP and OUTN at its level from a source} {
+    set t [::hodal::parasitics::ac_deck {a.spice} $deckports xdut.aop test]
+    list [regexp -line {^VCK CK 0 0$} $t] [regexp -line {^VVBL VBL 0 0.40$} $t] [regexp -line {^VVDDR VDDR 0 0.85$} $t] \
+        [regexp -line {^V\S+ OUT[PN] } $t] [regexp -line {^R} $t]
+} {1 1 1 0 0}
+test parasitics-deck-port {a probed port keeps its level through the hold resistance, the other ports from sources} {
+    set t [::hodal::parasitics::ac_deck {a.spice} $deckports ck test]
+    list [regexp -line {^VCK CK_level 0 0$} $t] [regexp -line "^RCK CK CK_level $::hodal::parasitics::hold_ohms\$" $t] \
+        [regexp -line {^VCK CK 0} $t] [regexp -line {^VVBL VBL 0 0.40$} $t] [regexp {v\(ck\)} $t]
+} {1 1 0 1 1}
+test parasitics-deck-no-level {a port without a level in the capacitance runs fails} {
+    set r [err {::hodal::parasitics::ac_deck {a.spice} {CK BST} ck test}]
+    list [lindex $r 0] [lindex $r 1]
+} {HODAL {port BST of the slice has no level in the capacitance runs}}
+
+# --- tpd runs ---
+test parasitics-tpd-drawn {the tpd runs: schematic and extracted as drawn at each corner, the extracted slice in place} {
+    set cells [file join $tmp tpdcells]
+    file mkdir $cells
+    foreach c [concat $::hodal::parasitics::leaves tbstal_slice] { put [file join tpdcells $c.spice] "* $c\n" }
+    set ext [put tpdext.spice "* extracted\n"]
+    set jobs [::hodal::parasitics::tpd_jobs [file join $tmp tpdroot] $cells $ext]
+    set labels [lmap j $jobs { dict get $j label }]
+    set copied [::hodal::parasitics::slurp [file join $tmp tpdroot tpd extracted cells tbstal_slice.spice]]
+    list [llength $jobs] [lsort $labels] [string match "* extracted*" $copied] [llength [lsearch -all $labels *held*]]
+} {6 {{tpd extracted fs_0v9_125} {tpd extracted ss_0v9_m40} {tpd extracted tt} {tpd schematic fs_0v9_125} {tpd schematic ss_0v9_m40} {tpd schematic tt}} 1 0}
+test parasitics-tpd-missing-cell {a tpd run without a leaf's netlist fails} {
+    set cells [file join $tmp tpdnone]
+    file mkdir $cells
+    lrange [lindex [err {::hodal::parasitics::tpd_jobs [file join $tmp tpdroot2] $cells [file join $tmp tpdext.spice]}] 0] 0 1
+} {POSIX ENOENT}
 
 # --- tpd ratio ---
 foreach {corner bound} $::hodal::parasitics::bounds {
@@ -174,6 +215,30 @@ test parasitics-flat {a net whose figure moves by less than 1% between the two f
 test parasitics-not-flat {a net whose figure moves by more than 1% fails} {
     lindex [err {::hodal::parasitics::capacitance "c_ff = 1.630e+01\nc_low_ff = 1.656e+01\n" test}] 0
 } HODAL
+test parasitics-flatness-edge {figures 0.99% apart are read, 1.01% apart fail, in both orders} {
+    list [lindex [err {::hodal::parasitics::capacitance "c_ff = 10.099\nc_low_ff = 10.000\n" test}] 0] \
+        [lindex [err {::hodal::parasitics::capacitance "c_ff = 9.901\nc_low_ff = 10.000\n" test}] 0] \
+        [lindex [err {::hodal::parasitics::capacitance "c_ff = 10.101\nc_low_ff = 10.000\n" test}] 0] \
+        [lindex [err {::hodal::parasitics::capacitance "c_ff = 9.899\nc_low_ff = 10.000\n" test}] 0]
+} {ok ok HODAL HODAL}
+test parasitics-garbled-figure {a capacitance that is no number fails} {
+    lindex [err {::hodal::parasitics::capacitance "c_ff = 1.6x+01\nc_low_ff = 1.656e+01\n" test}] 0
+} HODAL
+
+# --- the two readings of the wiring ---
+# Net AOP whose summed extracted capacitors are 10 fF: AC wiring of 12.1, 11.9, 8.1 and 7.9 fF.
+proc agrees {wire} {
+    set ext [dict create ports {} nodes {aop 1} caps {aop 1e-14}]
+    set saved $::hodal::parasitics::nets
+    set ::hodal::parasitics::nets {{AOP tbstal_slice {AOP}}}
+    set cap [dict create AOP [dict create schematic 5.0 extracted [expr {20.0 + $wire}] devices 20.0]]
+    set r [lindex [::hodal::parasitics::cap_rows $cap $ext] 0]
+    set ::hodal::parasitics::nets $saved
+    dict get $r agrees
+}
+test parasitics-agreement-edge {wiring 19% over or under its sum agrees, 21% over or under does not} {
+    lmap w {11.9 8.1 12.1 7.9} { agrees $w }
+} {1 1 0 0}
 test parasitics-not-capacitive {an inductive or zero reading fails} {
     lindex [err {::hodal::parasitics::capacitance "c_ff = -1.0e+01\nc_low_ff = -1.0e+01\n" test}] 0
 } HODAL
@@ -222,5 +287,16 @@ test parasitics-two-readings {the AC wiring part of a net agrees with its summed
     list [near $sum 4.0] [expr {abs($share - 1) <= $::hodal::parasitics::agreement}] [lindex $refused 0] \
         [string match "*no plain capacitance there" [lindex $refused 1]]
 } -result {1 1 HODAL 1}
+
+# CK, a port, held at its level through the hold resistance: its run reads its 5 fF alone.
+test parasitics-port-run {a probed port reads its own capacitance while it keeps its level} -body {
+    set dir [file join $tmp ac port]
+    file mkdir $dir
+    put [file join ac port tbstal_slice.spice] ".subckt tbstal_slice CK AVDD AVSS\nC1 CK AVSS 5f\nC2 CK AVDD 2f\nR1 CK AVSS 1meg\n.ends tbstal_slice\n"
+    ::hodal::parasitics::insert_probe [file join $dir tbstal_slice.spice] tbstal_slice CK
+    set job [::hodal::parasitics::ac_job $dir {tbstal_slice.spice} {CK AVDD AVSS} ck "port ck"]
+    set status [::hodal::parasitics::pool [list $job] 1]
+    format %.3f [::hodal::parasitics::result $job [dict get $status $dir]]
+} -result 7.000
 
 cleanupTests
