@@ -1,5 +1,5 @@
-# The MIM plates of a Magic cell file, one "WxL" line in um each: Magic stores a plate as mimcap
-# around its contact mimcc, so each plate is the bounding box of a group of touching mimcap and
+# The MIM plates of a Magic cell file, one "WxL" line in um each, left to right: Magic stores a plate as
+# mimcap around its contact mimcc, so each plate is the bounding box of a group of touching mimcap and
 # mimcc rectangles. Used by tests/layout/cb_size.sh.
 #     tclsh tests/layout/plates.tcl CELL.mag
 if {[llength $argv] != 1} { puts stderr "usage: tclsh tests/layout/plates.tcl CELL.mag"; exit 2 }
@@ -36,7 +36,7 @@ foreach r $rects {
     }
     lappend groups $r
 }
-foreach g $groups {
+foreach g [lsort -integer -index 0 [lsort -integer -index 1 $groups]] {
     lassign $g x0 y0 x1 y1
     puts [format %.3fx%.3f [expr {($x1 - $x0) * $unit}] [expr {($y1 - $y0) * $unit}]]
 }
