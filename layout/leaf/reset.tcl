@@ -2,6 +2,39 @@
 source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
 source [file join [file dirname [file normalize [info script]]] latch.tcl]
 
+# MSW's two rows, not placed: the lower one has the odd finger, and one finger is one row.
+proc ::hodal::layout::leaf::msw_rows {sizes} {
+    set L ::hodal::layout
+    set dev [${L}::device $sizes reset MSW]
+    set m [dict get $dev m]
+    set rows {}
+    foreach n [list [expr {($m + 1) / 2}] [expr {$m / 2}]] {
+        if {$n > 0} { lappend rows [${L}::mos_row MSW [dict get $dev model] [dict get $dev w] [dict get $dev l] $n $dev] }
+    }
+    return $rows
+}
+
+# MSW's rows placed, gate contacts at the left: the lower one's diffusion at x y with its drain bus up,
+# the upper one's drain bus down on it.
+proc ::hodal::layout::leaf::msw_plan {sizes x y} {
+    set L ::hodal::layout
+    lassign [msw_rows $sizes] rl ru
+    set lower [${L}::place_row $rl 1 0 $x $y]
+    if {$ru eq ""} { return [list $lower] }
+    set yd [lindex [${L}::T $lower d] 3]
+    set du [lindex [${L}::T [${L}::place_row $ru 1 1 0 0] d] 1]
+    list $lower [${L}::place_row $ru 1 1 $x [expr {$yd - $du}]]
+}
+
+# The VDDB tap strip along MSW's drain buses, from the rows' left end to x1.
+proc ::hodal::layout::leaf::msw_tap {rows x1} {
+    set L ::hodal::layout
+    set tapH [expr {[${L}::R licon.w] + 2 * [${L}::R tap.licon.enc]}]
+    set lower [lindex $rows 0]
+    set x0 [lindex [${L}::D $lower] 0]
+    ${L}::tap_at nsd VDDB $x0 [expr {[lindex [${L}::T $lower d] 3] - $tapH / 2}] [expr {$x1 + $tapH / 2 - $x0}]
+}
+
 # The leaf sits between two deep n-wells whose AVDD rings reach its bottom and top edges. Its AVDD n-well
 # runs from edge to edge and joins both rings, so the reset pMOS need no deep n-well clearance. MSW's
 # VDDB n-well keeps that clearance from both: up from the pair's, out from the latch's.
@@ -95,30 +128,16 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     # latch's, its VDDR stack a metal3 spacing over the CK line
     set ldn [dict get [latch_plan $sizes] dnwell]
     set xw [${L}::max [expr {[lindex $nw 2] + [${L}::R nwell.sp]}] [expr {[lindex $ldn 2] + [${L}::R dnwell.nwell.sp]}]]
-    set dev [${L}::device $sizes reset MSW]
-    set m [dict get $dev m]
-    set halves [list [expr {($m + 1) / 2}] [expr {$m / 2}]]
-    set split {}
-    foreach n $halves {
-        if {$n > 0} { lappend split [${L}::mos_row MSW [dict get $dev model] [dict get $dev w] [dict get $dev l] $n $dev] }
-    }
-    set rw [lindex $split 0]
+    set rw [lindex [msw_rows $sizes] 0]
     set sm [${L}::cy [${L}::T [${L}::place_row $rw 1 0 0 0] s]]
     set yw [${L}::max [expr {[${L}::R dnwell.nwell.sp] - $dout + $enc}] [expr {$yk + 2 * $h3 + [${L}::R m3.sp] - $sm}]]
-    set MSW [${L}::place_row $rw 1 0 [expr {$xw + $enc}] $yw]
-    set yd [lindex [${L}::T $MSW d] 3]
-    set msw [list $MSW]
-    if {[llength $split] > 1} {
-        set ru [lindex $split 1]
-        set du [lindex [${L}::T [${L}::place_row $ru 1 1 0 0] d] 1]
-        lappend msw [${L}::place_row $ru 1 1 [expr {$xw + $enc}] [expr {$yd - $du}]]
-    }
+    set msw [msw_plan $sizes [expr {$xw + $enc}] $yw]
+    set MSW [lindex $msw 0]
     foreach r $msw { ${L}::addrow $r }
     set D [${L}::D $MSW]
-    set xr [${L}::min {*}[lmap r $msw { lindex [${L}::T $r s] 2 }]]
-    set xr [expr {$xr - $h1}]
+    set xr [expr {[${L}::min {*}[lmap r $msw { lindex [${L}::T $r s] 2 }]] - $h1}]
     set xt [${L}::max [expr {[lindex $D 2] + $dsp + $tapH / 2}] [expr {$xr + $h1 + $sp2 + $h2}]]
-    set tV [${L}::tap_at nsd VDDB [lindex $D 0] [expr {$yd - $tapH / 2}] [expr {$xt + $tapH / 2 - [lindex $D 0]}]]
+    set tV [msw_tap $msw $xt]
     ${L}::adds [dict get $tV shapes]
     set nw2 [${L}::well_over $msw [list $tV]]
     ${L}::add nwell $nw2

@@ -83,4 +83,94 @@ test overlap-garbled {a box that is not four numbers fails} -body {
     ::hodal::layout::overlap_pair {a {0 0 10} b {0 0 10 10}}
 } -returnCodes error -result {slice: the box of a is not four whole numbers: 0 0 10}
 
+# leaf plans and checks that run before any drawing, on the project's sizes
+source [file join $root layout leaf latch.tcl]
+source [file join $root layout leaf cb.tcl]
+source [file join $root layout leaf reset.tcl]
+set sizes [::hodal::sizes::read [file join $root design tbstal.sizes]]
+proc rule {key} { ::hodal::layout::R $key }
+
+test latch-plan-ring {the latch's deep n-well starts a ring's outer overlap over the box's bottom edge} {
+    lindex [dict get [::hodal::layout::leaf::latch_plan $sizes] dnwell] 1
+} [rule nwell.dnwell.out]
+test latch-plan-mirror {M3 is M4's mirror image about the axis} {
+    set p [::hodal::layout::leaf::latch_plan $sizes]
+    expr {[::hodal::layout::mirror [dict get $p M4 diff]] eq [dict get $p M3 diff]}
+} 1
+test latch-plan-narrow {M3 and M4 at w 0.42 um: the island an n-well spacing tall, the deep n-well dnwell.2 tall} {
+    set s $sizes
+    foreach d {M3 M4} { dict set s devices $d w 0.42 }
+    set p [::hodal::layout::leaf::latch_plan $s]
+    lassign [dict get $p island] - y0 - y1
+    lassign [dict get $p dnwell] - d0 - d1
+    list [expr {$y1 - $y0 >= [rule nwell.sp]}] [expr {$d1 - $d0 >= [rule dnwell.w]}]
+} {1 1}
+test latch-plan-unlike {M3 sized unlike M4 fails naming both} -body {
+    set s $sizes
+    dict set s devices M3 m 3
+    ::hodal::layout::leaf::latch_plan $s
+} -returnCodes error -result {M3 is not sized like M4, its mirror image in the layout}
+test cb-capm-min {a MIM side under capm.1 stops with one line naming the device and the rule} -body {
+    set s $sizes
+    dict set s devices XV w 0.42
+    ::hodal::layout::leaf::cb $s
+} -returnCodes error -result {cb: XV w 0.42 um is below the MIM's least side of 1.000 um (capm.1)}
+
+# MSW over the next sizes' likely range, and the latch-up check it must pass
+proc msw_at {m l} {
+    set s $::sizes
+    dict set s devices MSW m $m
+    dict set s devices MSW l $l
+    return $s
+}
+proc fingers {row} { llength [lsearch -all -index 0 [dict get $row shapes] pfetlvt] }
+test msw-split {MSW in two rows, the lower one with the odd finger; one finger is one row} {
+    lmap ml {{1 0.35} {6 0.35} {24 0.35} {29 0.50} {36 0.50}} {
+        lmap r [::hodal::layout::leaf::msw_plan [msw_at {*}$ml] 0 0] { fingers $r }
+    }
+} {1 {3 3} {12 12} {15 14} {18 18}}
+test msw-facing {the upper row's drain bus lies on the lower row's, so one tap strip joins both} {
+    set rows [::hodal::layout::leaf::msw_plan [msw_at 36 0.50] 0 0]
+    lassign $rows lo up
+    set t [::hodal::layout::leaf::msw_tap $rows 0]
+    list [expr {[lindex [::hodal::layout::T $lo d] 3] == [lindex [::hodal::layout::T $up d] 1]}] \
+        [expr {[::hodal::layout::cy [::hodal::layout::T $t m]] == [lindex [::hodal::layout::T $lo d] 3]}]
+} {1 1}
+proc msw_latchup {m l} {
+    set rows [::hodal::layout::leaf::msw_plan [msw_at $m $l] 0 0]
+    ::hodal::layout::begin reset
+    foreach r $rows { ::hodal::layout::addrow $r }
+    set t [::hodal::layout::leaf::msw_tap $rows [lindex [::hodal::layout::D [lindex $rows 0]] 2]]
+    ::hodal::layout::adds [dict get $t shapes]
+    ::hodal::layout::add nwell [::hodal::layout::well_over $rows [list $t]]
+    ::hodal::layout::lu_check reset
+}
+test msw-latchup-range {every corner of MSW within LU.3 of its tap strip over the range} {
+    lmap ml {{24 0.35} {24 0.50} {36 0.35} {36 0.50} {48 0.50}} { msw_latchup {*}$ml }
+} {{} {} {} {} {}}
+
+# latch-up: a pMOS diffusion 100 units square, its far corner d units from a tap in its n-well
+proc lu_case {taps {wells {{-200 -200 20000 300}}}} {
+    ::hodal::layout::begin reset
+    dict lappend ::hodal::layout::acc pdiffs [list MX {0 0 100 100}]
+    foreach w $wells { ::hodal::layout::add nwell $w }
+    foreach t $taps { ::hodal::layout::add nsubdiff $t }
+    ::hodal::layout::lu_check reset
+}
+set reach [rule lu.ntap.dist]
+test lu-inside {a far corner one unit inside LU.3 passes} {
+    lu_case [list [list [expr {$reach - 1}] 0 [expr {$reach + 82}] 100]]
+} {}
+test lu-past {a far corner just at LU.3 fails naming the device and the rule} -body {
+    lu_case [list [list $reach 0 [expr {$reach + 82}] 100]]
+} -returnCodes error -result {reset: MX reaches 15.000 um from its n-well tap, past the 15.000 um of LU.3 (too many fingers for one tap)}
+test lu-nearest-both-orders {of two taps, the nearer one counts, in either order} {
+    set near {150 0 232 100}
+    set far [list [expr {2 * $reach}] 0 [expr {2 * $reach + 82}] 100]
+    list [lu_case [list $near $far]] [lu_case [list $far $near]]
+} {{} {}}
+test lu-other-well {a tap in another n-well does not count} -body {
+    lu_case {{150 0 232 100}} {{-200 -200 120 300} {140 -200 400 300}}
+} -returnCodes error -result {reset: MX reaches no n-well tap, past the 15.000 um of LU.3 (too many fingers for one tap)}
+
 cleanupTests
