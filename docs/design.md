@@ -188,32 +188,53 @@ open-item list holds every row that is unmet or not yet judged, with the attempt
 
 ## Layout
 
-`make layout` draws each leaf from the sizes with its own Magic Tcl script in layout/leaf/, and
-layout/slice.tcl tiles them into `tbstal_slice`. layout/lib.tcl holds only drawing primitives: a MOS
-row of fingers, taps, vias, bands of rows, the tracks of a channel and the leaf's box. Every leaf draws
-its devices and wiring inside its own box and brings each port to the box's edge. The slice stacks the
-boxes edge to edge, bottom to top tail, inpair, latch, reset, bstdrv and cb, and no two boxes overlap
-(the tiler stops with one line if they would). Each leaf is drawn knowing where the leaf below brings
-its nets to the shared edge, so TAIL, AOP, AON, OUTP and OUTN pass from leaf to leaf by abutment, with no
-wiring of the slice's own.
+`make layout` draws each leaf from the sizes (design/tbstal.sizes, or the file that HODAL_SIZES names)
+with its own Magic Tcl script in layout/leaf/, and layout/slice.tcl tiles them into `tbstal_slice`.
+layout/lib.tcl holds the drawing primitives: a MOS row of fingers, taps, vias, bands of rows and the
+leaf's box. Each leaf draws its devices and wiring inside its own box and brings every port to the box's
+edge. The slice stacks the boxes edge to edge, from the bottom tail, inpair, reset, latch and cb, and
+stops with one line if two would overlap. Each leaf is drawn knowing where the leaf below brings its
+nets to the shared edge, so TAIL, AOP, AON, OUTP and OUTN pass from leaf to leaf by abutment. The nets
+that several leaves share (AVSS, AVDD, CK, VDDB, VDDR, VBL, VCALP and VCALN) leave the leaves at their
+sides on metal3 or metal4 and run on metal4 trunks beside the stack. Every port of the slice is labelled
+on metal in the top cell, and so are AOP, AON and VDDB for the benches that probe them after extraction.
+AVSS is the only net that taps the substrate.
 
-| leaf | what it draws |
+| leaf | floorplan |
 |---|---|
 | tail | MT centred on the axis, its drain bus TAIL along the top edge, its AVSS tap under the sources |
-| inpair | M1 and M2 as mirror images in one deep n-well, each on its p-well island with its VCALP or VCALN tap at the outer end, the AVDD n-well ring, a TAIL strap down and an AOP and an AON strap up |
-| latch | M3 and M4 just above the ring, M5 and M6 in their VDDB n-well 4.5 um clear of the deep n-well, the gate lines facing the axis and two metal2 crossings, OUTP, OUTN, AOP and AON up to the top edge |
-| reset | MR1 to MR4 and MSFP with their drains down on the latch's lines, MSW and MSGP in a VDDB n-well, the nMOS of the reset order drains down above a channel of metal3 tracks |
-| bstdrv | the driver's nMOS drains up and its pMOS drains down about a channel of tracks, MB2P in its own VDDR n-well |
-| cb | CDP and CDN side by side on one AVSS plate, CB above them with its BST plate, every MIM layer painted from the sizes |
+| inpair | M1 and M2 as mirror images in one deep n-well, each on its own p-well island, a TAIL strap down and an AOP and an AON strap up |
+| reset | MR2 and MR1 drains down on the pair's AON and AOP straps, MR3 and MR4 above them drains up under the latch's OUTP and OUTN, one AVDD tap strip between the two rows, CK on one metal3 line; MSW at the right |
+| latch | M3 and M4 as mirror images on one p-well island in a deep n-well, M6 and M5 in one VDDB n-well to the right, the OUTP and OUTN lines out to them with one crossing over the axis, OUTP and OUTN straight down from the gate contacts |
+| cb | CDP, CDL, CDN and XV in a row on one AVSS plate, CB on its CK plate at the right, XV's and CB's top plates joined on metal4 |
 
-The nets that several leaves share, AVSS, AVDD, CK, CKB, VDDB, VDDR, BST, VCALP and VCALN, leave the
-leaves at their sides on metal3 (VDDB from cb on metal4) and run on metal4 trunks beside the stack.
-Every port of the slice is labelled on metal in the top cell, and so are AOP, AON, VDDB and BST for the
-benches that probe them after extraction. AVSS is the only net that taps the substrate.
+The pair and the latch nMOS each sit in a deep n-well ringed by an AVDD n-well. In the pair's, M1 and M2
+each have a p-well island tapped on VCALP or VCALN. In the latch's, M3 and M4 share one p-well island,
+tapped on VBL at both ends, so their body is isolated from the substrate and the bank can bias it apart
+from AVSS. Two deep n-wells must stand 6.3 um apart (dnwell.3), and the reset leaf fills that gap. Its
+AVDD n-well runs from its bottom edge to its top edge and joins both rings, so the reset pMOS need no
+clearance from them. The VDDB n-wells keep 4.5 um from every deep n-well (nwell.7): MSW's stands above
+the pair's ring and right of the latch's, and that of M5 and M6 right of the latch's ring.
+
+MSW is drawn in two rows, the lower one with the odd finger, whose drain buses face each other across
+one VDDB tap strip. One row of 24 to 36 fingers would put its far end more than 15 um from a single tap
+(LU.3). M5 is drawn with its drain down and its gate up, so that its drain meets the OUTN line and its
+gate the OUTP line without a crossing of their own. The cb leaf paints every MIM layer itself, because
+Magic's MIM generator raises a side under 2 um.
 
 A leaf that cannot be drawn for its sizes stops with one line naming the device and the rule, and leaves
-no cell behind. tests/layout/size_sweep.sh draws 13 device groups at 1, 8 and 24 fingers and at widths of
-0.42 and 2.00 um and runs signoff's drc and lvs on each drawing.
+no cell behind. Three tests cover the drawing. The size sweep calls a case passed when the slice is
+drawn and signoff's drc and lvs pass on it, or when the drawing stops with such a line.
+
+| test | what it covers |
+|---|---|
+| tests/unit/layout.test | the drawing procedures without Magic: the tiler's overlap check, the tracks, the latch's plan of M3, M4, island and deep n-well, MSW's two rows and tap strip at 24 to 48 fingers and l 0.35 and 0.50 um, the latch-up check either side of 15 um, a MIM side under capm.1 |
+| tests/layout/cb_size.sh | the cb leaf alone: a 1.5 um CB, a side off the drawing grid and one under capm.1 (each one line and no cell), and both ends of the next sizes' range of CB, XV, CDP, CDN and CDL, each MIM checked in the cell and in Magic's extraction on its two nets |
+| tests/layout/size_sweep.sh | the slice through signoff's drc and lvs at 52 sets of sizes: six MOS groups at 1, 8 and 24 fingers and w 0.42 and 2.00 um, XV and CDL at 0.42, 2.00 and 8.00 um, the reset fault's sizes, each group over the next sizes' range, and five whole points of it |
+
+The next sizes' range in these tests is M1, M2 and MT at 32 fingers, MR1 and MR2 at 12, MR3 and MR4 at
+8, M3 to M6 at 2, MSW at 24 to 36 fingers of l 0.35 or 0.50 um, CB 5.0 to 5.5 um, XV 3.3 to 3.5 um,
+CDP and CDN 4.0 um and CDL 3.0 um.
 
 ## Special cases
 
