@@ -64,12 +64,48 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     set y4 [expr {$yj - [lindex [${L}::T [${L}::place_row $r4 0 0 0 0] s] 1]}]
     lassign [${L}::mirrored $r4 [${L}::mkrow $sizes reset MR3] 0 0 $x0 $y4] MR4 MR3
     set rows [list $MR2 $MR1 $MR3 $MR4]
-    foreach r $rows { ${L}::addrow $r }
     set xs {}
     foreach r $rows { lappend xs [lindex [${L}::D $r] 0] [lindex [${L}::D $r] 2] }
     set tA [${L}::tap_at nsd AVDD [${L}::min {*}$xs] [expr {$yj - $tapH / 2}] [expr {[${L}::max {*}$xs] - [${L}::min {*}$xs]}]]
-    ${L}::adds [dict get $tA shapes]
     set nw [${L}::well_over $rows [list $tA]]
+
+    # MSW in two rows, drains facing across one VDDB tap strip, so that every finger is near a tap
+    # however many there are; its n-well a deep n-well clearance over the pair's and out from the
+    # latch's, its VDDR stack a metal3 spacing over CK's port, which runs under it over AVDD's
+    set a3 [${L}::area_side m3.area]
+    set yp [expr {$mb + $h3}]
+    set yc [expr {$yp + $a3 + [${L}::R m3.sp]}]
+    set ldn [dict get [latch_plan $sizes] dnwell]
+    set xw [${L}::max [expr {[lindex $nw 2] + [${L}::R nwell.sp]}] [expr {[lindex $ldn 2] + [${L}::R dnwell.nwell.sp]}]]
+    set rw [lindex [msw_rows $sizes] 0]
+    set sm [${L}::cy [${L}::T [${L}::place_row $rw 1 0 0 0] s]]
+    set yw [${L}::max [expr {[${L}::R dnwell.nwell.sp] - $dout + $enc}] [expr {$yc + $a3 + [${L}::R m3.sp] - $sm}]]
+    set msw [msw_plan $sizes [expr {$xw + $enc}] $yw]
+    set MSW [lindex $msw 0]
+    set top [lindex $msw end]
+    set D [${L}::D $MSW]
+    set xr [expr {[${L}::min {*}[lmap r $msw { lindex [${L}::T $r s] 2 }]] - $h1}]
+    set xt [${L}::max [expr {[lindex $D 2] + $dsp + $tapH / 2}] [expr {$xr + $h1 + $sp2 + $h2}]]
+    set tV [msw_tap $msw $xt]
+    set nw2 [${L}::well_over $msw [list $tV]]
+
+    # the top edge: the gap between the deep n-wells, and room over MSW's n-well and over the reset rows
+    # for AOP's and AON's turn onto metal1. The reset rows move up under it, so that OUTP and OUTN are
+    # short; AOP and AON cross the leaf anyway.
+    set d4 [${L}::T $MR4 d]
+    set turn [expr {2 * $h1 + $sp1 + $sp1 / 2}]
+    set H [${L}::max [expr {[${L}::R dnwell.sp] - 2 * $dout}] [expr {[lindex $d4 3] + $turn}] \
+        [expr {[lindex [${L}::B $top] 3] + $sp1 / 2}] [lindex $nw2 3]]
+    set lift [expr {$H - $turn - [lindex $d4 3]}]
+    lassign [lmap r $rows { ${L}::move $r 0 $lift }] MR2 MR1 MR3 MR4
+    set rows [list $MR2 $MR1 $MR3 $MR4]
+    set tA [${L}::move $tA 0 $lift]
+    set yj [expr {$yj + $lift}]
+    foreach r $rows { ${L}::addrow $r }
+    ${L}::adds [dict get $tA shapes]
+    foreach r $msw { ${L}::addrow $r }
+    ${L}::adds [dict get $tV shapes]
+    ${L}::add nwell $nw2
 
     # CK: a stack on each gate contact, one metal3 line at the lower row's stacks, the upper row's down to it
     set yk [${L}::gate_y $MR1]
@@ -123,29 +159,6 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
         }
     }
 
-    # MSW in two rows, drains facing across one VDDB tap strip, so that every finger is near a tap
-    # however many there are; its n-well a deep n-well clearance over the pair's and out from the
-    # latch's, its VDDR stack a metal3 spacing over the CK line
-    set ldn [dict get [latch_plan $sizes] dnwell]
-    set xw [${L}::max [expr {[lindex $nw 2] + [${L}::R nwell.sp]}] [expr {[lindex $ldn 2] + [${L}::R dnwell.nwell.sp]}]]
-    set rw [lindex [msw_rows $sizes] 0]
-    set sm [${L}::cy [${L}::T [${L}::place_row $rw 1 0 0 0] s]]
-    set yw [${L}::max [expr {[${L}::R dnwell.nwell.sp] - $dout + $enc}] [expr {$yk + 2 * $h3 + [${L}::R m3.sp] - $sm}]]
-    set msw [msw_plan $sizes [expr {$xw + $enc}] $yw]
-    set MSW [lindex $msw 0]
-    foreach r $msw { ${L}::addrow $r }
-    set D [${L}::D $MSW]
-    set xr [expr {[${L}::min {*}[lmap r $msw { lindex [${L}::T $r s] 2 }]] - $h1}]
-    set xt [${L}::max [expr {[lindex $D 2] + $dsp + $tapH / 2}] [expr {$xr + $h1 + $sp2 + $h2}]]
-    set tV [msw_tap $msw $xt]
-    ${L}::adds [dict get $tV shapes]
-    set nw2 [${L}::well_over $msw [list $tV]]
-    ${L}::add nwell $nw2
-    set top [lindex $msw end]
-
-    # the top edge: the gap between the deep n-wells, and room over the upper rows and MSW's n-well
-    set H [${L}::max [expr {[${L}::R dnwell.sp] - 2 * $dout}] [expr {[lindex $d4 3] + $sp1 / 2}] \
-        [expr {[lindex [${L}::B $top] 3] + $sp1 / 2}] [lindex $nw2 3]]
     ${L}::add nwell [list [lindex $nw 0] 0 [lindex $nw 2] $H]
 
     # the lines to the top edge, AOP turned onto metal1 for the latch's source bus; mirrored for AON, OUTP
@@ -163,24 +176,23 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     ${L}::leafport OUTN top metal2 $to
     ${L}::leafport OUTP top metal2 [${L}::mirror $to]
 
-    # MSW's gates down to the CK line, which runs on to the right edge
+    # the CK line over to MSW's gates, CK's port under MSW to the right edge
     set xk [${L}::cx [${L}::T $MSW g]]
     set yg [${L}::gate_y $MSW]
-    set yu [${L}::gate_y $top]
-    foreach r $msw { ${L}::adds [${L}::via1 $xk [${L}::gate_y $r]] }
+    set ys [lmap r $msw { ${L}::gate_y $r }]
+    foreach y $ys { ${L}::adds [${L}::via1 $xk $y] }
     ${L}::adds [${L}::via2 $xk $yk]
-    ${L}::add metal2 [list [expr {$xk - $h1}] [expr {$yk - $h2}] [expr {$xk + $h1}] [expr {[${L}::max $yg $yu] + $h1}]]
+    ${L}::adds [${L}::via2 $xk $yc]
+    ${L}::add metal2 [list [expr {$xk - $h1}] [expr {[${L}::min $yc $yk {*}$ys] - $h2}] [expr {$xk + $h1}] [expr {[${L}::max $yc $yk {*}$ys] + $h2}]]
     set gl [${L}::cx [${L}::T $MR2 g]]
     ${L}::add metal3 [list [expr {$gl - $h3}] [expr {$yk - $h3}] [expr {$xk + $h3}] [expr {$yk + $h3}]]
-    ${L}::leafport CK right metal3 [list [expr {$xk - $h3}] [expr {$yk - $h3}] [expr {$xk + $h3}] [expr {$yk + $h3}]]
+    ${L}::leafport CK right metal3 [list [expr {$xk - $h3}] [expr {$yc - $h3}] [expr {$xk + $h3}] [expr {$yc + $h3}]]
 
     # AVDD: the tap strip on past the CK stacks and the AOP line, down under the CK line to the right edge
     set tm [${L}::T $tA m]
     set gx [${L}::max [${L}::cx [${L}::T $MR1 g]] [${L}::cx [${L}::T $MR4 g]]]
     set xp [${L}::max [expr {$gx + $h1 + $sp1 + $h1}] [expr {[lindex $bus1 2] + $sp1 + $h1}] [expr {$xa + $h1 + $sp2 + $h2}]]
-    set yp [expr {$mb + $h3}]
     if {$xp + $h1 + $sp1 > $xk - $h1 && [lindex $tm 3] + $sp1 > $yg - $h1} { ${L}::fail "reset: AVDD's line past MR1 comes within met1.2 of MSW's gate contact" }
-    if {$yp + $h3 + [${L}::R m3.sp] > $yk - $h3} { ${L}::fail "reset: AVDD's port under the CK line comes within met3.2 of it" }
     ${L}::add metal1 [list [lindex $tm 0] [lindex $tm 1] [expr {$xp + $h1}] [lindex $tm 3]]
     ${L}::add metal1 [list [expr {$xp - $h1}] [expr {$yp - $h1}] [expr {$xp + $h1}] [lindex $tm 3]]
     ${L}::side_port AVDD right $xp $yp
