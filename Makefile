@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 .PHONY: all views netlist layout test signoff clean study lut parasitics
 
 all: views
-	@$(TCLSH) lib/hodal/show.tcl design/tbstal.sizes docs/study-boost-window.md
+	@$(TCLSH) lib/hodal/show.tcl design/tbstal.sizes docs/study-lean-boost.md
 
 views: netlist layout
 
@@ -43,10 +43,9 @@ lut:
 clean:
 	rm -rf build
 
-# The study's ratio runs need the extracted slice.
-study: netlist layout
-	@signoff extract signoff/tbstal.toml tbstal_slice > build/extract.out 2>&1 || { echo "study: signoff extract failed (build/extract.out)" >&2; exit 1; }
-	@$(TCLSH) lib/hodal/study_boost.tcl -j $(or $(JOBS),4) docs/study-boost-window.md
+# Every attempt of the lean-boost study on the schematic; runs that are up to date are kept.
+study:
+	@$(TCLSH) lib/hodal/study_lean.tcl -j $(or $(JOBS),4) docs/study-lean-boost.md
 
 # The slice's parasitics table into docs/parasitics.md, from cells/ and the extracted slice that
 # `signoff extract signoff/tbstal.toml tbstal_slice` wrote after `make layout`.

@@ -4,8 +4,8 @@
 * drives a pre-driver inverter, which drives the output inverter. Both are of the slice's device kinds,
 * in fingers of 5 um, and both draw from the driver's own supply DVDD so that its energy is seen.
 * The slice's pin is sensed, and a controlled source draws the other slices' current from the same node.
-.param drive_wp = 60        $ output pMOS width for each slice served, um
-.param drive_wn = 30        $ output nMOS width for each slice served, um
+.param drive_wp = 120       $ output pMOS width for each slice served, um
+.param drive_wn = 60        $ output nMOS width for each slice served, um
 .param drive_fanout = 4     $ output stage over pre-driver width
 .param drive_slices = 7     $ slices on the node, this one included
 .subckt ckdriver CKREF CK DVDD AVSS

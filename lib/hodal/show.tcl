@@ -1,4 +1,4 @@
-# Prints a sizes file and the steady-state study's verdict (`make`).
+# Prints a sizes file and the lean-boost study's verdict (`make`).
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 if {[llength $argv] != 2} { puts stderr "usage: tclsh lib/hodal/show.tcl SIZES STUDY.md"; exit 2 }
@@ -11,11 +11,12 @@ dict for {name d} [dict get $s devices] {
 }
 if {![file readable $study]} { puts stderr "show: $study: no study report (run `make study`)"; exit 1 }
 set f [open $study]; set t [read $f]; close $f
-puts "\nSteady-state study ($study):"
+puts "\nLean-boost study ($study):"
 set verdict 0
+if {![string match "*## Verdict*" $t]} { puts stderr "show: $study: no verdict section"; exit 1 }
 foreach line [split $t \n] {
     if {[string match "## Verdict*" $line]} { set verdict 1; continue }
-    if {[string match "Run:*" $line] || [string match "### *" $line] || [string match "Worst tpd*" $line] || ($verdict && $line ne "")} {
+    if {[string match "Run:*" $line] || ($verdict && $line ne "")} {
         puts "  [string trimleft $line #]"
     }
 }

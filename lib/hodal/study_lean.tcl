@@ -17,6 +17,9 @@ namespace eval ::hodal::study {
         sf_0v9_m40 sf_0v9_125 sf_1v1_m40 sf_1v1_125
         fs_0v9_m40 fs_0v9_125 fs_1v1_m40 fs_1v1_125
     }
+    # The corners that screen an attempt: the slowest decisions and the highest peaks of the earlier
+    # rounds. An attempt marked full runs at all 21.
+    variable screen {tt ss_0v9_125 ss_1v1_m40 sf_0v9_m40 fs_0v9_m40 fs_0v9_125}
     variable decks {tpd benches/tpd.sp boost benches/boost.sp energy lib/hodal/study/energy.sp}
     variable models benches/models.sp
     # The layout's wiring allowed on each net, in fF, added to the study's copies of the slice only.
@@ -31,18 +34,20 @@ proc ::hodal::study::slurp {path} {
 
 # --- attempts ---
 
-# The attempts: name -> dict about sizes models bench wiring. `sizes` is the base sizes with the
+# The attempts: name -> dict about sizes models bench wiring full. `sizes` is the base sizes with the
 # attempt's edits, `models` and `bench` are parameter edits of the bench models and of the decks.
 proc ::hodal::study::attempts {path} {
-    set list [source $path]
+    if {![file readable $path]} { ::hodal::sizes::fail "$path: cannot read" }
+    if {[catch {source $path} list]} { ::hodal::sizes::fail "$path: [lindex [split $list \n] 0]" }
     set all [dict create]
     foreach a $list {
         if {[llength $a] != 2} { ::hodal::sizes::fail "$path: an attempt is a name and a dict: '[string range $a 0 40]'" }
         lassign $a name d
+        if {[catch {dict size $d}]} { ::hodal::sizes::fail "$path: attempt $name: its dict is garbled" }
         if {[dict exists $all $name]} { ::hodal::sizes::fail "$path: attempt '$name' is named twice" }
         if {![regexp {^[a-z0-9]+(-[a-z0-9]+)*$} $name]} { ::hodal::sizes::fail "$path: attempt name '$name' is not lower-case words joined by dashes" }
         foreach key [dict keys $d] {
-            if {$key ni {about sizes models bench wiring}} { ::hodal::sizes::fail "$path: attempt $name: unknown key '$key'" }
+            if {$key ni {about sizes models bench wiring full}} { ::hodal::sizes::fail "$path: attempt $name: unknown key '$key'" }
         }
         foreach key {about sizes} {
             if {![dict exists $d $key]} { ::hodal::sizes::fail "$path: attempt $name: missing key '$key'" }
@@ -56,6 +61,8 @@ proc ::hodal::study::attempts {path} {
         }
         if {![dict exists $d wiring]} { dict set d wiring 1 }
         if {[dict get $d wiring] ni {0 1}} { ::hodal::sizes::fail "$path: attempt $name: wiring is 0 or 1" }
+        if {![dict exists $d full]} { dict set d full 0 }
+        if {[dict get $d full] ni {0 1}} { ::hodal::sizes::fail "$path: attempt $name: full is 0 or 1" }
         dict set all $name $d
     }
     return $all
@@ -86,6 +93,7 @@ proc ::hodal::study::sizes_text {sizes} {
 # The bench models with `.param NAME = VALUE` lines replaced; a name the file lacks is an error.
 proc ::hodal::study::edit_models {text edits} {
     dict for {name value} $edits {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} { ::hodal::sizes::fail "models: no parameter '$name'" }
         set n [regsub -line "^(\\.param $name = )\\S+" $text "\\1$value" text]
         if {$n != 1} { ::hodal::sizes::fail "models: no parameter '$name'" }
     }
@@ -99,7 +107,7 @@ proc ::hodal::study::add_wiring {path} {
     set t [slurp $path]
     set lines {}
     dict for {net ff} $wiring { lappend lines "CWIRE_$net $net AVSS ${ff}f" }
-    if {![regsub -line {^(\.ends tbstal_slice)\s*$} $t "[join $lines \n]\n\\1" t]} {
+    if {![regsub -line {^(\.ends tbstal_slice)[ \t]*$} $t "[join $lines \n]\n\\1" t]} {
         ::hodal::sizes::fail "$path: no tbstal_slice for the wiring allowance"
     }
     ::hodal::sizes::write_atomic $path "* STUDY COPY with the layout's wiring allowance: not a signed-off netlist\n$t"
@@ -156,6 +164,11 @@ proc ::hodal::study::runs {{corners {}}} {
     set runs {}
     foreach c $corners { lappend runs [list tpd $c] [list boost $c] }
     lappend runs {energy tt}
+}
+
+# An attempt's corners: all 21 for one marked full, else the screen.
+proc ::hodal::study::corners_of {a} {
+    expr {[dict get $a full] ? $::hodal::study::corners : $::hodal::study::screen}
 }
 
 # The figures of one run.
@@ -230,7 +243,7 @@ proc ::hodal::study::main {argv} {
             if {[llength $only] && $name ni $only} continue
             set dir $root/$name
             build $a $dir
-            foreach r [runs $screen] {
+            foreach r [runs [expr {[llength $screen] ? $screen : [corners_of $a]}]] {
                 lassign $r bench corner
                 set at [bench_at $a $bench]
                 set key [run_key $dir $bench $corner $at]
@@ -276,7 +289,7 @@ proc ::hodal::study::run_stamp {} {
 proc ::hodal::study::collect {root all} {
     set res [dict create]
     dict for {name a} $all {
-        foreach r [runs] {
+        foreach r [runs [corners_of $a]] {
             lassign $r bench corner
             dict set res $name $bench $corner [figures $root/$name $bench $corner]
         }
@@ -304,6 +317,7 @@ proc ::hodal::study::screen_table {root all only corners} {
 
 # The worst figure over corners, with its corner; how is max or min.
 proc ::hodal::study::worst_corner {bycorner bench name how} {
+    if {$how ni {max min}} { ::hodal::sizes::fail "worst_corner: order '$how' is neither max nor min" }
     set best {}
     set at {}
     dict for {c r} $bycorner {
@@ -316,6 +330,16 @@ proc ::hodal::study::worst_corner {bycorner bench name how} {
     list $best $at
 }
 
+# A SPICE number with its scale letter as a plain number; anything else fails.
+proc ::hodal::study::number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> value suffix]} {
+        ::hodal::sizes::fail "'$text' is no number"
+    }
+    if {$suffix eq ""} { return [expr {double($value)}] }
+    expr {$value * [dict get $scale [string tolower $suffix]]}
+}
+
 # A corner's supply from its name: tt is 1.0 V, the others name 0v9 or 1v1.
 proc ::hodal::study::corner_vdd {corner} {
     if {$corner eq "tt"} { return 1.0 }
@@ -325,14 +349,16 @@ proc ::hodal::study::corner_vdd {corner} {
 
 # The rail's level at a corner: the lower of AVDD less the dropout and the regulated level.
 proc ::hodal::study::rail_level {level dropout corner} {
-    set v [expr {[corner_vdd $corner] - $dropout}]
+    set level [number $level]
+    set v [expr {[corner_vdd $corner] - [number $dropout]}]
     expr {$level < $v ? $level : $v}
 }
 
-# An attempt's figures at 21 corners against the rows: tpd 600 ps, the peak 1.5 V, VDDB within 10 mV of
-# its rail at the edge, the winner within 10% of AVDD at tt.
+# An attempt's figures at the corners it ran against the rows: tpd 600 ps, the peak 1.5 V, VDDB within
+# 10 mV of its rail at the edge, the winner within 10% of AVDD at tt.
 proc ::hodal::study::summary {res name level dropout} {
-    variable corners
+    set corners [dict keys [dict get $res $name tpd]]
+    if {"tt" ni $corners} { ::hodal::sizes::fail "summary: attempt $name has no run at tt" }
     set bc [dict create]
     foreach c $corners {
         dict set bc $c tpd [dict get $res $name tpd $c]
@@ -357,8 +383,8 @@ proc ::hodal::study::summary {res name level dropout} {
     dict create tpd_worst $tw tpd_at $tc tpd_misses $ntpd peak_worst $pw peak_at $pc peak_misses $npk \
         edge_short $short edge_at $shortat edge_misses $nedge winner_tt $winner \
         winner_ok [expr {$winner <= 1.1}] ck_edge $ew ck_edge_at $ec \
-        energy [dict get $res $name energy tt energy_fj] \
-        meets [expr {$ntpd == 0 && $npk == 0}]
+        energy [dict get $res $name energy tt energy_fj] corners [llength $corners] \
+        meets [expr {$ntpd == 0 && $npk == 0 && [llength $corners] == 21}]
 }
 
 proc ::hodal::study::fmt {v {f %.0f}} {
@@ -367,7 +393,7 @@ proc ::hodal::study::fmt {v {f %.0f}} {
 }
 
 proc ::hodal::study::corner_table {res name} {
-    variable corners
+    set corners [dict keys [dict get $res $name tpd]]
     set t "| corner | tpd ps | tpd as measured ps | settle mV | VDDB at edge V | peak comparison V | peak reset V | winner end V | CK edge ps | least VBL V |\n"
     append t "|---|---|---|---|---|---|---|---|---|---|\n"
     foreach c $corners {
@@ -395,7 +421,8 @@ proc ::hodal::study::report {res all run} {
     append t "Run: `tclsh lib/hodal/study_lean.tcl` (the runs of `make study`) at $run. Schematic netlists with the\n"
     append t "layout's wiring allowance (2 fF on each of AOP, AON, OUTP and OUTN, 10 fF on VDDB and on CK, to AVSS)\n"
     append t "added in the study's copies only, one ngspice thread a run. Every attempt runs the tpd and boost\n"
-    append t "benches at the 21 corners and the study's energy deck at tt, each fed by the bench models of the\n"
+    append t "benches at six screening corners ([join $::hodal::study::screen {, }]), or at all 21 where it\n"
+    append t "is marked full, and the study's energy deck at tt, each fed by the bench models of the\n"
     append t "bank's clock driver, latch body bias and regulator (benches/models.sp) with the parameters the\n"
     append t "attempt names. tpd is the worse of the two signs at VCM 0.8 V, as the bench prints it (1000 ps: no\n"
     append t "decision in the phase, or VDDB still moving by more than 5 mV from one edge to the next); \"as\n"
@@ -403,14 +430,14 @@ proc ::hodal::study::report {res all run} {
     append t "slice's pin, the larger of rise and fall.\n\n"
 
     append t "## Front\n\n"
-    append t "| attempt | worst tpd ps | at | tpd misses | highest VDDB V | peak misses | VDDB short of its rail mV | winner end at tt V | CK edge ps | energy at tt fJ |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "| attempt | corners | worst tpd ps | at | tpd misses | highest VDDB V | peak misses | VDDB short of its rail mV | winner end at tt V | CK edge ps | energy at tt fJ |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
     set sums [dict create]
     dict for {name a} $all {
         set s [summary $res $name [model_param $a rail_level] [model_param $a rail_dropout]]
         dict set sums $name $s
-        append t [format "| %s | %.0f | %s | %d | %.3f | %d | %.1f | %.3f | %.0f | %.0f |\n" $name \
-            [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s peak_worst] \
+        append t [format "| %s | %d | %.0f | %s | %d | %.3f | %d | %.1f | %.3f | %.0f | %.0f |\n" $name \
+            [dict get $s corners] [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s peak_worst] \
             [dict get $s peak_misses] [dict get $s edge_short] [dict get $s winner_tt] [dict get $s ck_edge] [dict get $s energy]]
     }
 
@@ -436,9 +463,9 @@ proc ::hodal::study::report {res all run} {
         if {[dict size $m] || [dict size $b]} {
             append t "Bench parameters:[join [lmap {k v} [concat $m $b] {string cat " " $k " " $v}] ,].\n\n"
         }
-        append t [format "Worst tpd %.0f ps at %s (%d of 21 corners over 600 ps); highest VDDB %.3f V at %s (%d of 21 over 1.5 V); VDDB at a rising edge at most %.1f mV below its rail, at %s; winner at tt %.3f V; energy at tt %.0f fJ.\n\n" \
-            [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s peak_worst] [dict get $s peak_at] \
-            [dict get $s peak_misses] [dict get $s edge_short] [dict get $s edge_at] [dict get $s winner_tt] [dict get $s energy]]
+        append t [format "Worst tpd %.0f ps at %s (%d of %d corners over 600 ps). Highest VDDB %.3f V at %s (%d of %d over 1.5 V). VDDB at a rising edge at most %.1f mV below its rail, at %s. Winner at tt %.3f V. Energy at tt %.0f fJ.\n\n" \
+            [dict get $s tpd_worst] [dict get $s tpd_at] [dict get $s tpd_misses] [dict get $s corners] [dict get $s peak_worst] [dict get $s peak_at] \
+            [dict get $s peak_misses] [dict get $s corners] [dict get $s edge_short] [dict get $s edge_at] [dict get $s winner_tt] [dict get $s energy]]
         append t [corner_table $res $name]
     }
 
@@ -456,11 +483,16 @@ proc ::hodal::study::report {res all run} {
         set best {}
         set fewest {}
         dict for {name s} $sums {
+            if {[dict get $s corners] != 21} continue
             set n [expr {[dict get $s tpd_misses] + [dict get $s peak_misses]}]
             if {$fewest eq "" || $n < $fewest || ($n == $fewest && [dict get $s tpd_worst] < [dict get $sums $best tpd_worst])} { set fewest $n; set best $name }
         }
         append t "No attempt meets tpd and boost_peak at all 21 corners on the schematic with the wiring allowance.\n"
-        append t [format "The closest, with the fewest misses and then the least worst tpd, is %s (%d misses, worst %.0f ps).\n" $best $fewest [dict get $sums $best tpd_worst]]
+        if {$best eq ""} {
+            append t "No attempt ran at all 21 corners.\n"
+        } else {
+            append t [format "Of those run at all 21, the closest, with the fewest misses and then the least worst tpd, is %s (%d misses, worst %.0f ps).\n" $best $fewest [dict get $sums $best tpd_worst]]
+        }
     }
     return $t
 }
