@@ -160,5 +160,13 @@ namespace eval ::hodal::study {
         [list cut3 [dict create about "chosen for the third cut: b7-cb60-xv60, at all 21 corners" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00}] models {drive_wp 120 drive_wn 60} full 1]] \
         [list cut3-l06 [dict create about "the third cut with MSW at L 0.6 um (b7-cb60-xv60-l06), at all 21 corners" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 MSW l 0.60}] models {drive_wp 120 drive_wn 60} full 1]]
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 MSW l 0.60}] models {drive_wp 120 drive_wn 60} full 1]] \
+        [list p2-std [dict create about "the third cut with the stack's nfet_01v8 pair at L 0.15 um, at all 21 corners" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60} full 1]] \
+        [list p2-std-l18 [dict create about "p2-std with the pair at L 0.18 um" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8 M1 l 0.18 M2 l 0.18}] models {drive_wp 120 drive_wn 60}]] \
+        [list p2-std-tap25 [dict create about "p2-std with the taps' common mode at 0.25 AVDD" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
+        [list p2-std-vbl50 [dict create about "p2-std with VBL at 0.50 V" \
+            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]]
 }
