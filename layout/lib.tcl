@@ -485,7 +485,7 @@ namespace eval ::hodal::layout { variable acc {} }
 
 proc ::hodal::layout::begin {leaf} {
     variable acc
-    set acc [dict create leaf $leaf shapes {} ports {} pdiffs {}]
+    set acc [dict create leaf $leaf shapes {} ports {} pdiffs {} ndiffs {}]
 }
 proc ::hodal::layout::add {layer r} {
     variable acc
@@ -497,7 +497,8 @@ proc ::hodal::layout::adds {shapes} {
 proc ::hodal::layout::addrow {row} {
     variable acc
     adds [dict get $row shapes]
-    if {[dict get $row kind] eq "pmos"} { dict lappend acc pdiffs [list [dict get $row name] [dict get $row diff]] }
+    set kind [expr {[dict get $row kind] eq "pmos" ? "pdiffs" : "ndiffs"}]
+    dict lappend acc $kind [list [dict get $row name] [dict get $row diff]]
 }
 
 # A port: a rectangle on metal that `finish` runs on to the box's edge on side (top, bottom, left, right).
@@ -557,24 +558,29 @@ proc ::hodal::layout::finish {margins} {
     dict create box $box ports $ports
 }
 
-# Latch-up (LU.3): every corner of every pMOS diffusion within reach of an n-well tap in the same n-well
-# (the leaf's n-well pieces that touch it, and so on).
+# Latch-up: every corner of every pMOS diffusion within reach of an n-well tap in the same n-well
+# (the leaf's n-well pieces that touch it, and so on), LU.3; every corner of every nMOS diffusion in a
+# deep n-well within reach of a p-well tap in the same deep n-well, LU.2.1.
 proc ::hodal::layout::lu_check {leaf} {
     variable acc
     set taps {}
+    set ptaps {}
     set wells {}
+    set deep {}
     foreach s [dict get $acc shapes] {
         lassign $s layer r
-        if {$layer eq "nsubdiff"} { lappend taps $r }
-        if {$layer eq "nwell"} { lappend wells $r }
+        switch -- $layer {
+            nsubdiff { lappend taps $r }
+            psubdiff { lappend ptaps $r }
+            nwell { lappend wells $r }
+            dnwell { lappend deep $r }
+        }
     }
-    set inside {{r p} { lassign $r x0 y0 x1 y1; lassign $p x y; expr {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} }}
     set touch {{a b} { lassign $a a0 b0 a1 b1; lassign $b x0 y0 x1 y1; expr {$a0 <= $x1 && $x0 <= $a1 && $b0 <= $y1 && $y0 <= $b1} }}
-    set reach [R lu.ntap.dist]
     foreach pd [dict get $acc pdiffs] {
         lassign $pd name r
         set region {}
-        foreach w $wells { if {[apply $inside $w [list [cx $r] [cy $r]]]} { lappend region $w } }
+        foreach w $wells { if {[inside $w [list [cx $r] [cy $r]]]} { lappend region $w } }
         set grown 1
         while {$grown} {
             set grown 0
@@ -583,21 +589,41 @@ proc ::hodal::layout::lu_check {leaf} {
                 foreach v $region { if {[apply $touch $w $v]} { lappend region $w; set grown 1; break } }
             }
         }
-        set near {}
+        lu_reach $leaf $name $r [taps_in $taps $region] [R lu.ntap.dist] n-well LU.3
+    }
+    foreach nd [dict get $acc ndiffs] {
+        lassign $nd name r
+        set region {}
+        foreach d $deep { if {[inside $d [list [cx $r] [cy $r]]]} { lappend region $d } }
+        if {![llength $region]} continue
+        lu_reach $leaf $name $r [taps_in $ptaps $region] [R lu.ptap.dist] p-well LU.2.1
+    }
+}
+proc ::hodal::layout::inside {r p} {
+    lassign $r x0 y0 x1 y1
+    lassign $p x y
+    expr {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1}
+}
+proc ::hodal::layout::taps_in {taps region} {
+    set near {}
+    foreach t $taps {
+        foreach w $region { if {[inside $w [list [cx $t] [cy $t]]]} { lappend near $t; break } }
+    }
+    return $near
+}
+
+# Fails unless each corner of diffusion r lies less than reach from one of taps.
+proc ::hodal::layout::lu_reach {leaf name r taps reach well rule} {
+    lassign $r x0 y0 x1 y1
+    foreach {x y} [list $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
+        set best {}
         foreach t $taps {
-            foreach w $region { if {[apply $inside $w [list [cx $t] [cy $t]]]} { lappend near $t; break } }
+            lassign $t a0 b0 a1 b1
+            set d [max [expr {$a0 - $x}] [expr {$x - $a1}] [expr {$b0 - $y}] [expr {$y - $b1}] 0]
+            if {$best eq "" || $d < $best} { set best $d }
         }
-        lassign $r x0 y0 x1 y1
-        foreach {x y} [list $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
-            set best {}
-            foreach t $near {
-                lassign $t a0 b0 a1 b1
-                set d [max [expr {$a0 - $x}] [expr {$x - $a1}] [expr {$b0 - $y}] [expr {$y - $b1}] 0]
-                if {$best eq "" || $d < $best} { set best $d }
-            }
-            if {$best eq "" || $best >= $reach} {
-                fail "$leaf: $name reaches [expr {$best eq "" ? "no" : "[um $best] um from its"}] n-well tap, past the [um $reach] um of LU.3 (too many fingers for one tap)"
-            }
+        if {$best eq "" || $best >= $reach} {
+            fail "$leaf: $name reaches [expr {$best eq "" ? "no" : "[um $best] um from its"}] $well tap, past the [um $reach] um of $rule (too many fingers for one tap)"
         }
     }
 }

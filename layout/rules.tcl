@@ -75,6 +75,7 @@ namespace eval ::hodal::layout {
         nwell.dnwell.out   0.40 \
         nwell.dnwell.in    1.03 \
         lu.ntap.dist       15.0 \
+        lu.ptap.dist       15.0 \
         track.pitch        0.80 \
         track.m2w          0.20 \
     ]
@@ -98,7 +99,8 @@ namespace eval ::hodal::layout {
     #   nwell.nsd.enc diff/tap.10, ndiff.nwell.sp diff/tap.9, psd.nwell.sp diff/tap.11,
     #   dnwell.w dnwell.2, dnwell.sp dnwell.3, dnwell.nwell.sp nwell.7,
     #   nwell.dnwell.out and nwell.dnwell.in nwell.5a (the n-well ring over the deep n-well's edge),
-#   lu.ntap.dist LU.3 (p-diffusion to its nearest n-well tap, less than this). track.pitch and
+#   lu.ntap.dist LU.3 (p-diffusion to its nearest n-well tap, less than this), lu.ptap.dist LU.2.1
+#   (n-diffusion in a deep n-well to its nearest p-well tap, less than this). track.pitch and
 #   track.m2w are the project's channel tracks: a metal3 via2 pad, metal3 spacing and a metal3 line;
 #   metal2 lines to them.
 }

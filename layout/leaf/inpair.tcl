@@ -13,8 +13,11 @@ proc ::hodal::layout::leaf::inpair {sizes {below {}}} {
     set dsp  [${L}::R diff.sp]
     set tapH [expr {[${L}::R licon.w] + 2 * [${L}::R tap.licon.enc]}]
 
-    # M2 right of the axis with its gate contact outside, M1 its mirror image
-    set xa [expr {$nww / 2 + $ndn}]
+    # M2 right of the axis with its gate contact outside, M1 its mirror image, each island's inner tap
+    # between its row and the strip. The inner taps keep ndiff.nwell.sp from the strip: at psd.nwell.sp,
+    # the DRC of the written GDS found the strip split beside them (nwell.2a) and LVS the islands shorted.
+    set xi [expr {$nww / 2 + $ndn}]
+    set xa [expr {$xi + $tapH + $dsp}]
     lassign [${L}::mirrored [${L}::mkrow $sizes inpair M2] [${L}::mkrow $sizes inpair M1] 0 0 $xa 0] M2 M1
     ${L}::addrow $M1
     ${L}::addrow $M2
@@ -27,6 +30,22 @@ proc ::hodal::layout::leaf::inpair {sizes {below {}}} {
     set tP [${L}::tap_at psd VCALP [expr {-$tx0 - $tapH}] $ty0]
     ${L}::adds [dict get $tN shapes]
     ${L}::adds [dict get $tP shapes]
+
+    # inner taps, joined to the outer ones in metal2 over the rows: a 40-finger row is longer than
+    # LU.2.1's 15 um from one end
+    set iN [${L}::tap_at psd VCALN $xi $ty0]
+    set iP [${L}::tap_at psd VCALP [expr {-$xi - $tapH}] $ty0]
+    ${L}::adds [dict get $iN shapes]
+    ${L}::adds [dict get $iP shapes]
+    set vp [expr {[${L}::R via1.w] + 2 * [${L}::max [${L}::R m1.via1.enc1] [${L}::R m2.via1.enc1]]}]
+    foreach {inner outer} [list $iN $tN $iP $tP] {
+        set a [${L}::T $inner m]
+        set b [${L}::T $outer m]
+        set y [${L}::cy $a]
+        ${L}::adds [${L}::via1 [${L}::cx $a] $y]
+        ${L}::adds [${L}::via1 [${L}::cx $b] $y]
+        ${L}::add {*}[${L}::wire metal2 [${L}::cx $a] $y [${L}::cx $b] $y $vp]
+    }
 
     # deep n-well, its n-well ring on AVDD, and the strip that splits the islands
     set ix1 [expr {$tx0 + $tapH + $pnw}]

@@ -11,7 +11,7 @@ rc_file="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 [ -f "$rc_file" ] || { echo "cb_size: no sky130A.magicrc under \$PDK_ROOT" >&2; exit 2; }
 work="$root/build/test-layout"
 rm -rf "$work"
-mkdir -p "$work/ok" "$work/off" "$work/small" "$work/low" "$work/high"
+mkdir -p "$work/ok" "$work/off" "$work/small"
 fails=0
 pass() { echo "PASS $1"; }
 fail() { echo "FAIL $1"; fails=$((fails + 1)); }
@@ -126,11 +126,14 @@ fi
 # (d) the ends of the sizes' likely range: each MIM's plate in the cell and in Magic's extraction, on
 # its two nets and at its sides
 for point in "low CB 5.0 5.0 XV 3.3 3.3 CDP 4.0 4.0 CDN 4.0 4.0 CDL 3.0 3.0" \
-             "high CB 5.5 5.5 XV 3.5 3.5 CDP 4.0 4.0 CDN 4.0 4.0 CDL 3.0 3.0"; do
+             "high CB 5.5 5.5 XV 3.5 3.5 CDP 4.0 4.0 CDN 4.0 4.0 CDL 3.0 3.0" \
+             "cut3 CB 6.0 6.0 XV 6.0 6.0 CDP 4.0 4.0 CDN 4.0 4.0 CDL 3.0 3.0" \
+             "cut3-high CB 6.5 6.5 XV 6.5 6.5 CDP 4.0 4.0 CDN 4.0 4.0 CDL 3.0 3.0"; do
     set -- $point
     name=$1
     shift
     dir="$work/$name"
+    mkdir -p "$dir"
     write_sizes "$dir/cb.sizes" "$@"
     if ! run_cb "$dir" "$dir/cb.sizes" || [ ! -f "$dir/cb.mag" ]; then
         fail "cb.tcl failed on the $name end of the range: $(grep -a '^layout:' "$dir/magic.err")"

@@ -54,6 +54,16 @@ add "range-high $common MSW m 36 MSW l 0.50 CB w 5.5 CB l 5.5 XV w 3.5 XV l 3.5"
 add "range-mixa $common MSW m 36 MSW l 0.35 CB w 5.0 CB l 5.0 XV w 3.5 XV l 3.5"
 add "range-mixb $common MSW m 24 MSW l 0.50 CB w 5.5 CB l 5.5 XV w 3.3 XV l 3.3"
 add "range-odd $common MSW m 29 MSW l 0.50 CB w 5.25 CB l 5.25 XV w 3.4 XV l 3.4"
+# about the third cut, with the study's neighbours of it at their ends
+add "pair-m48 M1,M2 m 48"
+add "tail-m48 MT m 48"
+add "resetp-m12x10 MR1,MR2 m 12 MR3,MR4 m 10"
+add "msw-m60l060 MSW m 60 MSW l 0.60"
+add "cb-w650 CB w 6.5 CB l 6.5"
+add "xv-w550 XV w 5.5 XV l 5.5"
+add "xv-w650 XV w 6.5 XV l 6.5"
+add "cut3-high M1,M2,MT m 48 MSW m 60 MSW l 0.60 CB w 6.5 CB l 6.5 XV w 6.5 XV l 6.5"
+add "cut3-low M1,M2,MT m 32 MSW m 36 MSW l 0.50 CB w 5.0 CB l 5.0 XV w 5.5 XV l 5.5"
 
 cat > "$work/write_sizes.tcl" <<'TCL'
 source lib/hodal/sizes.tcl

@@ -173,4 +173,31 @@ test lu-other-well {a tap in another n-well does not count} -body {
     lu_case {{150 0 232 100}} {{-200 -200 120 300} {140 -200 400 300}}
 } -returnCodes error -result {reset: MX reaches no n-well tap, past the 15.000 um of LU.3 (too many fingers for one tap)}
 
+# latch-up: an nMOS diffusion 100 units square in a deep n-well, its far corner d units from a p-well tap
+proc lu_deep_case {taps {deep {{-200 -200 20000 300}}}} {
+    ::hodal::layout::begin inpair
+    dict lappend ::hodal::layout::acc ndiffs [list MN {0 0 100 100}]
+    foreach d $deep { ::hodal::layout::add dnwell $d }
+    foreach t $taps { ::hodal::layout::add psubdiff $t }
+    ::hodal::layout::lu_check inpair
+}
+set preach [rule lu.ptap.dist]
+test lu-deep-inside {an nMOS far corner one unit inside LU.2.1 passes} {
+    lu_deep_case [list [list [expr {$preach - 1}] 0 [expr {$preach + 82}] 100]]
+} {}
+test lu-deep-past {an nMOS far corner just at LU.2.1 fails naming the device and the rule} -body {
+    lu_deep_case [list [list $preach 0 [expr {$preach + 82}] 100]]
+} -returnCodes error -result {inpair: MN reaches 15.000 um from its p-well tap, past the 15.000 um of LU.2.1 (too many fingers for one tap)}
+test lu-deep-nearest-both-orders {of two p-well taps, the nearer one counts, in either order} {
+    set near {150 0 232 100}
+    set far [list [expr {2 * $preach}] 0 [expr {2 * $preach + 82}] 100]
+    list [lu_deep_case [list $near $far]] [lu_deep_case [list $far $near]]
+} {{} {}}
+test lu-deep-other-well {a p-well tap in another deep n-well does not count} -body {
+    lu_deep_case {{150 0 232 100}} {{-200 -200 120 300} {140 -200 400 300}}
+} -returnCodes error -result {inpair: MN reaches no p-well tap, past the 15.000 um of LU.2.1 (too many fingers for one tap)}
+test lu-deep-substrate {an nMOS outside every deep n-well is left to the substrate's taps} {
+    lu_deep_case {} {{1000 1000 2000 2000}}
+} {}
+
 cleanupTests

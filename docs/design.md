@@ -203,13 +203,15 @@ AVSS is the only net that taps the substrate.
 | leaf | floorplan |
 |---|---|
 | tail | MT centred on the axis, its drain bus TAIL along the top edge, its AVSS tap under the sources |
-| inpair | M1 and M2 as mirror images in one deep n-well, each on its own p-well island, a TAIL strap down and an AOP and an AON strap up |
+| inpair | M1 and M2 as mirror images in one deep n-well, each on its own p-well island with a tap at both ends of its row, a TAIL strap down and an AOP and an AON strap up |
 | reset | MR2 and MR1 drains down on the pair's AON and AOP straps, MR3 and MR4 above them drains up under the latch's OUTP and OUTN, one AVDD tap strip between the two rows, CK on one metal3 line; MSW at the right |
 | latch | M3 and M4 as mirror images on one p-well island in a deep n-well, M6 and M5 in one VDDB n-well to the right, the OUTP and OUTN lines out to them with one crossing over the axis, OUTP and OUTN straight down from the gate contacts |
 | cb | CDP, CDL, CDN and XV in a row on one AVSS plate, CB on its CK plate at the right, XV's and CB's top plates joined on metal4 |
 
 The pair and the latch nMOS each sit in a deep n-well ringed by an AVDD n-well. In the pair's, M1 and M2
-each have a p-well island tapped on VCALP or VCALN. In the latch's, M3 and M4 share one p-well island,
+each have a p-well island tapped on VCALP or VCALN at both ends of the row, the inner tap joined to the
+outer one in metal2 over the row. A row of 40 fingers is 18 um long, and every nMOS diffusion in a deep
+n-well must lie within 15 um of a p-well tap (LU.2.1). In the latch's, M3 and M4 share one p-well island,
 tapped on VBL at both ends, so their body is isolated from the substrate and the bank can bias it apart
 from AVSS. Two deep n-wells must stand 6.3 um apart (dnwell.3), and the reset leaf fills that gap. Its
 AVDD n-well runs from its bottom edge to its top edge and joins both rings, so the reset pMOS need no
@@ -228,13 +230,15 @@ drawn and signoff's drc and lvs pass on it, or when the drawing stops with such 
 
 | test | what it covers |
 |---|---|
-| tests/unit/layout.test | the drawing procedures without Magic: the tiler's overlap check, the tracks, the latch's plan of M3, M4, island and deep n-well, MSW's two rows and tap strip at 24 to 48 fingers and l 0.35 and 0.50 um, the latch-up check either side of 15 um, a MIM side under capm.1 |
+| tests/unit/layout.test | the drawing procedures without Magic: the tiler's overlap check, the tracks, the latch's plan of M3, M4, island and deep n-well, MSW's two rows and tap strip at 24 to 48 fingers and l 0.35 and 0.50 um, the latch-up checks (pMOS to an n-well tap, and nMOS in a deep n-well to a p-well tap) either side of 15 um, a MIM side under capm.1 |
 | tests/layout/cb_size.sh | the cb leaf alone: a 1.5 um CB, a side off the drawing grid and one under capm.1 (each one line and no cell), and both ends of the next sizes' range of CB, XV, CDP, CDN and CDL, each MIM checked in the cell and in Magic's extraction on its two nets |
-| tests/layout/size_sweep.sh | the slice through signoff's drc and lvs at 52 sets of sizes: six MOS groups at 1, 8 and 24 fingers and w 0.42 and 2.00 um, XV and CDL at 0.42, 2.00 and 8.00 um, the reset fault's sizes, each group over the next sizes' range, and five whole points of it |
+| tests/layout/size_sweep.sh | the slice through signoff's drc and lvs at 61 sets of sizes: six MOS groups at 1, 8 and 24 fingers and w 0.42 and 2.00 um, XV and CDL at 0.42, 2.00 and 8.00 um, the reset fault's sizes, each group over the range below, and seven whole points of it |
 
-The next sizes' range in these tests is M1, M2 and MT at 32 fingers, MR1 and MR2 at 12, MR3 and MR4 at
-8, M3 to M6 at 2, MSW at 24 to 36 fingers of l 0.35 or 0.50 um, CB 5.0 to 5.5 um, XV 3.3 to 3.5 um,
-CDP and CDN 4.0 um and CDL 3.0 um.
+The range in these tests runs from the second cut's neighbourhood to beyond the third cut's: M1, M2 and
+MT at 32 to 48 fingers, MR1 and MR2 at 12, MR3 and MR4 at 8 to 10, M3 to M6 at 2, MSW at 24 to 60
+fingers of l 0.35 to 0.60 um, CB 5.0 to 6.5 um, XV 3.3 to 6.5 um, CDP and CDN 4.0 um and CDL 3.0 um.
+Run `bash tests/layout/size_sweep.sh -j 2` at the commit that added the third cut's points, 2026-12-24:
+61 passed, 0 failed.
 
 ## Special cases
 
