@@ -225,7 +225,7 @@ done
 # the edge; one that starts at 0.5 AVDD reads td behind either driver, since the bench times from CK's 50%
 # point at the pin. The differences must pass 10 ps, far above the 0.2 ps by which the stand-in's td and
 # the edges of equal drivers read apart.
-variant drivehalf 's/^\.param drive_wp = 60 /.param drive_wp = 30 /' 's/^\.param drive_wn = 30 /.param drive_wn = 15 /'
+variant drivehalf 's/^\.param drive_wp = 120 /.param drive_wp = 60 /' 's/^\.param drive_wn = 60 /.param drive_wn = 30 /'
 run ckload tpd "cck=100f"
 check ck-rise-default-driver "$(fig ckload ck_rise_ps 1)" 1 1000
 check ck-fall-default-driver "$(fig ckload ck_fall_ps 1)" 1 1000

@@ -7,11 +7,12 @@ small flash converter at 1.0 V, with the comparators beside the channel's digita
 
 The project holds the first central cells: a hand-sized TB-STAL slice (the sizes the tool will write
 later, in the same form), its netlists, its Magic Tcl layout, the tpd and boost benches, which judge
-every decision at the steady state of the boost, the steady-state boost study, and the sign-off
-configuration. The slice is the study's closest candidate: the reset order driven from CK, a 7.0 um
-boost capacitor, and MSW, MSWN and the boost driver's pMOS on a regulated rail VDDR, which is a port of
-the slice. The regulator is a bank cell not built yet, so every slice bench feeds VDDR from a model of
-it.
+every decision at the steady state of the boost, the lean-boost study, and the sign-off configuration.
+The slice is the third cut, the lean boost: the boost capacitor's bottom plate and the precharge
+switch's gate hang on the clock, a divider capacitor sets the boost, VDDB is precharged from a
+regulated rail VDDR, and the latch nMOS have their own body VBL. VDDR and VBL are ports of the slice.
+The bank's clock driver, regulator and body bias source are cells not built yet, so every slice bench
+takes a model of each from benches/models.sp.
 
 The project also holds the sizing tool's core: the `hodal` command reads its spec file, builds gm/ID,
 capacitance, noise and mismatch tables from ngspice runs of the kit's models, and answers device
@@ -34,13 +35,13 @@ Every part not built yet is a row of the open-item list, `signoff/pending`.
 On a fresh machine:
 
     make          # the main job: rebuild the slice's views from design/tbstal.sizes (netlists and layout),
-                  # then print its sizes and the steady-state study's verdict
+                  # then print its sizes and the lean-boost study's verdict
     make test     # the tests and the sign-off run (tests/run); prints the open items and 'N passed, N failed'
 
 Also: `make views` (netlists and layout from the sizes file, without re-sizing), `make layout` (the
-layout into build/layout), `make signoff` (the sign-off run alone), `make study` (the steady-state study:
-builds the layout and the extracted slice, runs the study's variants on `JOBS` cores, default 4, and
-rewrites docs/study-boost-window.md; runs whose netlists, deck and configuration have not changed are
+layout into build/layout), `make signoff` (the sign-off run alone), `make study` (the lean-boost study: runs
+every attempt of lib/hodal/study/attempts.tcl on the schematic on `JOBS` cores, default 4, and rewrites
+docs/study-lean-boost.md; runs whose netlists, models, deck and configuration have not changed are
 kept), `make lut` (the device tables of spec/tbstal.spec into build/lut on `JOBS` runs), `make parasitics`
 (each inner net's capacitance on the schematic and extracted, and extracted over schematic delay, into
 docs/parasitics.md; it needs the extracted slice of `signoff extract signoff/tbstal.toml tbstal_slice`).
@@ -58,13 +59,13 @@ open items (`signoff/pending`) and closes with `N passed, N failed`.
 | bin/hodal | the sizing tool's command |
 | spec/tbstal.spec | the tool's input: conditions, corners, targets with design margin, device choices, table grids |
 | design/tbstal.sizes | the slice's sizes, a Tcl dict read as data |
-| lib/hodal/ | spec reader, ngspice runner, device tables and look-ups, sizes reader, netlist writer, figures reader, the TB-STAL topology, the steady-state study and its variants |
+| lib/hodal/ | spec reader, ngspice runner, device tables and look-ups, sizes reader, netlist writer, figures reader, the TB-STAL topology, the lean-boost study and its attempts, the parasitics table |
 | cells/ | netlists written from the sizes file (generated; `make views`) |
 | layout/ | Magic Tcl: rules, drawing procedures, one script a leaf cell, the slice tiler |
-| benches/ | ngspice decks: tpd, boost |
+| benches/ | ngspice decks: tpd, boost, and the bench models of the bank's clock driver, regulator and body bias source |
 | signoff/ | the sign-off configuration, the locked limits (copies of the lock, never edited) and the open-item list |
 | tests/ | unit tests, layout tests, bench tests on a behavioural stand-in, planted faults, the test runner |
-| docs/ | the slice's design and figures, its parasitics, the tool and its tables, the steady-state study, the budget, the review table |
+| docs/ | the slice's design and figures, its parasitics, the tool and its tables, the lean-boost study, the budget, the review table |
 
 ## Specification
 

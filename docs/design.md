@@ -3,91 +3,84 @@
 The slice is one comparator of a small flash converter that digitises CR-RC shaper pulses at 1.0 V and
 500 MS/s. It is a stacked analog latch (StrongARM type, the latch sitting on the input pair and sharing
 its current) whose latch pMOS run from a supply VDDB that a capacitor boosts during each comparison. The
-boost buys regeneration speed at 0.9 V and cold, where the latch nMOS are barely on, and costs the
-charge of one capacitor a cycle. The slice's sizes are the steady-state boost study's closest candidate,
-rail70 (the study's sections Limiter candidates and Verdict).
+boost buys regeneration speed at 0.9 V and at the slow corners, where the latch devices are barely on,
+and costs the charge of one capacitor a cycle. This is the third cut, the lean boost: the boost
+capacitor's bottom plate and the precharge switch's gate hang on the clock itself, so the slice needs no
+boost driver of its own. Its sizes are the lean-boost study's attempt cut3 (docs/study-lean-boost.md).
 
 ## Circuit
 
-Every MOS device is nfet_01v8_lvt or pfet_01v8_lvt, and the three capacitors are cap_mim_m3_1. The sizes
+Every MOS device is nfet_01v8_lvt or pfet_01v8_lvt, and the five capacitors are cap_mim_m3_1. The sizes
 are in design/tbstal.sizes, a Tcl dict of model, finger width w and length l in um and finger count m
 for each device, and the two sides of each MIM. `make views` writes the netlists of cells/ and the
 layout from it. Besides the ports, the slice has the internal nets AOP and AON (the pair's drains),
-TAIL, VDDB (the latch's boosted supply), BST (the boost capacitor's bottom plate), CKB (CK inverted),
-SWG (MSW's gate), and CKF and CKS (two more copies of CK inverted).
+TAIL and VDDB (the latch's boosted supply).
 
-| leaf | device | drain, gate, source, body | role |
-|---|---|---|---|
-| inpair | M1, M2 | AON INP TAIL VCALP, AOP INN TAIL VCALN | input pair in one deep n-well, each device on its own p-well island whose body is a calibration node; AVDD ties the n-well ring |
-| tail | MT | TAIL CK AVSS AVSS | clocked tail, drawn in the AVSS substrate outside the deep n-well so that its body is AVSS and not a calibration node |
-| latch | M3, M4 | OUTN OUTP AON AVSS, OUTP OUTN AOP AVSS | latch nMOS on the pair's drains |
-| latch | M5, M6 | OUTN OUTP VDDB VDDB, OUTP OUTN VDDB VDDB | latch pMOS on the boosted supply |
-| reset | MR1 to MR4 | AOP, AON, OUTP, OUTN to AVDD, gate CK | reset pMOS, which lift the four nodes to AVDD while CK is low |
-| reset | MSW | VDDB SWG VDDR VDDB | returns VDDB to the rail VDDR in reset. Its body is VDDB, so it is fully off while VDDB is above VDDR |
-| reset | MSGP, MSGN | SWG CKB VDDB VDDB, SWG CKB AVSS AVSS | the SWG inverter on VDDB, which holds MSW off through the comparison |
-| reset | MSWN | VDDB CKB VDDR AVSS | lifts VDDB quickly after BST falls, up to CKB less a threshold. MSW takes it the rest of the way |
-| reset | MSFP, MSFN | CKS from CK, on AVDD | small inverter from CK for MSGD alone |
-| reset | MSGD | SWG CKS AVSS AVSS | pulls SWG down as soon as CK falls, so MSW turns on from CK itself |
-| reset | MSGU | AVDD CK SWG AVSS | lifts SWG towards CK less a threshold as CK rises, so MSW turns off before BST rises |
-| bstdrv | MB1P, MB1N | CKB from CK, on AVDD | first driver inverter, which drives the heavy CKB net |
-| bstdrv | MB2P, MB2N | BST CKB VDDR VDDR, BST CKB AVSS AVSS | BST inverter, so BST swings from AVSS to VDDR |
-| bstdrv | MBFP, MBFN | CKF from CK, on AVDD | small inverter from CK for MBD alone |
-| bstdrv | MBD | BST CKF AVSS AVSS | pulls BST down as soon as CK falls |
-| cb | CB | top plate VDDB, bottom plate BST | boost capacitor, 7.0 um side. The larger bottom-plate parasitic sits on the driven node |
-| cb | CDP, CDN | VCALP AVSS, VCALN AVSS | decoupling of the calibration nodes |
+| leaf | device | drain, gate, source, body | size | role |
+|---|---|---|---|---|
+| inpair | M1, M2 | AON INP TAIL VCALP, AOP INN TAIL VCALN | 40 x 1.0/0.15 | input pair in one deep n-well, each device on its own p-well island whose body is a calibration node |
+| tail | MT | TAIL CK AVSS AVSS | 40 x 1.0/0.15 | clocked tail in the AVSS substrate, outside the deep n-well |
+| latch | M3, M4 | OUTN OUTP AON VBL, OUTP OUTN AOP VBL | 2 x 1.0/0.15 | latch nMOS in a p-well of their own inside a deep n-well, body on VBL |
+| latch | M5, M6 | OUTN OUTP VDDB VDDB, OUTP OUTN VDDB VDDB | 2 x 1.0/0.35 | latch pMOS on the boosted supply |
+| reset | MR1, MR2 | AOP, AON to AVDD, gate CK | 12 x 1.0/0.35 | reset pMOS of the pair's drains |
+| reset | MR3, MR4 | OUTP, OUTN to AVDD, gate CK | 10 x 1.0/0.35 | reset pMOS of the outputs |
+| reset | MSW | VDDB CK VDDR VDDB | 48 x 1.0/0.50 | precharge switch, returns VDDB to the rail VDDR while CK is low |
+| cb | CB | VDDB, CK | 6.0 x 6.0 um | boost capacitor, its bottom plate on CK |
+| cb | XV | VDDB, AVSS | 6.0 x 6.0 um | divider capacitor, which sets how far CK lifts VDDB |
+| cb | CDP, CDN | VCALP, VCALN to AVSS | 4.0 x 4.0 um | decoupling of the calibration nodes |
+| cb | CDL | VBL, AVSS | 3.0 x 3.0 um | decoupling of the latch nMOS body |
 
 ### Two phases
 
-Reset (CK low). The reset pMOS hold AOP, AON, OUTP and OUTN at AVDD and MT is off. MBD and MB2N hold BST
-at AVSS. MSGD and MSGN hold SWG low, so MSW, helped by MSWN, holds VDDB at VDDR and CB charges to VDDR.
+Reset (CK low). MR1 to MR4 hold AOP, AON, OUTP and OUTN at AVDD and MT is off. MSW is on, so VDDB
+returns to VDDR, and CB's bottom plate sits at AVSS.
 
-Comparison (CK high). MSGU lifts SWG at once and MSGP then takes it to VDDB, so MSW is off. MT turns the
-pair on, and AOP and AON fall at rates set by the inputs. CKB falls, MB2P lifts BST to VDDR, and BST
-lifts the floating VDDB by about k VDDR, where k = CB / (CB + C_VDDB) and C_VDDB is the rest of VDDB's
-capacitance (the n-wells and junctions of M5, M6, MSW, MSGP and MSWN and the wiring). The latch then
-regenerates from VDDB. INP above INN pulls AON down first, so OUTN falls and OUTP stays high, and OUTP
-high means INP won. VDDB floats through the comparison, so the latch's regeneration charge comes out of
-CB, most of it at small inputs, and the winner must still end near AVDD.
+Comparison (CK high). MT turns the pair on, and AOP and AON fall at rates set by the inputs. CK lifts
+CB's bottom plate by AVDD, which lifts VDDB by about k AVDD, where k = CB / (CB + XV + C_VDDB) and C_VDDB
+is the rest of VDDB's capacitance (the n-wells and junctions of M5, M6 and MSW, and the wiring). The
+latch then regenerates from VDDB. INP above INN pulls AON down first, so OUTN falls and OUTP stays high,
+and OUTP high means INP won. VDDB floats through the comparison, so the latch's regeneration charge comes
+out of CB and XV, and the winner ends below the peak.
 
 ### Why the boost
 
-At 0.9 V and cold the thresholds of the latch nMOS take most of the supply, so M3 and M4 barely conduct
-and the regeneration rests on M5 and M6, whose overdrive grows with VDDB. The study's need map holds
-VDDB with an ideal source. At ss_0v9_m40 the slice before rail70, with its lvt pair, gives 855 ps with
-VDDB at 1.20 V and 467 ps at 1.50 V on the schematic (Steady-state boost study, section Need map, run
-`tclsh lib/hodal/study_boost.tcl` at commit 03d0d84, 2026-12-23). Every figure of this page that cites
-the study comes from that run, on the schematic.
+At 0.9 V and at the slow corners the thresholds of the latch devices take most of the supply, and the
+regeneration rests on M5 and M6, whose overdrive grows with VDDB. Without the boost the latch pMOS would
+see 0.85 V, the rail's level. With it, VDDB peaks at 1.23 to 1.34 V at the 0.9 V corners.
 
-### Reset order
+### The lean boost and its hazard
 
-When CK falls, the reset pMOS lift AOP, AON, OUTP and OUTN by up to AVDD, and those nodes couple into
-VDDB and BST. With a plain two-inverter driver, BST and SWG follow CKB, a heavy net that rises late at
-the slow corners. Until it has risen, BST is held by neither driver device and MSW is still off, so the
-lifted nodes push the floating VDDB up in reset. BST must therefore fall and MSW must turn on from CK
-itself, before the reset pMOS lift the outputs, or VDDB floats up in reset. In the study's variant
-"today" (the plain driver) the reset phase gave the highest VDDB, 1.736 V at ss_1v1_m40, and at 0.9 V
-cold VDDB did not return to its rail before the next edge (0.655 V at the edge at ss_0v9_m40, where the
-tpd bench printed 1000 ps).
+The second cut drove CB from an inverter of its own and switched MSW from a separate gate inverter on
+VDDB, with a reset order that made BST fall and MSW turn on from CK. That driver and its order took most
+of the slice's energy. In the lean boost both hang on CK. XV replaces the driver's role of limiting the
+boost: the peak is the rail plus k AVDD, and k is set by two capacitors of the same kind, so it holds
+over the MIM's spread.
 
-The reset order rsto8 fixes this. MBFP and MBFN drive only the BST pull-down MBD, and MSFP and MSFN
-drive only the SWG pull-down MSGD, so BST falls and MSW turns on from CK as the reset pMOS turn on. MSGU
-lifts SWG from AVDD as CK rises, before BST does, so that less of the boost leaks back through MSW while
-MSGP, on VDDB, is still slow. With rsto8 and AVDD as the rail, VDDB came within 7.6 mV of its rail at
-every rising edge and the reset-phase peak stayed under the comparison-phase peak at every 1.1 V corner
-(study, section Reset order and driver). The order costs energy: 455 fJ a comparison at tt against
-269 fJ for "today" (study, section Verdict).
+The price is that MSW sees CK on its gate while VDDB rises with CK. During the rising edge MSW's gate is
+below VDDB by VDDR less (1 - k) times CK, so MSW stays on for most of the edge and returns part of the
+boost charge to VDDR. A slower edge returns more. MSW at L 0.50 um, not the minimum 0.35 um, returns
+less, and it is wide (48 fingers) so that VDDB still settles onto VDDR at sf_0v9_m40 within the reset.
+At 0.9 V and 125 C VDDB also leaks through MSW through the comparison, so the winner ends lower there
+(0.95 V at fs_0v9_125).
+
+The charge MSW returns lifts VDDR during the comparison, by about 90 mV at ss_1v1_m40 with seven slices
+on the rail, because the regulator's pass device can only source. VDDB returns to the rail in the next
+reset, from the rail's raised level.
 
 ### Regulated rail
 
-A plain boost precharges VDDB to AVDD and peaks near AVDD (1 + k), less the latch's draw, so the 1.1 V
-corners get about 0.3 V more than the 0.9 V ones. In the study's plain boost with CB 6.0 um (plain60)
-the comparison-phase peak is 1.373 V at tt_0v9_m40 and 1.667 V at tt_1v1_m40. A CB large enough for the
-slow 0.9 V corners then takes the 1.1 V corners over the boost_peak row. So MSW, MSWN and the BST
-inverter's pMOS MB2P sit on a regulated rail VDDR, which holds the lower of AVDD and 0.90 V. VDDB is
-precharged to VDDR and BST swings to VDDR, so VDDB peaks near VDDR (1 + k) whatever AVDD is. With rail70
-the comparison-phase peak is 1.388 V at tt_0v9_m40 and 1.473 V at tt_1v1_m40. The first driver inverter
-and the two small CK inverters stay on AVDD, so that CKB, CKF and CKS swing fully and switch fast. The
-regulator is a bank cell, not built yet, that serves seven slices, and VDDR is a port of the slice.
+VDDB is precharged to VDDR, which the bank's regulator holds at the lower of AVDD less its 50 mV dropout
+and 0.85 V. The peak is then the rail plus k AVDD, so the 1.1 V corners get only 0.2 AVDD more boost
+than the 0.9 V ones, rather than the rail's 0.2 V as well. The regulator is a bank cell, not built yet,
+that serves seven slices, and VDDR is a port of the slice.
+
+### Latch body bias
+
+M3 and M4 sit in a p-well of their own inside a deep n-well, and their body is the port VBL, held at
+about 0.4 V by a bank bias source shared by seven slices. The forward body bias lowers their threshold
+at the cold corners. CDL decouples VBL inside the slice, because all seven slices' p-wells switch
+together and the source's resistance alone would let VBL fall in regeneration. The least VBL over the
+judged decision is printed by the tpd bench (vbl_min_v, 0.31 to 0.36 V over the 21 corners).
 
 ## Ports
 
@@ -97,14 +90,15 @@ In this order:
 |---|---|---|
 | INP | in | positive input, common mode 0.7 to 0.9 V |
 | INN | in | negative input |
-| CK | in | clock from AVSS to AVDD, high for the comparison |
+| CK | in | clock from AVSS to AVDD, high for the comparison. It also lifts CB and switches MSW |
 | VCALP | in | body of M1, from a tap of the calibration ladder |
 | VCALN | in | body of M2, from the mirrored tap |
 | OUTP | out | decision, high in reset, stays high when INP won |
 | OUTN | out | decision, high in reset, stays high when INN won |
 | AVDD | supply | 0.9 to 1.1 V |
 | AVSS | supply | ground, which also taps the substrate |
-| VDDR | supply in | regulated rail from the bank's regulator, the precharge level of VDDB and the high level of BST |
+| VDDR | supply in | regulated rail from the bank's regulator, the precharge level of VDDB |
+| VBL | bias in | body of the latch nMOS M3 and M4, from the bank's bias source |
 
 ## Conditions
 
@@ -113,15 +107,44 @@ The corners are tt at 1.0 V and 27 C, and each of tt, ss, ff, sf and fs at 0.9 a
 CB) and ff at 1.1 V the high ones (most CB). In this kit's model sections fs has slow nMOS and fast
 pMOS, so ss and fs are the slow corners of this comparator.
 
-The benches run at VCM = 0.8 V, with CK at 500 MHz and 30 ps edges, swinging from AVSS to AVDD, and each
-output loaded by 5 fF. VCALP and VCALN are fed from 0.185 AVDD through 20 kOhm each, the planned code-16
-tap and the selector's worst path, until the calibration ladder and the selector are built.
+The benches run at VCM = 0.8 V with CK at 500 MHz, and each output is loaded by 5 fF. VCALP and VCALN are
+fed from 0.185 AVDD through 20 kOhm each, the planned code-16 tap and the selector's worst path, until
+the calibration ladder and the selector are built.
 
-VDDR is fed from a bench model of the regulator, never part of the slice. A behavioural current from
-AVDD holds the rail node at the rail's level through 100 Ohm, the pass device's 1/gm at the clock rate,
-where the regulator's loop has little gain left. The node has 2 pF of decoupling to AVSS. A current
-controlled source draws six times this slice's rail current from the same node on the same edges, for
-the six other slices of the bank, and returns it to AVDD, so that AVDD pays this slice's share alone.
+### Bench models
+
+Three bank cells that feed a slice are not built yet. Every bench and the study's energy deck take a
+model of each from benches/models.sp, which the sign-off configuration includes. None is part of the
+slice. Each model serves seven slices: the bench's slice is one of them, and a current-controlled source
+draws six times its current from the same node on the same edges.
+
+| model | parameter | value | what |
+|---|---|---|---|
+| ckdriver | drive_wp | 120 | output pMOS width for each slice served, um (lvt, L 0.35 um, fingers of 5 um) |
+| ckdriver | drive_wn | 60 | output nMOS width for each slice served, um (lvt, L 0.15 um) |
+| ckdriver | drive_fanout | 4 | output stage over pre-driver width |
+| ckdriver | drive_slices | 7 | slices on the clock node |
+| vblsource | vbl_level | 0.40 | VBL with no load, V |
+| vblsource | vbl_resistance | 20k | output resistance, Ohm |
+| vblsource | vbl_slices | 7 | slices on the VBL node |
+| regulator | rail_level | 0.85 | regulated level, V |
+| regulator | rail_dropout | 0.05 | least headroom of the pass device, V |
+| regulator | rail_resistance | 100 | output impedance at the clock rate, Ohm |
+| regulator | rail_decoupling | 2p | decoupling to AVSS, F |
+| regulator | rail_slices | 7 | slices on the rail |
+
+The clock driver is two inverters of the slice's own device kinds, from an ideal 30 ps reference edge,
+on a supply of their own so that the energy deck sees what they draw. It does not give the
+specification's 30 ps edge at the CK pin. Over the 21 corners its 10 to 90% edge is 98 to 290 ps with
+cut3's load. A lone inverter of these devices with an ideal step input and no load but its own reaches
+31 ps at tt and 42 to 47 ps at the slow 0.9 V cold corners, so no driver of the kit's devices gives
+30 ps there. The benches therefore judge the slice with this driver's edge, and the open-item list holds
+the 30 ps condition.
+
+The regulator model holds min(AVDD - rail_dropout, rail_level) through rail_resistance, its pass
+device's 1/gm at the clock rate, where the loop has no gain left, and can only source. A 850 kOhm
+divider loads it, so that its level is defined with no slice drawing. The VBL source holds vbl_level
+behind vbl_resistance and takes its current from AVDD.
 
 Both decks step at most 10 ps and run one ngspice thread. The budget page measured that step against
 1 ps on the sizes before rail70 (Budget, section Time step, run at commit ca034c4, 2026-12-23). It has
@@ -143,6 +166,8 @@ point.
 | tpd_amp_ps | tpd | 50% of CK rising to the first of AOP, AON falling through AVDD/2 |
 | thr_after_high_mv, thr_after_low_mv, memory_mv | tpd | the threshold found after a high and after a low decision, and the second less the first |
 | vddb_edge_v, settle_mv | tpd | VDDB at the judged rising edge, and the magnitude of its change from the edge one cycle earlier |
+| ck_rise_ps, ck_fall_ps | tpd | CK's 10 to 90% edge at the slice's pin over 0.8, the judged rise and the fall that began its reset, each measured inside its own half period |
+| vbl_min_v | tpd | the least VBL from CK's midpoint to the end of the judged comparison |
 | thr_mv | boost | the threshold found by the boost bench's own search |
 | vddb_peak_v | boost | the highest VDDB over both phases of the 24 cycles at 1, 20 and 200 mV about the threshold |
 | vddb_peak_1mv_v, vddb_peak_20mv_v, vddb_peak_200mv_v | boost | the same over the 8 cycles at each overdrive |
@@ -172,19 +197,19 @@ there. Each cycle's input is set 100 ps after CK falls.
 
 ## Where the slice stands
 
-On the schematic, with the regulator model above, the slice misses tpd only at fs_0v9_125 (637 ps) and
-boost_peak at sf_1v1_m40 (1.503 V) and ff_1v1_m40 (1.500 V). These are the study's rail70 figures,
-which the benches reproduce within 0.15% on the netlists that these sizes write. No candidate of the
-study meets both rows at all 21 corners on the schematic (study, section Verdict).
+On the schematic, with the bench models above and the layout's wiring allowance of the study (2 fF on
+each of AOP, AON, OUTP and OUTN, 10 fF on VDDB and on CK), cut3 meets boost_peak at every corner, the
+highest VDDB being 1.480 V at tt_1v1_m40, and misses tpd at two of 21 corners: 703 ps at fs_0v9_125 and
+631 ps at ss_0v9_125. Its energy at tt is 907 fJ a comparison against the specification's 200 fJ, of
+which the clock driver's share is 757 fJ (254 fJ of it the charge into the CK pin), the AVDD pin 133 fJ
+and the rail 18 fJ (Lean-boost study, run `make study` at commit c70a899, 2026-12-24). Every sizing tried
+is an attempt of that study, with its figures.
 
-After R and C extraction of the tiled layout the balance moves. The sign-off run (`signoff run -j 6
-signoff/tbstal.toml` at commit 40d4bd4, 2026-12-23) meets boost_peak at every corner, the highest VDDB
-being 1.413 V at ff_1v1_m40, and misses tpd at 15 of 21 corners: no decision at ss_0v9_m40, fs_0v9_125
-and sf_0v9_m40, 600.1 ps at tt and 951 to 960 ps at ss_0v9_125. VDDB starts each comparison at 0.74 to
-0.86 V. The layout's wiring adds about 25 fF to VDDB and 20 fF to BST, which takes boost, and 3 to 5 fF
-to each of AOP, AON, OUTP and OUTN, which slows the latch itself. The parasitics table
-(docs/parasitics.md) gives each inner net's capacitance and the extracted over schematic delay, and the
-open-item list holds every row that is unmet or not yet judged, with the attempts made.
+MSW's gate, CB and the reset pMOS are most of CK's load, and the driver sized for these edges draws about
+three times the pin's charge from its own supply. The energy row is far out of reach with this driver,
+and tpd at the two hot 0.9 V slow corners needs more boost than the peak row leaves at 1.1 V cold.
+
+EXTRACTION
 
 ## Layout
 
@@ -237,7 +262,7 @@ drawn and signoff's drc and lvs pass on it, or when the drawing stops with such 
 The range in these tests runs from the second cut's neighbourhood to beyond the third cut's: M1, M2 and
 MT at 32 to 48 fingers, MR1 and MR2 at 12, MR3 and MR4 at 8 to 10, M3 to M6 at 2, MSW at 24 to 60
 fingers of l 0.35 to 0.60 um, CB 5.0 to 6.5 um, XV 3.3 to 6.5 um, CDP and CDN 4.0 um and CDL 3.0 um.
-Run `bash tests/layout/size_sweep.sh -j 2` at the commit that added the third cut's points, 2026-12-24:
+Run `bash tests/layout/size_sweep.sh -j 2` at commit 24cf76e, 2026-12-24:
 61 passed, 0 failed.
 
 ## Special cases
@@ -249,18 +274,17 @@ Run `bash tests/layout/size_sweep.sh -j 2` at the commit that added the third cu
   settle limit fails. That is the incomplete reset the rule is there to show.
 - tpd_amp_ps is printed as 1000 when AOP or AON is below AVDD/2 at the clock edge, or when neither falls
   through it in the phase.
-- At AVDD 0.9 V the rail equals AVDD, so the regulator has no headroom there. The bench model holds it
-  through its 100 Ohm all the same, and the regulator cell must show what it does in dropout.
-- With the regulator model VDDB starts every comparison more than 10 mV under the rail's level, at every
-  corner, while settle_mv stays small. The study did not separate the rail node's own droop under seven
-  slices' draw from an incomplete reset of VDDB onto the rail. The regulator cell's ripple bench has to.
-- At the 1.1 V corners the reset pMOS lift OUTP and OUTN to AVDD while MSW holds VDDB at VDDR, so the
-  drains of M5 and M6 sit about 0.2 V above their n-well in reset. The netlists carry those junctions.
-- The input pair is nfet_01v8_lvt, where the device stack names nfet_01v8. The study's need map gives
-  the nfet_01v8 pair of the same size more delay at every ss and fs corner.
-- The topology also knows two clamps that the sizes leave out: MCL from VDDB to AVDD, which the
-  floorplan has no place for, and the study's MCLR with its gate on a reference VRB, which is no pin of
-  the slice.
-- The study's probes hold VDDB, or the latch nMOS bodies, with ideal sources, and every probe netlist
-  says so in its first line. Its clamp variants feed VRB from an ideal source. None of them is part of a
-  signed-off netlist.
+- At 0.9 V and 125 C the winner can end below 0.9 AVDD, because VDDB leaks through MSW and the latch's
+  draw. The tpd bench then finds no decision, and the delay is printed as 1000 ps although the outputs
+  have separated. Several attempts of the study fail fs_0v9_125 this way.
+- The highest VDDB at the 1.1 V cold corners comes at the end of the comparison, not at the boost. The
+  clock driver's output is kicked above AVDD by its pre-driver's falling edge through the output devices'
+  gate-drain capacitance, and CB passes the kick to VDDB.
+- VDDB starts every comparison 15 to 45 mV below the rail's level, most at the hot 0.9 V corners, while
+  settle_mv stays under 4.2 mV. The charge MSW returns to VDDR on the rising edge and takes back in the
+  reset is part of it. The regulator cell's ripple bench has to separate it from the rail's own droop.
+- The input pair is nfet_01v8_lvt, where the device stack names nfet_01v8. With the nfet_01v8 pair the
+  study's attempts p1-std to p1-std-vbl50 find no decision at fs_0v9_m40 and fs_0v9_125 whatever the
+  pair's length, the taps' common mode or VBL.
+- The study's copies of the slice carry the wiring allowance as capacitors to AVSS and say so in their
+  first line. None of them is a signed-off netlist.

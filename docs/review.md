@@ -1,7 +1,7 @@
 # Review table
 
 Each finding of the design review (DR1 to DR11 on the plan, DR12 to DR20 after the first signed-off
-slice), and each case of the second review of the plan and the specification (R2-1 to R2-6), with the
+slice, DR21 to DR27 after the second cut, DR28 to DR32 on the lean boost), and each case of the second review of the plan and the specification (R2-1 to R2-6), with the
 test or run that covers it and its state. A state of "open" names the row of the open-item list
 (signoff/pending) that holds it.
 
@@ -34,6 +34,23 @@ test or run that covers it and its state. A state of "open" names the row of the
 | DR18 | the chip's calibration search stops up to a code step away | the calibration bench running the chip's procedure with the noise source on | open: not built yet (hodal:bench:cal) |
 | DR19 | a one-slice bench with an ideal regulated rail hides seven slices' draw | the tpd and boost benches feed the slice's VDDR port through a model of the regulator's impedance and decoupling with six more slices' current on the same edges; stand-in cases of the model's level under load (tests/check/bench_standin.sh) | covered by the benches with a model of the regulator; the regulator cell and its ripple bench are open (hodal:cell:regulator) |
 | DR20 | the vstep step lands in reset, so the settle rule fails every stepped trial | the vstep bench, judging settle_mv at the edge before the step | open: not built yet (hodal:bench:vstep) |
+
+## Design review after the second cut, and of the lean boost
+
+| id | finding, in short | test or run that covers it | state |
+|---|---|---|---|
+| DR21 | a regulator model at min(AVDD, 0.90 V) has no headroom at 0.9 V | the bench model holds min(AVDD - 50 mV, 0.85 V) and can only source (benches/models.sp); stand-in case of its no-load level and of a missing parameter (tests/check/bench_standin.sh); every study attempt and the sign-off run use it | covered by the model; the regulator cell and its bench at seven slices are open (hodal:cell:regulator) |
+| DR22 | the second cut's channels add 52 fF to CK and 25 fF to VDDB | the parasitics table after the compact layout against the wiring targets | open: the compact layout is the next issue (hodal:layout:parasitics, hodal:stretch:area) |
+| DR23 | CI must end within 60 min on 2 cores | the budget page's ledger per check; CI prints each sign-off run's wall time | partly: the ledger counts the sign-off run of this slice (Budget); no CI run has been timed on 2 cores (hodal:budget:two-cores) |
+| DR24 | a CB switched by a one-bit supply detector overshoots between corners | none needed while the option is out | ruled out: the slice has no supply-dependent part |
+| DR25 | an energy-first search picks the small CB and misses tpd | the lean-boost study holds the peak first and prints every attempt's energy beside its tpd (its front) | partly: the front is printed; the charge-balance model and the search are the sizing tool's (hodal:sizing) |
+| DR26 | a wiring allowance read from build/ is absent on a clean checkout | the study's allowance is a committed table in the study's code, added only to its copies of the slice, and a study copy says so on its first line (unit cases in tests/unit/study.test) | partly: the allowance is not yet written by a named command from a named extraction, and the prediction check is not built (hodal:predict) |
+| DR27 | a tpd fault cannot be caught while tpd fails on the clean slice | a project row of the same limit at corners the clean slice meets | open (tbstal:faults:reset_pmos_042, hodal:fault:latch_nmos_min, hodal:fault:cb_tenth) |
+| DR28 | the boost driver, the reset order and the SWG inverter cost most of the energy | the lean boost is the third cut (design/tbstal.sizes, the study's attempt cut3) and is run at 21 corners on the schematic with the bench models of DR29 to DR31 (Lean-boost study) | done on the schematic: cut3 misses tpd at 2 of 21 corners and energy (907 fJ at tt), meets the peak; after extraction see tbstal:spec:tpd |
+| DR29 | the lean boost hangs CB and MSW on a shared clock whose 30 ps edge was ideal | every bench drives CK through the model of the bank's driver with six more slices' load, and the energy deck counts its supply; the tpd bench prints ck_rise_ps and ck_fall_ps; stand-in cases of a slower edge giving a longer tpd | covered by the benches; no driver of the kit's devices gives 30 ps at the slow corners (hodal:bench:ck-edge), and the driver cell is not built (hodal:cell:ckdriver) |
+| DR30 | with the 0.85 V rail and the wiring targets, energy is over 200 fJ and the winner ends high | the study's energy deck at tt with the allowance and the 0.85 V rail, every attempt's split in its report | open: energy is 907 fJ at tt for cut3, 757 fJ of it the driver's share (tbstal:spec:energy) |
+| DR31 | VBL as a ladder tap falls in regeneration and loads the taps | VBL is a slice port with CDL inside the slice, fed by the bias-source model with six more slices' current; the tpd bench prints vbl_min_v; stand-in case of more resistance drooping further | covered by the benches (least VBL 0.31 V over 21 corners for cut3); the source cell, the ladder bench and cal_range_extremes are open (hodal:cell:vblsource, hodal:cell:ladder33, tbstal:spec:cal_range_extremes) |
+| DR32 | the lean slice's margin rests on the lvt pair | the study's attempts with the nfet_01v8 pair: its length, the taps' common mode and VBL | open: no decision at fs_0v9_m40 and fs_0v9_125 in every such attempt (hodal:stack:pair-kind) |
 
 ## Second review (cases read from the plan, before any was simulated)
 
