@@ -74,6 +74,20 @@ close to an hour on 8 cores, so fewer extracted resistors where a net's resistan
 (the supply trunks and tap strips) is the first lever for the later benches. The layout size sweep
 (tests/layout/size_sweep.sh, 66 drawings, each through signoff's drc and lvs) took 319 s on five runs.
 
+## The sign-off run of the third cut
+
+Run: `signoff run -j 5 signoff/tbstal.toml` at commit bac0c7f, 2026-12-24, while the lean-boost study ran
+on three more cores. The spec group, 84 runs of the extracted third cut, took 1874 s of wall time, about
+110 s of one core a run and 156 core-minutes in all. drc, lvs and pex took under 15 s. The planted fault
+did not run, because its patch no longer applied to the third cut's sizes file. With the patch redrawn
+it re-runs spec:tpd at 21 corners, about 39 core-minutes more. The whole run is then about 195
+core-minutes, some 100 minutes on two cores against the 60 that CI may take there. No CI run has been
+timed on two cores, and the open-item list holds that row.
+
+The lean-boost study is not part of CI. Its 1169 runs on the schematic took 61 minutes on three cores,
+some 180 core-minutes (`tclsh lib/hodal/study_lean.tcl -j 3 docs/study-lean-boost.md`, the command of
+`make study`, at the same commit).
+
 ## Recount
 
 Runs of the extracted slice at about 130 s each (the loaded machine's 107 to 171 s):

@@ -6,7 +6,7 @@ its current) whose latch pMOS run from a supply VDDB that a capacitor boosts dur
 boost buys regeneration speed at 0.9 V and at the slow corners, where the latch devices are barely on,
 and costs the charge of one capacitor a cycle. This is the third cut, the lean boost: the boost
 capacitor's bottom plate and the precharge switch's gate hang on the clock itself, so the slice needs no
-boost driver of its own. Its sizes are the lean-boost study's attempt cut3 (docs/study-lean-boost.md).
+boost driver of its own. Its sizes are the lean-boost study's attempt cut3 (Lean-boost study).
 
 ## Circuit
 
@@ -202,14 +202,52 @@ each of AOP, AON, OUTP and OUTN, 10 fF on VDDB and on CK), cut3 meets boost_peak
 highest VDDB being 1.480 V at tt_1v1_m40, and misses tpd at two of 21 corners: 703 ps at fs_0v9_125 and
 631 ps at ss_0v9_125. Its energy at tt is 907 fJ a comparison against the specification's 200 fJ, of
 which the clock driver's share is 757 fJ (254 fJ of it the charge into the CK pin), the AVDD pin 133 fJ
-and the rail 18 fJ (Lean-boost study, run `make study` at commit c70a899, 2026-12-24). Every sizing tried
+and the rail 18 fJ (Lean-boost study, run `make study` at commit bac0c7f, 2026-12-24). Every sizing tried
 is an attempt of that study, with its figures.
 
 MSW's gate, CB and the reset pMOS are most of CK's load, and the driver sized for these edges draws about
 three times the pin's charge from its own supply. The energy row is far out of reach with this driver,
 and tpd at the two hot 0.9 V slow corners needs more boost than the peak row leaves at 1.1 V cold.
 
-EXTRACTION
+After extraction the tiled layout meets boost_peak at every corner, the highest VDDB being 1.437 V
+at ss_1v1_m40, and misses tpd at 11 of 21 corners (run `signoff run -j 5 signoff/tbstal.toml` at commit
+bac0c7f, 2026-12-24). The wiring adds capacitance to VDDB and CK, so the boost is lower than on the
+schematic and CK's edge slower. At the slow corners at 0.9 V the winner then ends below 0.9 AVDD, and no
+decision counts: the winner sags to 0.74 to 0.82 V at fs_0v9_125, fs_0v9_m40, ss_0v9_125 and
+ss_0v9_m40. At sf_0v9_m40, sf_1v1_125 and sf_1v1_m40 VDDB still moves by more than 5 mV between the last
+two edges, so the steady-state rule rejects decisions that came in 423 to 512 ps. The tpd columns give
+the positive decision first, then the negative one, and the two VDDB levels belong to them in the same
+order.
+
+| corner | tpd, ps | as measured, ps | settle_mv | vddb_edge_v | vddb_peak_v | winner_end_v |
+|---|---|---|---|---|---|---|
+| tt | 515 / 522 | 515 / 522 | 3.5 / 3.1 | 0.828 / 0.828 | 1.326 | 1.218 |
+| ff_0v9_125 | 588 / 591 | 588 / 591 | 2.5 / 3.1 | 0.806 / 0.806 | 1.192 | 1.020 |
+| ff_0v9_m40 | 465 / 464 | 465 / 464 | 2.4 / 2.3 | 0.828 / 0.828 | 1.263 | 1.171 |
+| ff_1v1_125 | 484 / 482 | 484 / 482 | 3.6 / 4.0 | 0.823 / 0.823 | 1.310 | 1.188 |
+| ff_1v1_m40 | 360 / 363 | 360 / 363 | 3.8 / 2.5 | 0.836 / 0.835 | 1.403 | 1.305 |
+| fs_0v9_125 | 1000 / 1000 | 1000 / 1000 | 1.7 / 2.1 | 0.798 / 0.799 | 1.197 | 0.807 |
+| fs_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 1.9 / 1.8 | 0.828 / 0.828 | 1.266 | 0.821 |
+| fs_1v1_125 | 668 / 661 | 668 / 661 | 3.0 / 3.1 | 0.825 / 0.826 | 1.319 | 1.150 |
+| fs_1v1_m40 | 579 / 583 | 579 / 583 | 2.8 / 2.2 | 0.838 / 0.837 | 1.396 | 1.295 |
+| sf_0v9_125 | 633 / 639 | 633 / 639 | 4.5 / 4.8 | 0.808 / 0.809 | 1.240 | 0.994 |
+| sf_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 6.5 / 8.2 | 0.808 / 0.808 | 1.293 | 0.994 |
+| sf_1v1_125 | 1000 / 512 | 509 / 512 | 5.3 / 4.6 | 0.823 / 0.822 | 1.381 | 1.245 |
+| sf_1v1_m40 | 1000 / 424 | 423 / 424 | 5.4 / 3.3 | 0.832 / 0.831 | 1.428 | 1.317 |
+| ss_0v9_125 | 1000 / 1000 | 1000 / 1000 | 3.8 / 4.2 | 0.807 / 0.807 | 1.246 | 0.743 |
+| ss_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 4.1 / 3.8 | 0.819 / 0.819 | 1.307 | 0.763 |
+| ss_1v1_125 | 635 / 639 | 635 / 639 | 4.8 / 4.4 | 0.824 / 0.824 | 1.372 | 1.184 |
+| ss_1v1_m40 | 545 / 546 | 545 / 546 | 4.2 / 2.9 | 0.838 / 0.837 | 1.437 | 1.316 |
+| tt_0v9_125 | 712 / 717 | 712 / 717 | 3.1 / 3.7 | 0.807 / 0.807 | 1.216 | 0.910 |
+| tt_0v9_m40 | 586 / 593 | 586 / 593 | 2.9 / 2.6 | 0.827 / 0.827 | 1.295 | 1.133 |
+| tt_1v1_125 | 552 / 550 | 552 / 550 | 4.2 / 4.2 | 0.824 / 0.824 | 1.335 | 1.204 |
+| tt_1v1_m40 | 427 / 430 | 427 / 430 | 3.9 / 2.6 | 0.838 / 0.837 | 1.429 | 1.330 |
+
+The wiring adds 53 fF to CK, 33 fF to VDDB and about 10 fF to each of AOP and AON, three to five
+times the study's allowance on each (Parasitics, run `make parasitics JOBS=2` at commit bac0c7f,
+2026-12-24). At tt the extracted slice takes 1.68 times the 310 ps of the schematic without the
+allowance, and 1.54 times the study's 340 ps with it. Fewer fF on these nets is the layout's lever,
+which the compact layout takes up.
 
 ## Layout
 
@@ -284,7 +322,8 @@ Run `bash tests/layout/size_sweep.sh -j 2` at commit 24cf76e, 2026-12-24:
   settle_mv stays under 4.2 mV. The charge MSW returns to VDDR on the rising edge and takes back in the
   reset is part of it. The regulator cell's ripple bench has to separate it from the rail's own droop.
 - The input pair is nfet_01v8_lvt, where the device stack names nfet_01v8. With the nfet_01v8 pair the
-  study's attempts p1-std to p1-std-vbl50 find no decision at fs_0v9_m40 and fs_0v9_125 whatever the
-  pair's length, the taps' common mode or VBL.
+  third cut misses tpd at 5 of 21 corners on the schematic (the study's attempt p2-std), and its
+  attempts p2-std-l18, p2-std-tap25 and p2-std-vbl50 still find no decision at fs_0v9_m40 and
+  fs_0v9_125 whatever the pair's length, the taps' common mode or VBL.
 - The study's copies of the slice carry the wiring allowance as capacitors to AVSS and say so in their
   first line. None of them is a signed-off netlist.

@@ -28,7 +28,7 @@ test or run that covers it and its state. A state of "open" names the row of the
 | DR12 | VDDB recovers over several cycles, so a two-cycle trial judges a faster comparator than the one in use | the tpd bench is one 500 MS/s transient that judges the last of 48 cycles and prints vddb_edge_v and settle_mv, printing tpd_ps as 1000 when settle_mv is over 5 mV; stand-in cases (tests/check/bench_standin.sh): a slow supply that a two-cycle trial passes and the bench fails, a drift of 5.2 mV a cycle that fails and one of 4.8 mV that is judged; the sign-off run's tpd at 21 corners after extraction | covered by the benches; the slice now has the study's reset order, and after extraction settle_mv is 0.8 to 4.3 mV at 20 corners and 18 mV at ss_0v9_m40, while tpd is unmet at 15 of 21 corners (tbstal:spec:tpd, `signoff run -j 6 signoff/tbstal.toml` at commit 40d4bd4, 2026-12-23) |
 | DR13 | the highest VDDB at 1.1 V comes in the reset phase, from a slow driver | the boost bench prints peak_cmp_v and peak_rst_v (stand-in cases with either phase higher); the study's reset section at 21 corners; the sign-off run's boost bench after extraction | the reset order rsto8 is in the slice; after extraction every corner's peak is under 1.5 V, the reset-phase peak still the higher one at every corner (1.413 V at ff_1v1_m40 against 1.362 V in the comparison phase, `signoff run -j 6 signoff/tbstal.toml` at commit 40d4bd4, 2026-12-23) |
 | DR14 | fs_0v9_125 is the slowest hot corner but the search bound only ss_0v9_m40 | the study's need map and every variant at all 21 corners | covered in the study; the search's corners are the sizing tool's (hodal:sizing) |
-| DR15 | the first layout added 60%% to tpd at tt; the slow corners allow far less | the parasitics table (docs/parasitics.md, `make parasitics`): each inner net's capacitance on the schematic and extracted, and extracted over schematic tpd at tt, ss_0v9_m40 and fs_0v9_125, held and as drawn, against the ratios the need map assumed | the tiled layout keeps the held ratio within the need map's at ss_0v9_m40 and fs_0v9_125 but not the 1.25 at tt, and as drawn the extracted slice is far slower (hodal:layout:parasitics, with the attempts) |
+| DR15 | the first layout added 60% to tpd at tt; the slow corners allow far less | the parasitics table (Parasitics, `make parasitics`): each inner net's capacitance on the schematic and extracted, and extracted over schematic tpd at tt, ss_0v9_m40 and fs_0v9_125 as drawn, against the ratios the need map assumed | open: for the tiled third cut the ratio is 1.68 at tt against 1.25, and at ss_0v9_m40 and fs_0v9_125 the extracted slice finds no judged decision (hodal:layout:parasitics) |
 | DR16 | steady-state trials restarted from the operating point would take about 1000 core-minutes | both benches are one continuous transient each, with bench elements setting each cycle's input; the budget page's recount from measured run times; CI prints each sign-off run's wall time | covered; the recount shows the whole plan about 4 h on 8 cores at these counts, so later benches need the same continuous form (the budget page) |
 | DR17 | the slice's input pair is nfet_01v8_lvt where the device stack names nfet_01v8 | the study's need map for both pair kinds | open: the nfet_01v8 pair misses more corners than the lvt pair at every held level, so the second cut keeps the lvt pair (hodal:stack:pair-kind) |
 | DR18 | the chip's calibration search stops up to a code step away | the calibration bench running the chip's procedure with the noise source on | open: not built yet (hodal:bench:cal) |
@@ -40,17 +40,17 @@ test or run that covers it and its state. A state of "open" names the row of the
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
 | DR21 | a regulator model at min(AVDD, 0.90 V) has no headroom at 0.9 V | the bench model holds min(AVDD - 50 mV, 0.85 V) and can only source (benches/models.sp); stand-in case of its no-load level and of a missing parameter (tests/check/bench_standin.sh); every study attempt and the sign-off run use it | covered by the model; the regulator cell and its bench at seven slices are open (hodal:cell:regulator) |
-| DR22 | the second cut's channels add 52 fF to CK and 25 fF to VDDB | the parasitics table after the compact layout against the wiring targets | open: the compact layout is the next issue (hodal:layout:parasitics, hodal:stretch:area) |
-| DR23 | CI must end within 60 min on 2 cores | the budget page's ledger per check; CI prints each sign-off run's wall time | partly: the ledger counts the sign-off run of this slice (Budget); no CI run has been timed on 2 cores (hodal:budget:two-cores) |
+| DR22 | the second cut's channels add 52 fF to CK and 25 fF to VDDB | the parasitics table after the compact layout against the wiring targets | open: the tiled layout of the third cut adds 53.3 fF to CK and 33.4 fF to VDDB (Parasitics); the compact layout is the next issue (hodal:layout:parasitics, hodal:stretch:area) |
+| DR23 | CI must end within 60 min on 2 cores | the budget page's ledger per check; CI prints each sign-off run's wall time | open: the ledger counts the third cut's sign-off run at about 195 core-minutes against the 100 of two cores (Budget); no CI run has been timed on 2 cores (hodal:budget:two-cores) |
 | DR24 | a CB switched by a one-bit supply detector overshoots between corners | none needed while the option is out | ruled out: the slice has no supply-dependent part |
 | DR25 | an energy-first search picks the small CB and misses tpd | the lean-boost study holds the peak first and prints every attempt's energy beside its tpd (its front) | partly: the front is printed; the charge-balance model and the search are the sizing tool's (hodal:sizing) |
 | DR26 | a wiring allowance read from build/ is absent on a clean checkout | the study's allowance is a committed table in the study's code, added only to its copies of the slice, and a study copy says so on its first line (unit cases in tests/unit/study.test) | partly: the allowance is not yet written by a named command from a named extraction, and the prediction check is not built (hodal:predict) |
 | DR27 | a tpd fault cannot be caught while tpd fails on the clean slice | a project row of the same limit at corners the clean slice meets | open (tbstal:faults:reset_pmos_042, hodal:fault:latch_nmos_min, hodal:fault:cb_tenth) |
-| DR28 | the boost driver, the reset order and the SWG inverter cost most of the energy | the lean boost is the third cut (design/tbstal.sizes, the study's attempt cut3) and is run at 21 corners on the schematic with the bench models of DR29 to DR31 (Lean-boost study) | done on the schematic: cut3 misses tpd at 2 of 21 corners and energy (907 fJ at tt), meets the peak; after extraction see tbstal:spec:tpd |
+| DR28 | the boost driver, the reset order and the SWG inverter cost most of the energy | the lean boost is the third cut (design/tbstal.sizes, the study's attempt cut3) and is run at 21 corners on the schematic with the bench models of DR29 to DR31 (Lean-boost study) and after extraction by the sign-off run | done on the schematic and after extraction: cut3 meets the peak in both (1.437 V at most extracted), misses tpd at 2 of 21 corners on the schematic and 11 after extraction, and energy (907 fJ at tt) (tbstal:spec:tpd, tbstal:spec:energy) |
 | DR29 | the lean boost hangs CB and MSW on a shared clock whose 30 ps edge was ideal | every bench drives CK through the model of the bank's driver with six more slices' load, and the energy deck counts its supply; the tpd bench prints ck_rise_ps and ck_fall_ps; stand-in cases of a slower edge giving a longer tpd | covered by the benches; no driver of the kit's devices gives 30 ps at the slow corners (hodal:bench:ck-edge), and the driver cell is not built (hodal:cell:ckdriver) |
 | DR30 | with the 0.85 V rail and the wiring targets, energy is over 200 fJ and the winner ends high | the study's energy deck at tt with the allowance and the 0.85 V rail, every attempt's split in its report | open: energy is 907 fJ at tt for cut3, 757 fJ of it the driver's share (tbstal:spec:energy) |
 | DR31 | VBL as a ladder tap falls in regeneration and loads the taps | VBL is a slice port with CDL inside the slice, fed by the bias-source model with six more slices' current; the tpd bench prints vbl_min_v; stand-in case of more resistance drooping further | covered by the benches (least VBL 0.31 V over 21 corners for cut3); the source cell, the ladder bench and cal_range_extremes are open (hodal:cell:vblsource, hodal:cell:ladder33, tbstal:spec:cal_range_extremes) |
-| DR32 | the lean slice's margin rests on the lvt pair | the study's attempts with the nfet_01v8 pair: its length, the taps' common mode and VBL | open: no decision at fs_0v9_m40 and fs_0v9_125 in every such attempt (hodal:stack:pair-kind) |
+| DR32 | the lean slice's margin rests on the lvt pair | the study's attempts with the nfet_01v8 pair: its length, the taps' common mode and VBL | open: on the third cut the nfet_01v8 pair misses tpd at 5 of 21 corners against the lvt pair's 2, and none of its levers gives a decision at fs_0v9_m40 or fs_0v9_125 (Lean-boost study, attempts p2-std; hodal:stack:pair-kind) |
 
 ## Second review (cases read from the plan, before any was simulated)
 
