@@ -63,9 +63,11 @@ less, and it is wide (48 fingers) so that VDDB still settles onto VDDR at sf_0v9
 At 0.9 V and 125 C VDDB also leaks through MSW through the comparison, so the winner ends lower there
 (0.95 V at fs_0v9_125).
 
-The charge MSW returns lifts VDDR during the comparison, by about 90 mV at ss_1v1_m40 with seven slices
-on the rail, because the regulator's pass device can only source. VDDB returns to the rail in the next
-reset, from the rail's raised level.
+The charge MSW returns lifts VDDR during the comparison, because the regulator's pass device can only
+source. At ss_1v1_m40 with seven slices on the rail VDDR swings from 0.830 to 0.932 V over the last
+eight cycles of the tpd bench on the schematic (`signoff sim signoff/tbstal.toml tpd --corner ss_1v1_m40
+--schematic` at commit 3789f5b, 2026-12-24, with a measure of VDDR added to a copy of its deck). VDDB
+returns to the rail in the next reset, from the rail's raised level.
 
 ### Regulated rail
 
@@ -135,11 +137,17 @@ draws six times its current from the same node on the same edges.
 
 The clock driver is two inverters of the slice's own device kinds, from an ideal 30 ps reference edge,
 on a supply of their own so that the energy deck sees what they draw. It does not give the
-specification's 30 ps edge at the CK pin. Over the 21 corners its 10 to 90% edge is 98 to 290 ps with
-cut3's load. A lone inverter of these devices with an ideal step input and no load but its own reaches
-31 ps at tt and 42 to 47 ps at the slow 0.9 V cold corners, so no driver of the kit's devices gives
-30 ps there. The benches therefore judge the slice with this driver's edge, and the open-item list holds
-the 30 ps condition.
+specification's 30 ps edge at the CK pin. Over the 21 corners its 10 to 90% edge is 98 to 287 ps with
+cut3's load on the schematic and 123 to 326 ps after extraction.
+
+A lone inverter of these devices with an ideal step input and no load but its own gives, at the best
+of seven pMOS-to-nMOS ratios, a slower edge of 25.2 ps at ss_0v9_m40, 21.2 ps at fs_0v9_m40 and
+25.4 ps at sf_0v9_m40 (`bash tests/check/inverter_edge.sh` at commit efb7052,
+2026-12-24). An edge at the pin is slower than that by about one plus the ratio of the load to the
+driver's own capacitance. By that hand estimate a 30 ps edge at ss_0v9_m40 needs a driver with about
+five times the CK pin's 467 fF of its own, some 2.5 pF a slice, which alone draws about 2 pJ a
+comparison at 0.9 V against the specification's 200 fJ. The benches therefore judge the slice with the
+modelled driver's edge, and the open-item list holds the 30 ps condition.
 
 The regulator model holds min(AVDD - rail_dropout, rail_level) through rail_resistance, its pass
 device's 1/gm at the clock rate, where the loop has no gain left, and can only source. A 850 kOhm
