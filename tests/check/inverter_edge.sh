@@ -70,6 +70,13 @@ edges() {  # CORNER DUT [MP] -> "RISE FALL" in ps
     echo "$r $f"
 }
 
+# The least of "VALUE LABEL" lines on stdin, as "VALUE LABEL"; a line that is not a number fails.
+least_of() {
+    awk 'NF != 2 || $1 !~ /^[0-9.]+(e[-+]?[0-9]+)?$/ { bad = 1; exit }
+         best == "" || $1 + 0 < best + 0 { best = $1; label = $2 }
+         END { if (bad || best == "") exit 1; print best, label }'
+}
+
 check_setup() {
     command -v ngspice >/dev/null || { echo "inverter_edge: ngspice is not on the PATH"; return 1; }
     command -v bc >/dev/null || { echo "inverter_edge: bc is not on the PATH"; return 1; }
@@ -118,17 +125,24 @@ done
 
 # The best of the ratios at each slow cold corner: an edge at the pin can only be slower than this.
 for c in ss_0v9_m40 fs_0v9_m40 sf_0v9_m40; do
-    best=""; at=""
-    for mp in $ratios; do
+    read -r best at <<< "$(for mp in $ratios; do
         read -r r f <<< "$(edges $c inverter $mp)"
-        v=$(awk -v r="${r:-0}" -v f="${f:-0}" 'BEGIN { print (r > f ? r : f) }')
-        if [ -z "$best" ] || awk -v v="$v" -v b="$best" 'BEGIN { exit !(v < b) }'; then best=$v; at=$mp; fi
-    done
+        awk -v r="${r:-x}" -v f="${f:-x}" -v m=$mp 'BEGIN { print (r > f ? r : f), m }'
+    done | least_of)"
     echo "inverter edge at $c: best slower edge $best ps at $at pMOS fingers to one nMOS finger"
     awk -v v="$best" 'BEGIN { exit !(v > 20 && v < 30) }' \
         && echo "PASS inverter-best-ratio-20-to-30ps-at-${c//_/-} $best ps at $at pMOS fingers" \
         || echo "FAIL inverter-best-ratio-20-to-30ps-at-${c//_/-} '$best' ps at '$at' pMOS fingers"
 done
+
+# The least pick in both orders, and on a garbled line.
+a=$(printf '30.5 first\n20.5 second\n' | least_of); b=$(printf '20.5 second\n30.5 first\n' | least_of)
+[ "$a" = "20.5 second" ] && [ "$b" = "20.5 second" ] \
+    && echo "PASS least-pick-both-orders '$a' and '$b'" \
+    || echo "FAIL least-pick-both-orders '$a' and '$b'"
+printf '20.5 second\nfailed\n' | least_of >/dev/null \
+    && echo "FAIL least-pick-garbled-line-fails a line without a number was taken" \
+    || echo "PASS least-pick-garbled-line-fails"
 
 # A wrong kit and an unknown corner fail with one line.
 out=$(PDK_ROOT=/nokit bash "$0" --corner tt 2>&1); rc=$?
