@@ -220,9 +220,9 @@ and tpd at the two hot 0.9 V slow corners needs more boost than the peak row lea
 After extraction the tiled layout meets boost_peak at every corner, the highest VDDB being 1.437 V
 at ss_1v1_m40, and misses tpd at 11 of 21 corners (run `signoff run -j 5 signoff/tbstal.toml` at commit
 bac0c7f, 2026-12-24). The wiring adds capacitance to VDDB and CK, so the boost is lower than on the
-schematic and CK's edge slower. At the slow corners at 0.9 V the winner then ends below 0.9 AVDD, and no
-decision counts: the winner sags to 0.74 to 0.82 V at fs_0v9_125, fs_0v9_m40, ss_0v9_125 and
-ss_0v9_m40. At sf_0v9_m40, sf_1v1_125 and sf_1v1_m40 VDDB still moves by more than 5 mV between the last
+schematic and CK's edge slower. At fs_0v9_125, fs_0v9_m40, ss_0v9_125 and ss_0v9_m40 the winner sags
+to 0.74 to 0.82 V by the end of the comparison in the boost bench, at or below the 0.81 V that
+|OUTP - OUTN| must reach, and the tpd bench finds no decision there. At sf_0v9_m40, sf_1v1_125 and sf_1v1_m40 VDDB still moves by more than 5 mV between the last
 two edges, so the steady-state rule rejects decisions that came in 423 to 512 ps. The tpd columns give
 the positive decision first, then the negative one, and the two VDDB levels belong to them in the same
 order.
