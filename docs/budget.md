@@ -81,8 +81,12 @@ on three more cores. The spec group, 84 runs of the extracted third cut, took 18
 110 s of one core a run and 156 core-minutes in all. drc, lvs and pex took under 15 s. The planted fault
 did not run, because its patch no longer applied to the third cut's sizes file. With the patch redrawn
 it re-runs spec:tpd at 21 corners, about 39 core-minutes more. The whole run is then about 195
-core-minutes, some 100 minutes on two cores against the 60 that CI may take there. No CI run has been
-timed on two cores, and the open-item list holds that row.
+core-minutes, some 100 minutes on two cores against the 60 that CI may take there.
+
+Clean-clone CI at commit 2f3dcff, 2026-12-24, on this session's idle 8-core machine: make test 1548 s,
+of which the sign-off run 1192 s (the spec group 990 s, the planted fault 201 s), some 160
+core-minutes for the sign-off run alone. No CI run has been timed on two cores, and the open-item list
+holds that row.
 
 The lean-boost study is not part of CI. Its 1169 runs on the schematic took 61 minutes on three cores,
 some 180 core-minutes (`tclsh lib/hodal/study_lean.tcl -j 3 docs/study-lean-boost.md`, the command of
