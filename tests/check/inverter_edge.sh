@@ -1,5 +1,7 @@
 #!/usr/bin/env bash
 # The fastest clock edge the kit's lvt devices give: one inverter, an ideal step in, no load but its own.
+# An edge is the 10 to 90% time over 0.8, the full-swing ramp that the benches' ck_rise_ps and the
+# specification's 30 ps edge both mean.
 #   bash tests/check/inverter_edge.sh              the cases (PASS/FAIL lines)
 #   bash tests/check/inverter_edge.sh --corner C   one corner's edges in ps
 set -u
@@ -50,8 +52,8 @@ deck() {  # CORNER DUT OUT MP
         echo "meas tran t90r when v(out)=$(echo "0.9*$vdd" | bc -l) rise=1"
         echo "meas tran t90f when v(out)=$(echo "0.9*$vdd" | bc -l) fall=1"
         echo "meas tran t10f when v(out)=$(echo "0.1*$vdd" | bc -l) fall=1"
-        echo "let rise_ps = (t90r - t10r)*1e12"
-        echo "let fall_ps = (t10f - t90f)*1e12"
+        echo "let rise_ps = (t90r - t10r)/0.8*1e12"
+        echo "let fall_ps = (t10f - t90f)/0.8*1e12"
         echo "print rise_ps fall_ps"
         echo ".endc"
         echo ".end"
@@ -94,11 +96,11 @@ fi
 check_setup || { echo "FAIL inverter-edge-setup"; exit 1; }
 rm -rf "$w"; mkdir -p "$w"
 
-# The measure on a known ramp: 10 to 90% of a 50 ps ramp is 40 ps.
+# The measure on a known ramp: a 50 ps ramp reads 50 ps (40 ps from 10 to 90%, over 0.8).
 read -r r f <<< "$(edges tt ramp)"
-awk -v r="${r:-0}" -v f="${f:-0}" 'BEGIN { exit !(r > 39.6 && r < 40.4 && f > 39.6 && f < 40.4) }' \
-    && echo "PASS edge-measure-known-ramp rise $r ps, fall $f ps against 40 ps" \
-    || echo "FAIL edge-measure-known-ramp rise '$r' ps, fall '$f' ps against 40 ps"
+awk -v r="${r:-0}" -v f="${f:-0}" 'BEGIN { exit !(r > 49.5 && r < 50.5 && f > 49.5 && f < 50.5) }' \
+    && echo "PASS edge-measure-known-ramp rise $r ps, fall $f ps against 50 ps" \
+    || echo "FAIL edge-measure-known-ramp rise '$r' ps, fall '$f' ps against 50 ps"
 
 # The inverter of two pMOS fingers to one nMOS finger at each corner: the slower of its two edges.
 for c in tt ss_0v9_m40 fs_0v9_m40 sf_0v9_m40; do
