@@ -83,45 +83,31 @@ else
     fail "cb.tcl failed on a 1.5 um CB: $(grep -a '^layout:' "$work/ok/magic.err")"
 fi
 
-# (b) a side off the 0.005 um drawing grid cannot be drawn exactly: one line and no cell
-write_sizes "$work/off/cb.sizes" CB 1.502 1.5
-if run_cb "$work/off" "$work/off/cb.sizes"; then
-    fail "cb.tcl exited 0 on a CB of w 1.502 um, which it cannot draw exactly"
-else
-    pass "cb.tcl exits non-zero on a CB of w 1.502 um"
-fi
-lines=$(grep -a -c '^layout:' "$work/off/magic.err")
-msg=$(grep -a '^layout:' "$work/off/magic.err")
-if [ "$lines" = 1 ] && echo "$msg" | grep -q 'CB' && echo "$msg" | grep -q 'w 1.502' && echo "$msg" | grep -q 'w 1.500'; then
-    pass "one line names CB, the sizes (w 1.502) and the drawn size (w 1.500): $msg"
-else
-    fail "expected one line naming CB and both sizes, got $lines: $msg"
-fi
-if ls "$work/off"/*.mag > /dev/null 2>&1 || ls -d "$work/off"/.work* > /dev/null 2>&1; then
-    fail "the failed drawing left files behind: $(ls -A "$work/off")"
-else
-    pass "the failed drawing wrote no cell"
-fi
+# A refused drawing: a non-zero exit, one line naming each WORD, and no cell left behind.
+expect_refusal() { # folder what word [word ...]
+    local dir=$1 what=$2
+    shift 2
+    if run_cb "$dir" "$dir/cb.sizes"; then fail "cb.tcl exited 0 on $what"; else pass "cb.tcl exits non-zero on $what"; fi
+    local lines msg word ok=1
+    lines=$(grep -a -c '^layout:' "$dir/magic.err")
+    msg=$(grep -a '^layout:' "$dir/magic.err")
+    [ "$lines" = 1 ] || ok=0
+    for word in "$@"; do echo "$msg" | grep -qF -- "$word" || ok=0; done
+    if [ $ok = 1 ]; then pass "one line names $*: $msg"; else fail "expected one line naming $*, got $lines: $msg"; fi
+    if ls "$dir"/*.mag > /dev/null 2>&1 || ls -d "$dir"/.work* > /dev/null 2>&1; then
+        fail "the refused drawing left files behind: $(ls -A "$dir")"
+    else
+        pass "the refused drawing of $what wrote no cell"
+    fi
+}
 
-# (c) a CDL side under the MIM's least side of capm.1: one line naming CDL and the rule, and no cell
+# (b) a side off the 0.005 um drawing grid cannot be drawn exactly: the sizes and the drawn size
+write_sizes "$work/off/cb.sizes" CB 1.502 1.5
+expect_refusal "$work/off" "a CB of w 1.502 um, which it cannot draw exactly" CB "w 1.502" "w 1.500"
+
+# (c) a CDL side under the MIM's least side of capm.1
 write_sizes "$work/small/cb.sizes" CDL 0.80 3.00
-if run_cb "$work/small" "$work/small/cb.sizes"; then
-    fail "cb.tcl exited 0 on a CDL of w 0.80 um, under capm.1"
-else
-    pass "cb.tcl exits non-zero on a CDL of w 0.80 um"
-fi
-lines=$(grep -a -c '^layout:' "$work/small/magic.err")
-msg=$(grep -a '^layout:' "$work/small/magic.err")
-if [ "$lines" = 1 ] && echo "$msg" | grep -q 'CDL' && echo "$msg" | grep -q 'capm.1'; then
-    pass "one line names CDL and capm.1: $msg"
-else
-    fail "expected one line naming CDL and capm.1, got $lines: $msg"
-fi
-if ls "$work/small"/*.mag > /dev/null 2>&1 || ls -d "$work/small"/.work* > /dev/null 2>&1; then
-    fail "the stopped drawing left files behind: $(ls -A "$work/small")"
-else
-    pass "the stopped drawing wrote no cell"
-fi
+expect_refusal "$work/small" "a CDL of w 0.80 um, under capm.1" CDL capm.1
 
 # (d) the ends of the sizes' likely range: each MIM's plate in the cell and in Magic's extraction, on
 # its two nets and at its sides

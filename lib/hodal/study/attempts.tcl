@@ -2,6 +2,10 @@
 set ::hodal::study::base [::hodal::sizes::read [file join [file dirname [info script]] lean.sizes]]
 proc ::hodal::study::lean {edits} { edit_sizes $::hodal::study::base $edits }
 namespace eval ::hodal::study {
+    # The edits of b3-pair32 and of the third cut, on which later attempts build.
+    set pair32 {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}
+    set third {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00}
+
     list \
         [list probe [dict create about "the review's lean probe: pair and tail 24, CB and XV 4.0 um, MSW 6, VBL 0.40 V" \
             sizes [lean {}] models {drive_wp 60 drive_wn 30}]] \
@@ -88,7 +92,7 @@ namespace eval ::hodal::study {
         [list b3 [dict create about "MR1 and MR2 12, MR3 and MR4 8, MSW 24, CB 5.0 um, XV 3.3 um, driver doubled" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30}] models {drive_wp 120 drive_wn 60}]] \
         [list b3-pair32 [dict create about "b3 with the pair and tail at 32" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]] \
+            sizes [lean $pair32] models {drive_wp 120 drive_wn 60}]] \
         [list b3-xv35 [dict create about "b3 with XV 3.5 um" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.50 XV l 3.50}] models {drive_wp 120 drive_wn 60}]] \
         [list b3-cb55-xv35 [dict create about "b3 with CB 5.5 um, XV 3.5 um" \
@@ -98,23 +102,23 @@ namespace eval ::hodal::study {
         [list b3-mr10 [dict create about "b3 with MR3 and MR4 10" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30}] models {drive_wp 120 drive_wn 60}]] \
         [list b4-tap22 [dict create about "b3-pair32 with the taps' common mode at 0.22 AVDD" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60} bench {kcal 0.22}]] \
+            sizes [lean $pair32] models {drive_wp 120 drive_wn 60} bench {kcal 0.22}]] \
         [list b4-tap25 [dict create about "b3-pair32 with the taps' common mode at 0.25 AVDD" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
+            sizes [lean $pair32] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
         [list b4-vbl50 [dict create about "b3-pair32 with VBL at 0.50 V" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]] \
+            sizes [lean $pair32] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]] \
         [list b4-msw30l05 [dict create about "b3-pair32 with MSW 30 at L 0.5 um" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 30 MSW l 0.50 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]] \
         [list b4-msw36l05-cb55 [dict create about "b3-pair32 with MSW 36 at L 0.5 um, CB 5.5 um, XV 3.5 um" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 36 MSW l 0.50 CB w 5.50 CB l 5.50 XV w 3.50 XV l 3.50 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]] \
         [list p1-std [dict create about "b3-pair32 with the stack's nfet_01v8 pair at L 0.15 um" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60}]] \
+            sizes [lean [concat $pair32 {M1 model nfet_01v8 M2 model nfet_01v8}]] models {drive_wp 120 drive_wn 60}]] \
         [list p1-std-l18 [dict create about "b3-pair32 with the nfet_01v8 pair at L 0.18 um" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32 M1 model nfet_01v8 M2 model nfet_01v8 M1 l 0.18 M2 l 0.18}] models {drive_wp 120 drive_wn 60}]] \
+            sizes [lean [concat $pair32 {M1 model nfet_01v8 M2 model nfet_01v8 M1 l 0.18 M2 l 0.18}]] models {drive_wp 120 drive_wn 60}]] \
         [list p1-std-tap25 [dict create about "the nfet_01v8 pair with the taps' common mode at 0.25 AVDD" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
+            sizes [lean [concat $pair32 {M1 model nfet_01v8 M2 model nfet_01v8}]] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
         [list p1-std-vbl50 [dict create about "the nfet_01v8 pair with VBL at 0.50 V" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 MSW m 24 CB w 5.00 CB l 5.00 XV w 3.30 XV l 3.30 M1 m 32 M2 m 32 MT m 32 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]] \
+            sizes [lean [concat $pair32 {M1 model nfet_01v8 M2 model nfet_01v8}]] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]] \
         [list b5-m36-xv38 [dict create about "MSW 36 at L 0.5 um, CB 5.0 um, XV 3.8 um" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 8 MR4 m 8 M1 m 32 M2 m 32 MT m 32 MSW m 36 MSW l 0.50 CB w 5.00 CB l 5.00 XV w 3.80 XV l 3.80}] models {drive_wp 120 drive_wn 60}]] \
         [list b5-m48-xv38 [dict create about "MSW 48 at L 0.5 um, CB 5.0 um, XV 3.8 um" \
@@ -146,7 +150,7 @@ namespace eval ::hodal::study {
         [list b6-l06-xv55 [dict create about "MSW 48 at L 0.6 um, MR3 and MR4 10, CB 5.0 um, XV 5.5 um" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 MSW m 48 MSW l 0.60 CB w 5.00 CB l 5.00 XV w 5.50 XV l 5.50 M1 m 32 M2 m 32 MT m 32}] models {drive_wp 120 drive_wn 60}]] \
         [list b7-cb60-xv60 [dict create about "pair and tail 40, MSW 48 at L 0.5 um, MR3 and MR4 10, CB 6.0 um, XV 6.0 um" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00}] models {drive_wp 120 drive_wn 60}]] \
+            sizes [lean $third] models {drive_wp 120 drive_wn 60}]] \
         [list b7-cb60-xv60-l06 [dict create about "b7-cb60-xv60 with MSW at L 0.6 um" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.60 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00}] models {drive_wp 120 drive_wn 60}]] \
         [list b7-cb55-xv55 [dict create about "pair and tail 40, MSW 48 at L 0.5 um, MR3 and MR4 10, CB 5.5 um, XV 5.5 um" \
@@ -158,15 +162,15 @@ namespace eval ::hodal::study {
         [list b7-cb65-xv65 [dict create about "pair and tail 40, MSW 48 at L 0.5 um, MR3 and MR4 10, CB 6.5 um, XV 6.5 um" \
             sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.50 CB l 6.50 XV w 6.50 XV l 6.50}] models {drive_wp 120 drive_wn 60}]] \
         [list cut3 [dict create about "chosen for the third cut: b7-cb60-xv60, at all 21 corners" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00}] models {drive_wp 120 drive_wn 60} full 1]] \
+            sizes [lean $third] models {drive_wp 120 drive_wn 60} full 1]] \
         [list cut3-l06 [dict create about "the third cut with MSW at L 0.6 um (b7-cb60-xv60-l06), at all 21 corners" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 MSW l 0.60}] models {drive_wp 120 drive_wn 60} full 1]] \
+            sizes [lean [concat $third {MSW l 0.60}]] models {drive_wp 120 drive_wn 60} full 1]] \
         [list p2-std [dict create about "the third cut with the stack's nfet_01v8 pair at L 0.15 um, at all 21 corners" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60} full 1]] \
+            sizes [lean [concat $third {M1 model nfet_01v8 M2 model nfet_01v8}]] models {drive_wp 120 drive_wn 60} full 1]] \
         [list p2-std-l18 [dict create about "p2-std with the pair at L 0.18 um" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8 M1 l 0.18 M2 l 0.18}] models {drive_wp 120 drive_wn 60}]] \
+            sizes [lean [concat $third {M1 model nfet_01v8 M2 model nfet_01v8 M1 l 0.18 M2 l 0.18}]] models {drive_wp 120 drive_wn 60}]] \
         [list p2-std-tap25 [dict create about "p2-std with the taps' common mode at 0.25 AVDD" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
+            sizes [lean [concat $third {M1 model nfet_01v8 M2 model nfet_01v8}]] models {drive_wp 120 drive_wn 60} bench {kcal 0.25}]] \
         [list p2-std-vbl50 [dict create about "p2-std with VBL at 0.50 V" \
-            sizes [lean {MR1 m 12 MR2 m 12 MR3 m 10 MR4 m 10 M1 m 40 M2 m 40 MT m 40 MSW m 48 MSW l 0.50 CB w 6.00 CB l 6.00 XV w 6.00 XV l 6.00 M1 model nfet_01v8 M2 model nfet_01v8}] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]]
+            sizes [lean [concat $third {M1 model nfet_01v8 M2 model nfet_01v8}]] models {drive_wp 120 drive_wn 60 vbl_level 0.50}]]
 }

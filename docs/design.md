@@ -137,17 +137,16 @@ draws six times its current from the same node on the same edges.
 
 The clock driver is two inverters of the slice's own device kinds, from an ideal 30 ps reference edge,
 on a supply of their own so that the energy deck sees what they draw. It does not give the
-specification's 30 ps edge at the CK pin. Over the 21 corners its 10 to 90% edge is 98 to 287 ps with
-cut3's load on the schematic and 123 to 326 ps after extraction.
+specification's 30 ps edge at the CK pin. Over the 21 corners its edge, 10 to 90% over 0.8, is 98 to
+287 ps with cut3's load on the schematic and 123 to 326 ps after extraction.
 
 A lone inverter of these devices with an ideal step input and no load but its own gives, at the best
-of seven pMOS-to-nMOS ratios, a slower edge of 25.2 ps at ss_0v9_m40, 21.2 ps at fs_0v9_m40 and
-25.4 ps at sf_0v9_m40 (`bash tests/check/inverter_edge.sh` at commit efb7052,
-2026-12-24). An edge at the pin is slower than that by about one plus the ratio of the load to the
-driver's own capacitance. By that hand estimate a 30 ps edge at ss_0v9_m40 needs a driver with about
-five times the CK pin's 467 fF of its own, some 2.5 pF a slice, which alone draws about 2 pJ a
-comparison at 0.9 V against the specification's 200 fJ. The benches therefore judge the slice with the
-modelled driver's edge, and the open-item list holds the 30 ps condition.
+of seven pMOS-to-nMOS ratios, a slower edge of 31.5 ps at ss_0v9_m40, 31.7 ps at sf_0v9_m40 and
+26.4 ps at fs_0v9_m40, each the 10 to 90% time over 0.8 as ck_rise_ps is (`bash
+tests/check/inverter_edge.sh` at commit e61ea13, 2026-12-24). Any load only slows it, so no driver of
+the kit's lvt devices gives the specification's 30 ps edge at ss_0v9_m40 and sf_0v9_m40. The benches
+therefore judge the slice with the modelled driver's edge, and the open-item list holds the 30 ps
+condition.
 
 The regulator model holds min(AVDD - rail_dropout, rail_level) through rail_resistance, its pass
 device's 1/gm at the clock rate, where the loop has no gain left, and can only source. A 850 kOhm

@@ -47,7 +47,7 @@ test or run that covers it and its state. A state of "open" names the row of the
 | DR26 | a wiring allowance read from build/ is absent on a clean checkout | the study's allowance is a committed table in the study's code, added only to its copies of the slice, and a study copy says so on its first line (unit cases in tests/unit/study.test) | partly: the allowance is not yet written by a named command from a named extraction, and the prediction check is not built (hodal:predict) |
 | DR27 | a tpd fault cannot be caught while tpd fails on the clean slice | a project row of the same limit at corners the clean slice meets | open (tbstal:faults:reset_pmos_042, hodal:fault:latch_nmos_min, hodal:fault:cb_tenth) |
 | DR28 | the boost driver, the reset order and the SWG inverter cost most of the energy | the lean boost is the third cut (design/tbstal.sizes, the study's attempt cut3) and is run at 21 corners on the schematic with the bench models of DR29 to DR31 (Lean-boost study) and after extraction by the sign-off run | done on the schematic and after extraction: cut3 meets the peak in both (1.437 V at most extracted), misses tpd at 2 of 21 corners on the schematic and 11 after extraction, and energy (907 fJ at tt) (tbstal:spec:tpd, tbstal:spec:energy) |
-| DR29 | the lean boost hangs CB and MSW on a shared clock whose 30 ps edge was ideal | every bench drives CK through the model of the bank's driver with six more slices' load, and the energy deck counts its supply; the tpd bench prints ck_rise_ps and ck_fall_ps; stand-in cases of a slower edge giving a longer tpd | covered by the benches; the modelled driver's edge is 98 to 287 ps on the schematic, and a 30 ps edge at the slow cold corners would take a driver of some 2 pJ a comparison by hand estimate from a lone inverter's edge (tests/check/inverter_edge.sh; hodal:bench:ck-edge); the driver cell is not built (hodal:cell:ckdriver) |
+| DR29 | the lean boost hangs CB and MSW on a shared clock whose 30 ps edge was ideal | every bench drives CK through the model of the bank's driver with six more slices' load, and the energy deck counts its supply; the tpd bench prints ck_rise_ps and ck_fall_ps; stand-in cases of a slower edge giving a longer tpd | covered by the benches; the modelled driver's edge is 98 to 287 ps on the schematic, and a lone inverter of the kit's lvt devices with no load but its own is already over 30 ps at ss_0v9_m40 and sf_0v9_m40 (tests/check/inverter_edge.sh; hodal:bench:ck-edge); the driver cell is not built (hodal:cell:ckdriver) |
 | DR30 | with the 0.85 V rail and the wiring targets, energy is over 200 fJ and the winner ends high | the study's energy deck at tt with the allowance and the 0.85 V rail, every attempt's split in its report | open: energy is 907 fJ at tt for cut3, 757 fJ of it the driver's share (tbstal:spec:energy) |
 | DR31 | VBL as a ladder tap falls in regeneration and loads the taps | VBL is a slice port with CDL inside the slice, fed by the bias-source model with six more slices' current; the tpd bench prints vbl_min_v; stand-in case of more resistance drooping further | covered by the benches (least VBL 0.31 V over 21 corners for cut3); the source cell, the ladder bench and cal_range_extremes are open (hodal:cell:vblsource, hodal:cell:ladder33, tbstal:spec:cal_range_extremes) |
 | DR32 | the lean slice's margin rests on the lvt pair | the study's attempts with the nfet_01v8 pair: its length, the taps' common mode and VBL | open: on the third cut the nfet_01v8 pair misses tpd at 5 of 21 corners against the lvt pair's 2, and none of its levers gives a decision at fs_0v9_m40 or fs_0v9_125 (Lean-boost study, attempts p2-std; hodal:stack:pair-kind) |
