@@ -21,8 +21,8 @@ corner_model() {
     esac
 }
 
-# One deck: DUT is the inverter with MP pMOS fingers to one nMOS finger, or a linear ramp of 50 ps
-# from 0 to VDD to check the measure.
+# One deck: DUT is the inverter with MP pMOS fingers to one nMOS finger, or a linear ramp of MP ps
+# from 0 to VDD and back to check the measure.
 deck() {  # CORNER DUT OUT MP
     local section vdd temp kit
     read -r section vdd temp <<< "$(corner_model "$1")"
@@ -40,7 +40,7 @@ deck() {  # CORNER DUT OUT MP
         echo ".options num_threads=1"
         echo "VDD vdd 0 $vdd"
         if [ "$2" = ramp ]; then
-            echo "VOUT out 0 PWL(0 0 100p 0 150p $vdd 300p $vdd 350p 0)"
+            echo "VOUT out 0 PWL(0 0 100p 0 $(echo "100 + $4" | bc -l)p $vdd 300p $vdd $(echo "300 + $4" | bc -l)p 0)"
         else
             echo "VIN in 0 PWL(0 $vdd 100p $vdd 100.1p 0 300p 0 300.1p $vdd)"
             echo "XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=$4"
@@ -79,6 +79,9 @@ least_of() {
          END { if (bad || best == "") exit 1; print best, label }'
 }
 
+# The specification's clock edge, 30 ps: is an edge slower than it?
+over_spec() { awk -v v="$1" 'BEGIN { exit !(v ~ /^[0-9.]+(e[-+]?[0-9]+)?$/ && v + 0 > 30) }'; }
+
 check_setup() {
     command -v ngspice >/dev/null || { echo "inverter_edge: ngspice is not on the PATH"; return 1; }
     command -v bc >/dev/null || { echo "inverter_edge: bc is not on the PATH"; return 1; }
@@ -97,10 +100,19 @@ check_setup || { echo "FAIL inverter-edge-setup"; exit 1; }
 rm -rf "$w"; mkdir -p "$w"
 
 # The measure on a known ramp: a 50 ps ramp reads 50 ps (40 ps from 10 to 90%, over 0.8).
-read -r r f <<< "$(edges tt ramp)"
+read -r r f <<< "$(edges tt ramp 50)"
 awk -v r="${r:-0}" -v f="${f:-0}" 'BEGIN { exit !(r > 49.5 && r < 50.5 && f > 49.5 && f < 50.5) }' \
     && echo "PASS edge-measure-known-ramp rise $r ps, fall $f ps against 50 ps" \
     || echo "FAIL edge-measure-known-ramp rise '$r' ps, fall '$f' ps against 50 ps"
+
+# Ramps just either side of the specification's edge.
+read -r r f <<< "$(edges tt ramp 30.5)"
+over_spec "$r" && over_spec "$f" && echo "PASS ramp-30p5ps-over-spec rise $r ps, fall $f ps" || echo "FAIL ramp-30p5ps-over-spec rise '$r' ps, fall '$f' ps"
+read -r r f <<< "$(edges tt ramp 29.5)"
+isnumber() { [[ "$1" =~ ^[0-9.]+(e[-+]?[0-9]+)?$ ]]; }
+isnumber "$r" && isnumber "$f" && ! over_spec "$r" && ! over_spec "$f" \
+    && echo "PASS ramp-29p5ps-within-spec rise $r ps, fall $f ps" || echo "FAIL ramp-29p5ps-within-spec rise '$r' ps, fall '$f' ps"
+over_spec "garbled" && echo "FAIL over-spec-garbled-fails a word was taken as an edge" || echo "PASS over-spec-garbled-fails"
 
 # The inverter of two pMOS fingers to one nMOS finger at each corner: the slower of its two edges.
 for c in tt ss_0v9_m40 fs_0v9_m40 sf_0v9_m40; do
@@ -112,7 +124,7 @@ done
 # The inverter of this ratio is over 30 ps at the slow cold corners.
 for c in ss_0v9_m40 fs_0v9_m40 sf_0v9_m40; do
     v=$(eval echo "\$slow_$c")
-    awk -v v="$v" 'BEGIN { exit !(v > 30) }' \
+    over_spec "$v" \
         && echo "PASS inverter-over-30ps-at-${c//_/-} slower edge $v ps" \
         || echo "FAIL inverter-over-30ps-at-${c//_/-} slower edge '$v' ps"
 done
