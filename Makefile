@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 .PHONY: all views netlist layout test signoff clean study lut parasitics
 
 all: views
-	@$(TCLSH) lib/hodal/show.tcl design/tbstal.sizes docs/study-lean-boost.md
+	@$(TCLSH) lib/hodal/show.tcl design/tbstal.sizes docs/study-lean-boost.md benches/models.sp
 
 views: netlist layout
 
@@ -22,7 +22,9 @@ LAYOUT_CELLS := inpair tail latch reset cb tbstal_slice
 
 # The cells of design/tbstal.sizes (or $HODAL_SIZES). Old cells go first, so that a failed run leaves
 # none that disagree with the sizes.
+# Without the kit's startup file Magic would draw with its default technology, which has no MIM.
 layout:
+	@[ -f "$(MAGICRC)" ] || { echo "layout: no Magic startup file $(MAGICRC): PDK_ROOT holds no sky130A kit" >&2; exit 1; }
 	@mkdir -p build/layout
 	@cd build/layout && rm -f $(addsuffix .mag,$(LAYOUT_CELLS)) && \
 	  { $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/slice.tcl < /dev/null > slice.log 2>&1; rc=$$?; } ; \

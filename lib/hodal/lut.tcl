@@ -19,6 +19,8 @@ namespace eval ::hodal::lut {
     variable diffusion 0.29
     # Frequency of the noise analysis; the channel's thermal part is read, which does not depend on it.
     variable noise_hz 1e9
+    # a second build waits at most this many seconds for the first; all tables take some 140 s on one core
+    variable lock_waits 1800
     variable models_read
     variable hashes
 }
@@ -253,9 +255,54 @@ proc ::hodal::lut::write_file {path text} {
 # Build the tables of DEVICES at CORNERS into OUT on JOBS processes; tables up to date are kept.
 # REPORT takes one progress line. Returns the {corner device} pairs built.
 proc ::hodal::lut::build {spec out corners devices jobs report} {
+    set fresh [expr {![file exists $out]}]
+    file mkdir $out
+    if {[catch {
+        set lock [lock $out $report]
+        set built [build_locked $spec $out $corners $devices $jobs $report]
+    } msg opts]} {
+        if {[info exists lock]} { file delete -force $lock }
+        if {$fresh} { file delete -force $out }
+        return -options $opts $msg
+    }
+    file delete -force $lock
+    return $built
+}
+
+# One build a tree at a time: a second build waits for the first, then finds its tables up to date.
+# The lock file holds the builder's process id, and a lock whose process has ended is taken over.
+proc ::hodal::lut::lock {out report} {
+    variable lock_waits
+    set path [file join $out .lock]
+    set told 0
+    set holder ""
+    for {set n 0} {$n < $lock_waits} {incr n} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} f]} {
+            puts $f [pid]
+            close $f
+            return $path
+        }
+        if {[catch {slurp $path} text]} continue
+        set holder [string trim $text]
+        if {$holder ne "" && (![string is integer -strict $holder] || $holder <= 0)} {
+            fail "lut: $path holds no process id but '[string range $holder 0 20]': remove it if no hodal lut is running"
+        }
+        if {$holder ne "" && ![file exists /proc/$holder]} {
+            file delete -force $path
+            continue
+        }
+        if {$holder ne "" && !$told} {
+            {*}$report "lut: waiting for process $holder, which is building tables in $out"
+            set told 1
+        }
+        after 1000
+    }
+    fail "lut: $out is still locked by process $holder after $lock_waits waits of 1 s"
+}
+
+proc ::hodal::lut::build_locked {spec out corners devices jobs report} {
     set jobs_list {}
     set todo {}
-    set fresh [expr {![file exists $out]}]
     foreach corner $corners {
         if {![dict exists $spec corners $corner]} { fail "lut: corner '$corner' is not in the spec" }
         foreach device $devices {
@@ -288,7 +335,6 @@ proc ::hodal::lut::build {spec out corners devices jobs report} {
         }
     } msg opts]} {
         file delete -force $stage
-        if {$fresh} { file delete -force $out }
         return -options $opts $msg
     }
 

@@ -311,6 +311,36 @@ test lut-cache-corner {another corner has another key} -body {
     expr {[::hodal::lut::key $small tt nfet_01v8_lvt] ne [::hodal::lut::key $small ss_0v9_m40 nfet_01v8_lvt]}
 } -result 1
 
+# --- one build a tree at a time ---
+proc lines_into {var line} { lappend ::$var $line }
+test lut-lock-wait {a second build while the first runs waits for it and builds nothing} -body {
+    set dir [file join $tmp lock-wait]
+    set driver [put lock-driver.tcl "source [list [file join $root lib hodal device.tcl]]\n::hodal::lut::build [list $small] [list $dir] tt nfet_01v8_lvt 2 {apply {{l} {}}}\n"]
+    set pid [exec tclsh $driver &]
+    for {set n 0} {$n < 400 && ![file exists [file join $dir .lock]]} {incr n} { after 25 }
+    set ::heard {}
+    set built [::hodal::lut::build $small $dir tt nfet_01v8_lvt 2 {lines_into heard}]
+    list $built [string match "lut: waiting for process $pid,*" [lindex $::heard 0]] \
+        [::hodal::lut::current $dir $small tt nfet_01v8_lvt] [file exists [file join $dir .lock]]
+} -result {{} 1 1 0}
+
+test lut-lock-stale {a lock left by a process that has ended is taken over} -body {
+    set dir [file join $tmp lock-stale]
+    file mkdir $dir
+    set gone [exec sh -c {echo $$}]
+    put lock-stale/.lock "$gone\n"
+    set built [::hodal::lut::build $small $dir tt nfet_01v8_lvt 2 quiet]
+    list $built [file exists [file join $dir .lock]]
+} -result {{{tt nfet_01v8_lvt}} 0}
+
+test lut-lock-garbled {a lock that holds no process id fails with one line and builds nothing} -body {
+    set dir [file join $tmp lock-garbled]
+    put lock-garbled/.lock "half a line"
+    lassign [err {::hodal::lut::build $small $dir tt nfet_01v8_lvt 2 quiet}] code msg
+    list $code [string match "lut: *.lock holds no process id*" $msg] [llength [split $msg \n]] \
+        [file exists [file join $dir tt]] [file exists [file join $dir .lock]]
+} -result {HODAL 1 1 0 1}
+
 # --- the runner's errors ---
 test lut-no-ngspice {a missing ngspice fails with one line and writes nothing} -body {
     set keep $::hodal::ngspice::program

@@ -34,31 +34,50 @@ test sizes-garbled {a file that is not a dict fails} {
     lindex [err {::hodal::sizes::read [put garbled.sizes "cell tbstal_slice devices \{ M1 \{model"]}] 0
 } HODAL
 test sizes-unknown-key {an unknown top-level key fails and is named} {
-    lindex [err {::hodal::sizes::read [put unk.sizes "cell x devices {} colour red"]}] 1
+    lindex [err {::hodal::sizes::read [put unk.sizes "cell tbstal_slice devices {} colour red"]}] 1
 } "[file join $tmp unk.sizes]: unknown key 'colour'"
 test sizes-missing-key {a device without m fails} {
-    string match "*missing key 'm'*" [lindex [err {::hodal::sizes::read [put nom.sizes "cell x devices {M1 {model nfet_01v8 w 1 l 0.15}}"]}] 1]
+    string match "*missing key 'm'*" [lindex [err {::hodal::sizes::read [put nom.sizes "cell tbstal_slice devices {M1 {model nfet_01v8 w 1 l 0.15}}"]}] 1]
 } 1
 test sizes-bad-number {a width that is no number fails} {
-    string match "*w '1u' is not a number*" [lindex [err {::hodal::sizes::read [put bad.sizes "cell x devices {M1 {model nfet_01v8 w 1u l 0.15 m 1}}"]}] 1]
+    string match "*w '1u' is not a number*" [lindex [err {::hodal::sizes::read [put bad.sizes "cell tbstal_slice devices {M1 {model nfet_01v8 w 1u l 0.15 m 1}}"]}] 1]
 } 1
 test sizes-nan {nan is no number} {
-    string match "*is not a number*" [lindex [err {::hodal::sizes::read [put nan.sizes "cell x devices {M1 {model nfet_01v8 w nan l 0.15 m 1}}"]}] 1]
+    string match "*is not a number*" [lindex [err {::hodal::sizes::read [put nan.sizes "cell tbstal_slice devices {M1 {model nfet_01v8 w nan l 0.15 m 1}}"]}] 1]
 } 1
 test sizes-wrong-kit {a model of no kit on this machine fails} {
-    string match "*unknown model 'nokit_nfet'*" [lindex [err {::hodal::sizes::read [put nokit.sizes "cell x devices {M1 {model nokit_nfet w 1 l 0.15 m 1}}"]}] 1]
+    string match "*unknown model 'nokit_nfet'*" [lindex [err {::hodal::sizes::read [put nokit.sizes "cell tbstal_slice devices {M1 {model nokit_nfet w 1 l 0.15 m 1}}"]}] 1]
 } 1
 test sizes-lmin-edge {l at the pMOS minimum 0.35 reads; just under it fails} {
-    list [lindex [err {::hodal::sizes::read [put l35.sizes "cell x devices {M5 {model pfet_01v8_lvt w 1 l 0.35 m 1}}"]}] 0] \
-         [lindex [err {::hodal::sizes::read [put l34.sizes "cell x devices {M5 {model pfet_01v8_lvt w 1 l 0.349 m 1}}"]}] 0]
+    list [lindex [err {::hodal::sizes::read [put l35.sizes "cell tbstal_slice devices {M5 {model pfet_01v8_lvt w 1 l 0.35 m 1}}"]}] 0] \
+         [lindex [err {::hodal::sizes::read [put l34.sizes "cell tbstal_slice devices {M5 {model pfet_01v8_lvt w 1 l 0.345 m 1}}"]}] 0]
 } {ok HODAL}
-test sizes-wmin-edge {w at 0.42 reads; 0.419 fails (no model under 0.42 um for the lvt nMOS)} {
-    list [lindex [err {::hodal::sizes::read [put w42.sizes "cell x devices {MT {model nfet_01v8_lvt w 0.42 l 0.15 m 1}}"]}] 0] \
-         [lindex [err {::hodal::sizes::read [put w41.sizes "cell x devices {MT {model nfet_01v8_lvt w 0.419 l 0.15 m 1}}"]}] 0]
+test sizes-wmin-edge {w at 0.42 reads; 0.415 fails (no model under 0.42 um for the lvt nMOS)} {
+    list [lindex [err {::hodal::sizes::read [put w42.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 0.42 l 0.15 m 1}}"]}] 0] \
+         [lindex [err {::hodal::sizes::read [put w41.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 0.415 l 0.15 m 1}}"]}] 0]
 } {ok HODAL}
+test sizes-device-twice {a device named twice fails and is named, in either order of its two entries} {
+    list [lindex [err {::hodal::sizes::read [put twice-a.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 2} M1 {model nfet_01v8_lvt w 1 l 0.15 m 4} MT {model nfet_01v8_lvt w 2 l 0.15 m 2}}"]}] 1] \
+         [lindex [err {::hodal::sizes::read [put twice-b.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 2 l 0.15 m 2} MT {model nfet_01v8_lvt w 1 l 0.15 m 2}}"]}] 1]
+} [list "[file join $tmp twice-a.sizes]: devices: device 'MT' is given twice" "[file join $tmp twice-b.sizes]: devices: device 'MT' is given twice"]
+test sizes-key-twice {a key given twice in a device or at the top fails} {
+    list [lindex [err {::hodal::sizes::read [put key-twice.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 2 w 2}}"]}] 1] \
+         [lindex [err {::hodal::sizes::read [put top-twice.sizes "cell tbstal_slice devices {} cell tbstal_slice"]}] 1]
+} [list "[file join $tmp key-twice.sizes]: devices MT: key 'w' is given twice" "[file join $tmp top-twice.sizes]: key 'cell' is given twice"]
+test sizes-cell-name {a cell other than the topology's fails and is named} {
+    lindex [err {::hodal::sizes::read [put cell.sizes "cell stal_slice devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 2}}"]}] 1
+} "[file join $tmp cell.sizes]: cell 'stal_slice' is not the topology's cell 'tbstal_slice'"
+test sizes-grid {w and l on the 0.005 um grid read; 0.002 um off it fails, for a MOS and for a MIM} {
+    list [lindex [err {::hodal::sizes::read [put grid-on.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 1.005 l 0.155 m 2} CB {model cap_mim_m3_1 w 5.995 l 6}}"]}] 0] \
+         [lindex [err {::hodal::sizes::read [put grid-w.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 1.002 l 0.15 m 2}}"]}] 1] \
+         [lindex [err {::hodal::sizes::read [put grid-l.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 1 l 0.152 m 2}}"]}] 1] \
+         [lindex [err {::hodal::sizes::read [put grid-mim.sizes "cell tbstal_slice devices {CB {model cap_mim_m3_1 w 6.003 l 6}}"]}] 1]
+} [list ok "[file join $tmp grid-w.sizes]: devices MT: w 1.002 um is off the 0.005 um drawing grid" \
+           "[file join $tmp grid-l.sizes]: devices MT: l 0.152 um is off the 0.005 um drawing grid" \
+           "[file join $tmp grid-mim.sizes]: devices CB: w 6.003 um is off the 0.005 um drawing grid"]
 test sizes-m-range {m 0 and m 2.5 fail} {
-    list [lindex [err {::hodal::sizes::read [put m0.sizes "cell x devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 0}}"]}] 0] \
-         [lindex [err {::hodal::sizes::read [put m25.sizes "cell x devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 2.5}}"]}] 0]
+    list [lindex [err {::hodal::sizes::read [put m0.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 0}}"]}] 0] \
+         [lindex [err {::hodal::sizes::read [put m25.sizes "cell tbstal_slice devices {MT {model nfet_01v8_lvt w 1 l 0.15 m 2.5}}"]}] 0]
 } {HODAL HODAL}
 
 # --- netlist writer ---

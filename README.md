@@ -35,7 +35,8 @@ Every part not built yet is a row of the open-item list, `signoff/pending`.
 On a fresh machine:
 
     make          # the main job: rebuild the slice's views from design/tbstal.sizes (netlists and layout),
-                  # then print its sizes and the lean-boost study's verdict
+                  # then print its sizes and the lean-boost study's row for the attempt with the same sizes
+                  # and bench models, or say that no attempt ran them
     make test     # the tests and the sign-off run (tests/run); prints the open items and 'N passed, N failed'
 
 Also: `make views` (netlists and layout from the sizes file, without re-sizing), `make layout` (the
@@ -49,8 +50,13 @@ docs/parasitics.md; it needs the extracted slice of `signoff extract signoff/tbs
 The tool's own command is `bin/hodal` (`bin/hodal help`): `hodal lut` builds the tables, `hodal query`
 looks up a device at a bias, the VGS and width for a gm/ID and a current, or its mismatch.
 
-CI (`.ci/run`) installs what it uses, runs `make test`, prints each sign-off run's wall time, prints the
-open items (`signoff/pending`) and closes with `N passed, N failed`.
+`make layout` stops with one line when `$PDK_ROOT` holds no sky130A Magic startup file, because Magic
+would otherwise draw with its default technology. The sizes reader refuses a device or key given
+twice, a cell other than the topology's and a width or length off the 0.005 um drawing grid.
+
+CI (`.ci/run`) installs what it uses, runs `make test`, prints each sign-off run's wall time, the run
+time of each sign-off check and of each test script in wall and processor seconds, the open items
+(`signoff/pending`), and closes with `N passed, N failed`.
 
 ## Files
 

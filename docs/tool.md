@@ -84,6 +84,10 @@ sampling error is common to all its points and does not ripple between them.
 
 Tables go into build/lut/CORNER/DEVICE (never committed) with a manifest that holds their key: a hash
 of every deck, the model files and the table builder. A table whose key has not changed is kept.
+One build runs in a table folder at a time. A second `hodal lut` on the same folder waits for the
+first, for at most 1800 s, and then keeps the tables the first built. The lock file `.lock` holds the
+builder's process id, and a lock whose process has ended is taken over. A lock that holds no process
+id stops the build with one line.
 
 ## Look-ups
 
