@@ -73,9 +73,11 @@ proc ::hodal::layout::slice::draw {sizes} {
     lassign $bb sx0 sy0 sx1 sy1
 
     # trunks on metal4 and the stubs that reach them
+    # trunks a metal4 spacing apart, the first a wide-metal spacing out from the leaves, whose MIM
+    # plates reach their edges
     set tw [${L}::I 0.50]
-    set tp [${L}::I 1.10]
-    set clear [${L}::I 1.00]
+    set tp [expr {$tw + [${L}::R m4.sp]}]
+    set clear [${L}::R m4.wide.sp]
     set m3a [${L}::area_side m3.area]
     set labels {}
     foreach {side nets} [list left $left right $right] {

@@ -101,9 +101,9 @@ expect_refusal() { # folder what word [word ...]
     fi
 }
 
-# (b) a side off the 0.005 um drawing grid cannot be drawn exactly: the sizes and the drawn size
+# (b) a side off the 0.005 um drawing grid cannot be drawn exactly: the sizes reader refuses it
 write_sizes "$work/off/cb.sizes" CB 1.502 1.5
-expect_refusal "$work/off" "a CB of w 1.502 um, which it cannot draw exactly" CB "w 1.502" "w 1.500"
+expect_refusal "$work/off" "a CB of w 1.502 um, which it cannot draw exactly" CB "w 1.502 um is off the 0.005 um drawing grid"
 
 # (c) a CDL side under the MIM's least side of capm.1
 write_sizes "$work/small/cb.sizes" CDL 0.80 3.00

@@ -110,3 +110,46 @@ All of it at these counts is far over the CI budget of 45 minutes on 8 cores. Th
 transient that walks vstep's codes and supply steps in turn, the way the tpd bench walks its searches; the calibration search as one
 transient a sample, its code set by bench elements from the decisions; tpd_vcm_range on the schematic
 until the extracted rows pass; fewer extracted resistors where a net's resistance does not matter.
+
+## The ledger in core-minutes
+
+CI now prints, after the tests, each step's wall time and its processor time, which counts every
+process the step started, and the sign-off run's time per check. tests/budget/signoff_times.py sums
+each check's simulator runs from their folders (a run lasts from its command file to its log's last
+write), and tests/check/signoff_times.sh holds it to made-up runs of known length. The processor time
+of the whole sign-off run is the second reading of the same figure.
+
+Run: `taskset -c 0,1 bash .ci/run` on a clean clone at commit 66dc4ff, 2026-12-24, with an empty HOME,
+its processes held to two cores while other work ran on the other six.
+
+| step | runs | wall s | core-seconds |
+|---|---|---|---|
+| sign-off spec (84 extracted runs) | 84 | 3297 | 6534 |
+| sign-off faults (spec:tpd at 21 corners with the planted fault) | 21 | 604 | 1150 |
+| sign-off drc, lvs, pex | | 11 | 11 |
+| the whole sign-off run (processor time) | | 3901 | 7683 |
+| layout size sweep (tests/layout/size_sweep.sh) | | 332 | 644 |
+| unit tests, all files | | 59 | 83 |
+| the other test scripts | | 107 | 131 |
+| make test, all | | 4400 | 8542 |
+
+The per-run sum of the sign-off (7689 s) and its processor time (7683 s) agree within 0.1%. make test
+took 4400 s, 73 minutes, against the 60 that CI may take on two cores, and the open-item list holds
+the row (hodal:ci:two-cores) with the levers not taken. That run failed two of its cases, both
+repaired after it without touching a run: a layout test that expected the drawing, not the sizes
+reader, to refuse an off-grid CB, and a misnamed output file of the sign-off step.
+
+## The extracted netlist
+
+Run: `signoff sim -j 1 signoff/tbstal.toml tpd --corner tt --at vcm=0.8` on the drawing before and after
+the trunks were drawn at the metal4 spacing, 2026-12-24. The counts are of the R and C extraction that
+the run simulates, and a run's time is from its command file to its log's last write.
+
+| layout | resistors | capacitors | device lines | tpd ps | one extracted tpd run, core-seconds |
+|---|---|---|---|---|---|
+| tiled, trunks 1.1 um apart (commit bac0c7f's drawing) | 3009 | 2149 | 225 | 521.97 | 85 |
+| tiled, trunks at the metal4 spacing | 3009 | 2149 | 225 | 520.65 | 104 |
+
+The shorter trunks leave the element count as it was, and the two run times differ by the load of the
+machine more than by the drawing: the first ran beside the two-core CI, the second alone on one core.
+The compact layout, which would shorten the netlist, is not drawn (hodal:layout:compact).

@@ -266,7 +266,8 @@ edge. The slice stacks the boxes edge to edge, from the bottom tail, inpair, res
 stops with one line if two would overlap. Each leaf is drawn knowing where the leaf below brings its
 nets to the shared edge, so TAIL, AOP, AON, OUTP and OUTN pass from leaf to leaf by abutment. The nets
 that several leaves share (AVSS, AVDD, CK, VDDB, VDDR, VBL, VCALP and VCALN) leave the leaves at their
-sides on metal3 or metal4 and run on metal4 trunks beside the stack. Every port of the slice is labelled
+sides on metal3 or metal4 and run on metal4 trunks beside the stack, a metal4 spacing apart and the
+first a wide-metal spacing out from the leaves, since the MIM plates reach the cb leaf's edges. Every port of the slice is labelled
 on metal in the top cell, and so are AOP, AON and VDDB for the benches that probe them after extraction.
 AVSS is the only net that taps the substrate.
 
@@ -287,6 +288,24 @@ from AVSS. Two deep n-wells must stand 6.3 um apart (dnwell.3), and the reset le
 AVDD n-well runs from its bottom edge to its top edge and joins both rings, so the reset pMOS need no
 clearance from them. The VDDB n-wells keep 4.5 um from every deep n-well (nwell.7): MSW's stands above
 the pair's ring and right of the latch's, and that of M5 and M6 right of the latch's ring.
+
+### Toward the compact floorplan
+
+The tiled slice spans 57.8 by 28.7 um, 1629.5 um2 as the sign-off measures its box, against the
+500 um2 stretch row (`signoff run --only drc,lvs,pex` on the drawing of this change, 2026-12-24).
+Drawing the trunks at the metal4 spacing took 3 um off the width. With trunks 1.1 um apart and 1.0 um
+out from the leaves the box was 1714 um2 (`signoff run -j 5` at commit bac0c7f, 2026-12-24).
+The leaves themselves cover 866 um2, and the reset leaf is 8.2 um tall only because the two deep
+n-wells must stand 6.3 um apart.
+
+Drawing the MIMs over the devices is the larger lever, and it does not fit the present leaves. The
+kit keeps a MIM 1.34 um from any unrelated metal3 (capm.11), and the capacitor row needs a window of
+about 31 by 9 um free of it. In the stack every such window is crossed by metal3. The tail's AVSS and
+CK stubs run to the trunks along its bottom, the reset's AVDD and CK ports at 7.6 to 8.9 um reach the
+right trunks, the reset's CK line lies at 11.9 to 13.6 um, and the latch's side ports lie at 15.8 to
+18.2 um. The way through is to land the tail's AVSS and CK on the plates themselves, AVSS on the
+capacitor plate and CK on CB's bottom plate, and to lift the reset clear of CB. That floorplan is not
+drawn yet, and the open-item list holds it (hodal:layout:compact).
 
 MSW is drawn in two rows, the lower one with the odd finger, whose drain buses face each other across
 one VDDB tap strip. One row of 24 to 36 fingers would put its far end more than 15 um from a single tap
