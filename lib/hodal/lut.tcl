@@ -261,8 +261,11 @@ proc ::hodal::lut::build {spec out corners devices jobs report} {
         set lock [lock $out $report]
         set built [build_locked $spec $out $corners $devices $jobs $report]
     } msg opts]} {
-        if {[info exists lock]} { file delete -force $lock }
-        if {$fresh} { file delete -force $out }
+        # a build that never held the lock removes nothing: the folder is another build's
+        if {[info exists lock]} {
+            file delete -force $lock
+            if {$fresh} { file delete -force $out }
+        }
         return -options $opts $msg
     }
     file delete -force $lock

@@ -333,6 +333,20 @@ test lut-lock-stale {a lock left by a process that has ended is taken over} -bod
     list $built [file exists [file join $dir .lock]]
 } -result {{{tt nfet_01v8_lvt}} 0}
 
+test lut-lock-timeout {a build that waits out its count fails with one line and leaves the holder's folder and lock} -body {
+    set dir [file join $tmp lock-timeout]
+    set holder [exec sleep 30 &]
+    put lock-timeout/.lock "$holder\n"
+    put lock-timeout/tt/kept "a table of the holder"
+    set keep $::hodal::lut::lock_waits
+    set ::hodal::lut::lock_waits 2
+    lassign [err {::hodal::lut::build $small $dir tt nfet_01v8_lvt 2 quiet}] code msg
+    set ::hodal::lut::lock_waits $keep
+    exec kill $holder
+    list $code [string match "lut: * is still locked by process $holder after 2 waits*" $msg] \
+        [file exists [file join $dir .lock]] [file exists [file join $dir tt kept]]
+} -result {HODAL 1 1 1}
+
 test lut-lock-garbled {a lock that holds no process id fails with one line and builds nothing} -body {
     set dir [file join $tmp lock-garbled]
     put lock-garbled/.lock "half a line"
