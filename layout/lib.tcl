@@ -508,11 +508,13 @@ proc ::hodal::layout::leafport {net side layer r} {
     dict lappend acc ports [list $net $side $layer $r]
 }
 
-# A side port: a via stack from metal1 at cx cy up to metal3, and metal3 from there to the box's side.
-proc ::hodal::layout::side_port {net side cx cy} {
-    adds [stack $cx $cy metal3]
+# A side port: a via stack from metal1 at cx cy up to metal3 (or metal2), and that metal from there to
+# the box's side.
+proc ::hodal::layout::side_port {net side cx cy {layer metal3}} {
+    if {$layer ni {metal2 metal3}} { fail "port $net: a side port on $layer, not metal2 or metal3" }
+    adds [stack $cx $cy $layer]
     set h [expr {[R m3.w] / 2}]
-    leafport $net $side metal3 [list [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]]
+    leafport $net $side $layer [list [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]]
 }
 
 # The shapes' bounding box, grown by the margins {left bottom right top} (internal units), is the leaf's
@@ -539,6 +541,11 @@ proc ::hodal::layout::finish {margins} {
         lappend ports [list $net $side $layer $r]
     }
     lu_check $leaf
+    set layers {metal3 {} mimcap {}}
+    foreach s [concat [dict get $acc shapes] [lmap p $ports { lrange $p 2 3 }]] {
+        lassign $s layer r
+        if {[dict exists $layers $layer]} { dict lappend layers $layer $r }
+    }
     newcell $leaf
     put [dict get $acc shapes]
     foreach p $ports { put [list [lrange $p 2 3]] }
@@ -555,7 +562,7 @@ proc ::hodal::layout::finish {margins} {
     foreach net $order {
         if {$net ni $seen} { fail "$leaf: no label for its port $net" }
     }
-    dict create box $box ports $ports
+    dict create box $box ports $ports metal3 [dict get $layers metal3] mimcap [dict get $layers mimcap]
 }
 
 # Latch-up: every corner of every pMOS diffusion within reach of an n-well tap in the same n-well
@@ -898,4 +905,38 @@ proc ::hodal::layout::overlap_pair {boxes} {
         }
     }
     return {}
+}
+
+# Whether rectangles a and b come closer than gap (boxes grown by it overlap; at gap exactly they do not).
+proc ::hodal::layout::near {a b gap} {
+    lassign $a a0 b0 a1 b1
+    lassign $b x0 y0 x1 y1
+    expr {$a0 < $x1 + $gap && $x0 - $gap < $a1 && $b0 < $y1 + $gap && $y0 - $gap < $b1}
+}
+
+# The y offset of a leaf laid over others: as low as start, and lower where a shape {gap rect} of its
+# own would come within its gap of a rect {leaf rect} of a leaf above it. Returns {dy {}}, or {{} why}
+# when at that offset one of its shapes still comes near a rect.
+proc ::hodal::layout::overlay_dy {name shapes others start} {
+    set dy $start
+    foreach o $others {
+        lassign $o leaf r
+        foreach s $shapes {
+            lassign $s gap q
+            if {[lindex $r 1] < [lindex $q 1] + $start} continue
+            if {[lindex $r 0] < [lindex $q 2] + $gap && [lindex $q 0] - $gap < [lindex $r 2]} {
+                set dy [min $dy [expr {[lindex $r 1] - $gap - [lindex $q 3]}]]
+            }
+        }
+    }
+    foreach o $others {
+        lassign $o leaf r
+        foreach s $shapes {
+            lassign $s gap q
+            if {[near $r [shift $q 0 $dy] $gap]} {
+                return [list {} "$name would come within [um $gap] um of metal3 of $leaf at [lmap v $r {um $v}] um"]
+            }
+        }
+    }
+    return [list $dy {}]
 }

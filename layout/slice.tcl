@@ -7,15 +7,26 @@ foreach leaf {inpair tail latch reset cb} {
 
 namespace eval ::hodal::layout::slice {
     # reset lies between the pair and the latch, whose deep n-wells must stand a deep n-well spacing apart
-    variable order {tail inpair reset latch cb}
-    # trunk nets from the leaves outwards; VCALP and VDDB are innermost because cb brings them on metal4
-    variable left {VCALP AVSS VBL}
-    variable right {VDDB VDDR CK AVDD VCALN}
+    variable order {tail inpair reset latch}
+    # cb lies over tail and inpair, which keep their metal3 clear of its plates
+    variable over {cb {tail inpair}}
+    # trunk nets from the leaves outwards; VCALP and VDDB are innermost because cb brings them on metal4,
+    # AVSS and CK outermost because the tail's pads on them lie level with cb's stubs of other nets
+    variable left {VCALP VBL AVSS}
+    variable right {VDDB VDDR AVDD VCALN CK}
     variable probes {AOP AON VDDB}
+}
+
+# A drawn leaf moved up by dy: its box, ports and metal3.
+proc ::hodal::layout::slice::placement {d dy} {
+    set L ::hodal::layout
+    dict create dy $dy box [${L}::shift [dict get $d box] 0 $dy] ports [dict get $d ports] \
+        metal3 [lmap r [dict get $d metal3] { ${L}::shift $r 0 $dy }]
 }
 
 proc ::hodal::layout::slice::draw {sizes} {
     variable order
+    variable over
     variable left
     variable right
     variable probes
@@ -40,19 +51,36 @@ proc ::hodal::layout::slice::draw {sizes} {
         set d [::hodal::layout::leaf::$leaf $sizes $below]
         save $leaf
         set dy [expr {$y - [lindex [dict get $d box] 1]}]
-        dict set placed $leaf [dict create dy $dy box [${L}::shift [dict get $d box] 0 $dy] ports [dict get $d ports]]
+        dict set placed $leaf [placement $d $dy]
         set below [${L}::edge $d top]
         set y [expr {[lindex [dict get $d box] 3] + $dy}]
     }
 
-    # no two leaf boxes overlap
+    # no two leaf boxes of the stack overlap
     set boxes {}
     dict for {leaf p} $placed { dict set boxes $leaf [dict get $p box] }
     set clash [${L}::overlap_pair $boxes]
     if {[llength $clash]} { ${L}::fail "slice: the boxes of [join $clash { and }] overlap" }
 
+    # the capacitors over the stack's foot, lowered where the metal3 of a leaf above comes near
+    lassign $over oleaf under
+    if {![dict exists $inst $oleaf]} { ${L}::fail "topology: no instance of leaf $oleaf in $top" }
+    set d [::hodal::layout::leaf::$oleaf $sizes {}]
+    save $oleaf
+    set shapes {}
+    foreach r [dict get $d mimcap] { lappend shapes [list [${L}::R capm.m3.sp] $r] }
+    foreach r [dict get $d metal3] { lappend shapes [list [${L}::R m3.wide.sp] $r] }
+    set others {}
+    dict for {leaf p} $placed {
+        foreach r [dict get $p metal3] { lappend others [list $leaf $r] }
+    }
+    set start [expr {[lindex [dict get $placed [lindex $under 0] box] 1] - [lindex [dict get $d box] 1]}]
+    lassign [${L}::overlay_dy $oleaf $shapes $others $start] dy why
+    if {$dy eq ""} { ${L}::fail "slice: over [join $under { and }], $why" }
+    dict set placed $oleaf [placement $d $dy]
+
     ${L}::newcell $top
-    foreach leaf $order {
+    foreach leaf [concat $order $oleaf] {
         set dy [dict get $placed $leaf dy]
         ${L}::box_to [list 0 $dy 0 $dy]
         getcell $leaf child 0 0 parent 0 [${L}::U $dy]
@@ -87,6 +115,8 @@ proc ::hodal::layout::slice::draw {sizes} {
             set xc [expr {$side eq "left" ? $sx0 - $clear - $i * $tp - $tw / 2 : $sx1 + $clear + $i * $tp + $tw / 2}]
             incr i
             set ys {}
+            set pads {}
+            set vias {}
             foreach q [dict get $sides $net] {
                 lassign $q leaf s layer r
                 if {$s ne $side} { ${L}::fail "slice: $leaf brings $net to its $s side, but its trunk is at the $side" }
@@ -95,10 +125,34 @@ proc ::hodal::layout::slice::draw {sizes} {
                 set near [expr {$side eq "left" ? [lindex $r 0] : [lindex $r 2]}]
                 set stub [list [${L}::min $far $near] [lindex $r 1] [${L}::max $far $near] [lindex $r 3]]
                 ${L}::put [list [list $layer $stub]]
-                if {$layer eq "metal3"} {
-                    ${L}::put [${L}::via3 $xc [${L}::cy $r]]
+                set y [${L}::cy $r]
+                set pad [list [expr {$y - $m3a / 2}] [expr {$y + $m3a / 2}]]
+                # a via3 nearer than a cut pitch to another of the trunk is left out: their pads join
+                set lone 1
+                foreach v $vias { if {abs($v - $y) < [${L}::R via3.w] + [${L}::R via3.sp]} { set lone 0 } }
+                if {$layer eq "metal2"} {
+                    ${L}::put [${L}::via2 $xc $y]
+                    lappend pads $pad
+                } elseif {$layer eq "metal3"} {
+                    lappend pads [list [${L}::min [lindex $pad 0] [lindex $r 1]] [${L}::max [lindex $pad 1] [lindex $r 3]]]
+                }
+                if {$layer in {metal2 metal3}} {
+                    if {$lone} {
+                        ${L}::put [${L}::via3 $xc $y]
+                        lappend vias $y
+                    } else {
+                        ${L}::put [list [list metal3 [${L}::pad $xc $y $m3a]]]
+                    }
                 } elseif {$layer ne "metal4"} {
-                    ${L}::fail "slice: $leaf brings $net on $layer, not metal3 or metal4"
+                    ${L}::fail "slice: $leaf brings $net on $layer, not metal2, metal3 or metal4"
+                }
+            }
+            # pads of one trunk closer than the metal3 spacing are joined
+            set pads [lsort -integer -index 0 $pads]
+            foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+                if {[lindex $b 0] > [lindex $a 1] && [lindex $b 0] - [lindex $a 1] < [${L}::R m3.sp]} {
+                    set h [expr {[${L}::max $m3a $tw] / 2}]
+                    ${L}::put [list [list metal3 [list [expr {$xc - $h}] [lindex $a 1] [expr {$xc + $h}] [lindex $b 0]]]]
                 }
             }
             set trunk [list [expr {$xc - $tw / 2}] [expr {[${L}::min {*}$ys] - $m3a / 2}] [expr {$xc + $tw / 2}] [expr {[${L}::max {*}$ys] + $m3a / 2}]]

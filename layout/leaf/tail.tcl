@@ -19,15 +19,16 @@ proc ::hodal::layout::leaf::tail {sizes {below {}}} {
     ${L}::adds [dict get $tap shapes]
 
     # ports: TAIL up, CK right, AVSS left
+    # CK and AVSS leave on metal2, which may pass under the capacitors' plates laid over the leaf
     ${L}::leafport TAIL top metal1 [${L}::T $MT d]
     set g [${L}::T $MT g]
-    ${L}::side_port CK right [${L}::cx $g] [${L}::gate_y $MT]
+    ${L}::side_port CK right [${L}::cx $g] [${L}::gate_y $MT] metal2
     # AVSS leaves left of the tap, clear of the CK stack on a short row
     set m [${L}::T $tap m]
     set vp1 [expr {[${L}::R via1.w] + 2 * [${L}::max [${L}::R m1.via1.enc1] [${L}::R m2.via1.enc1]]}]
     set xs [expr {[lindex $m 0] - [${L}::I 0.60]}]
     ${L}::add metal1 [list [expr {$xs - $vp1 / 2}] [lindex $m 1] [lindex $m 2] [lindex $m 3]]
-    ${L}::side_port AVSS left $xs [${L}::cy $m]
+    ${L}::side_port AVSS left $xs [${L}::cy $m] metal2
     ${L}::finish [list 0 [${L}::R diff.sp] 0 0]
 }
 

@@ -35,6 +35,16 @@ namespace eval ::hodal::parasitics {
     variable flatness 0.01
     variable agreement 0.20
 
+    # Targets of the compact layout: the wiring each net may add (fF, the lean-boost study's allowance),
+    # and extracted over schematic tpd at the held corner with VDDB held at the schematic's boost peak.
+    variable wiring_allowed {AOP 2 AON 2 OUTP 2 OUTN 2 VDDB 10 CK 10}
+    variable held_corner tt
+    variable held_bound 1.2
+    # the specification's area row and the sign-off report that measures the drawing
+    variable limits signoff/tbstal.limits.toml
+    variable report build/signoff/tbstal/report.json
+    variable layouts build/layout
+
     variable corners {tt ss_0v9_m40 fs_0v9_125}
     variable bounds {tt 1.25 ss_0v9_m40 1.57 fs_0v9_125 1.35}
     # The tpd bench prints the phase length for a decision it does not judge.
@@ -364,11 +374,130 @@ proc ::hodal::parasitics::tpd_jobs {root cells extracted} {
     return $jobs
 }
 
-# The one run log of a tpd run.
-proc ::hodal::parasitics::tpd_log {dir} {
-    set logs [glob -nocomplain [file join $dir spec tpd * run.log]]
+# A copy of a slice netlist with NET held at LEVEL volts from a source inside the slice. In an extracted
+# slice every piece of the net is joined into the held node, its wiring resistors and its capacitors
+# between its own pieces left out.
+proc ::hodal::parasitics::hold_net {from to cell net level} {
+    if {![::hodal::sizes::isnum $level]} { fail "hold: '$level' is no level" }
+    set key [string tolower $net]
+    set out [list "* Written by lib/hodal/parasitics.tcl: $cell with $net held at $level V."]
+    set inside 0
+    set found 0
+    foreach pair [logical_lines [slurp $from]] {
+        lassign $pair n line
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {![llength $words] || [string match {\**} $head]} { lappend out $line; continue }
+        if {$head eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            if {$key in [lmap w [lrange $words 2 end] { net_of $w }]} { fail "$from: $net is a port of $cell, not a net inside it" }
+            set inside 1
+            lappend out $line
+            continue
+        }
+        if {$inside && $head eq ".ends"} {
+            if {!$found} { fail "$from: no node of $net in $cell" }
+            lappend out "VHOLD_$key $key 0 DC $level" $line
+            set inside 0
+            continue
+        }
+        if {!$inside || [string match .* $head]} { lappend out $line; continue }
+        set last [expr {[string match {[rcdv]} [string index $head 0]] ? 2 : [string match m* $head] ? 4 : -1}]
+        if {[string match x* $head]} {
+            set conn {}
+            foreach w [lrange $words 1 end] { if {[string match *=* $w]} break; lappend conn $w }
+            set last [expr {[llength $conn] - 1}]
+        }
+        if {$last < 0} { fail "$from:$n: an element the reader does not know ('[lindex $words 0]')" }
+        for {set i 1} {$i <= $last} {incr i} {
+            if {[net_of [lindex $words $i]] eq $key} {
+                lset words $i $key
+                set found 1
+            }
+        }
+        if {[string match {[rc]} [string index $head 0]] && [lindex $words 1] eq $key && [lindex $words 2] eq $key} continue
+        lappend out [join $words]
+    }
+    if {$inside} { fail "$from: subcircuit $cell has no .ends" }
+    ::hodal::sizes::write_atomic $to "[join $out \n]\n"
+}
+
+# The run that sets the held level: the boost bench on the schematic at the held corner.
+proc ::hodal::parasitics::boost_job {root cells} {
+    variable leaves
+    variable slice
+    variable held_corner
+    set dir [file join $root boost]
+    file delete -force $dir
+    file mkdir [file join $dir cells]
+    foreach c [concat $leaves $slice] { file copy [file join $cells $c.spice] [file join $dir cells] }
+    set out [file join $dir boost-$held_corner]
+    dict create kind boost dir $out label "boost schematic $held_corner" \
+        command "signoff sim -j 1 signoff/tbstal.toml boost --corner $held_corner --schematic --at vcm=0.8 -D views=$dir/cells --out $out > $out.out 2>&1"
+}
+
+# The tpd runs with VDDB held, on the schematic and on the extracted slice.
+proc ::hodal::parasitics::held_jobs {root cells extracted level} {
+    variable leaves
+    variable slice
+    variable held_corner
+    set jobs {}
+    foreach view {schematic extracted} {
+        set dir [file join $root held $view]
+        file delete -force $dir
+        file mkdir [file join $dir cells]
+        foreach c $leaves { file copy [file join $cells $c.spice] [file join $dir cells] }
+        set from [expr {$view eq "extracted" ? $extracted : [file join $cells $slice.spice]}]
+        hold_net $from [file join $dir cells $slice.spice] $slice VDDB $level
+        set out [file join $dir tpd-$held_corner]
+        lappend jobs [dict create kind tpd view held-$view corner $held_corner dir $out label "tpd $view $held_corner, VDDB held" \
+            command "signoff sim -j 1 signoff/tbstal.toml tpd --corner $held_corner --schematic --at vcm=0.8 -D views=$dir/cells --out $out > $out.out 2>&1"]
+    }
+    return $jobs
+}
+
+# The area row's bound in the specification's limits.
+proc ::hodal::parasitics::area_bound {path} {
+    set t [slurp $path]
+    if {![regexp {\[\[spec\]\]\s*\nname = "area"\s*\nfigure = "tbstal_slice\.area_um2"\s*\nmax = ([0-9.]+)\s*\n} $t -> bound]} {
+        fail "$path: no area row of tbstal_slice with a max"
+    }
+    return $bound
+}
+
+# The slice's area from the sign-off report, which must have measured the drawing in LAYOUTS.
+proc ::hodal::parasitics::area_figure {report layouts} {
+    if {![file readable $report]} { fail "$report: no sign-off report (run `signoff run signoff/tbstal.toml --only drc`)" }
+    set t [slurp $report]
+    if {![regexp {"tbstal_slice\.area_um2": ([^,\s]+)[,\s]} $t -> area] || ![string is double -strict $area] || $area <= 0} {
+        fail "$report: no area of tbstal_slice"
+    }
+    set mags [glob -nocomplain -directory $layouts *.mag]
+    if {![llength $mags]} { fail "$layouts: no drawn cell (run `make layout`)" }
+    foreach mag $mags {
+        set name [file join [file tail $layouts] [file tail $mag]]
+        set pattern "\"\[^\"\]*[string map {. \\.} $name]\": \"(\[0-9a-f\]{64})\""
+        if {![regexp $pattern $t -> hash]} {
+            fail "$report: the sign-off run did not read $mag (run `signoff run signoff/tbstal.toml --only drc`)"
+        }
+        if {[lindex [exec sha256sum $mag] 0] ne $hash} {
+            fail "$report: the sign-off run measured another drawing than $mag (run `signoff run signoff/tbstal.toml --only drc`)"
+        }
+    }
+    return $area
+}
+
+# The one run log of a bench's run.
+proc ::hodal::parasitics::tpd_log {dir {bench tpd}} {
+    set logs [glob -nocomplain [file join $dir spec $bench * run.log]]
     if {[llength $logs] != 1} { fail "$dir: [llength $logs] run logs where one was expected (see $dir.out)" }
     lindex $logs 0
+}
+
+# The held level: the highest VDDB of the boost run.
+proc ::hodal::parasitics::held_level {dir} {
+    set v [::hodal::figures::worst [::hodal::figures::read_log [tpd_log $dir boost]] vddb_peak_v max]
+    if {$v <= 0} { fail "$dir: VDDB peaks at $v V, no level to hold" }
+    return $v
 }
 
 # tpd_ps and tpd_measured_ps of a run: the worse of the two signs of each.
@@ -429,6 +558,8 @@ proc ::hodal::parasitics::ended {chan job start} {
         set how "failed: $r"
     } elseif {[dict get $job kind] eq "ac"} {
         set how [format "%.2f fF" $r]
+    } elseif {[dict get $job kind] eq "boost"} {
+        set how [format "VDDB peaks at %.3f V" $r]
     } else {
         set how [format "tpd %.0f ps, as measured %.0f ps" [dict get $r tpd] [dict get $r measured]]
     }
@@ -443,6 +574,10 @@ proc ::hodal::parasitics::result {job status} {
     set dir [dict get $job dir]
     if {[dict get $job kind] eq "ac"} {
         return [capacitance [::hodal::ngspice::judge $dir $status] "[dict get $job label] ($dir)"]
+    }
+    if {[dict get $job kind] eq "boost"} {
+        if {$status > 1} { fail "[dict get $job label]: signoff sim stopped with exit $status (see $dir.out)" }
+        return [held_level $dir]
     }
     if {$status > 1} { fail "[dict get $job label]: signoff sim stopped with exit $status (see $dir.out)" }
     set out [slurp $dir.out]
@@ -513,8 +648,20 @@ proc ::hodal::parasitics::lock {root} {
 }
 
 proc ::hodal::parasitics::run {root cells extracted ext jobs out args_text} {
+    variable limits
+    variable report
+    variable layouts
     set stamp [run_stamp]
-    set all [concat [tpd_jobs $root $cells $extracted] [ac_jobs $root $cells $extracted $ext]]
+    set area [area_figure $report $layouts]
+    set bound [area_bound $limits]
+
+    # the held level first, from the schematic's boost
+    set boost [boost_job $root $cells]
+    puts "parasitics: the level of the held VDDB from one run"
+    set status [pool [list $boost] 1]
+    set level [result $boost [dict get $status [dict get $boost dir]]]
+
+    set all [concat [tpd_jobs $root $cells $extracted] [held_jobs $root $cells $extracted $level] [ac_jobs $root $cells $extracted $ext]]
     puts "parasitics: [llength $all] runs, $jobs at once, in $root"
     set status [pool $all $jobs]
 
@@ -531,7 +678,8 @@ proc ::hodal::parasitics::run {root cells extracted ext jobs out args_text} {
     }
     set command "tclsh lib/hodal/parasitics.tcl $args_text"
     set mtime [clock format [file mtime $extracted] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    ::hodal::sizes::write_atomic $out [report $cap $tpd $ext $cells $extracted $mtime $command $stamp]
+    set targets [dict create level $level area $area area_bound $bound]
+    ::hodal::sizes::write_atomic $out [report $cap $tpd $ext $cells $extracted $mtime $command $stamp $targets]
     puts "parasitics: wrote $out"
 }
 
@@ -540,6 +688,7 @@ proc ::hodal::parasitics::run {root cells extracted ext jobs out args_text} {
 proc ::hodal::parasitics::cap_rows {cap ext} {
     variable nets
     variable agreement
+    variable wiring_allowed
     set rows {}
     foreach entry $nets {
         lassign $entry net cell names
@@ -550,8 +699,10 @@ proc ::hodal::parasitics::cap_rows {cap ext} {
         set wire [expr {$e - $d}]
         set share [expr {$sum > 0 ? $wire / $sum : {}}]
         set agrees [expr {$share ne "" && abs($share - 1) <= $agreement}]
+        set allowed [expr {[dict exists $wiring_allowed $net] ? [dict get $wiring_allowed $net] : ""}]
         lappend rows [dict create net $net sch $s ext $e ratio [expr {$e / $s}] added [expr {$e - $s}] \
-            devices $d wire $wire sum $sum share $share agrees $agrees]
+            devices $d wire $wire sum $sum share $share agrees $agrees allowed $allowed \
+            meets [expr {$allowed eq "" ? "" : $wire <= $allowed}]]
     }
     return $rows
 }
@@ -562,7 +713,18 @@ proc ::hodal::parasitics::two {v} {
     format %.2f $v
 }
 
-proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stamp} {
+# A target's verdict: "met" or "missed", the figure against its bound (the bound itself meets it).
+proc ::hodal::parasitics::verdict {figure bound} {
+    foreach v [list $figure $bound] {
+        if {![::hodal::sizes::isnum $v]} { fail "target: '$v' is no number" }
+    }
+    expr {$figure <= $bound ? "met" : "missed"}
+}
+
+proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stamp targets} {
+    variable wiring_allowed
+    variable held_corner
+    variable held_bound
     variable frequency
     variable flatness
     variable agreement
@@ -600,14 +762,20 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
     append t "the sum of the extracted capacitors on the net's pieces (one between two pieces of the same net adds\n"
     append t "nothing). The two should agree within [format %.0f [expr {$agreement * 100}]]%. The rest of the added capacitance is the\n"
     append t "devices' diffusion as drawn against the schematic's estimate of it.\n\n"
-    append t "| net | schematic fF | extracted fF | extracted / schematic | added fF | devices alone fF | wiring, AC fF | wiring, summed fF | AC / summed | within [format %.0f [expr {$agreement * 100}]]% |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "The wiring allowed is the lean-boost study's allowance for the compact layout, and each AC figure\n"
+    append t "of the wiring is judged against it.\n\n"
+    append t "| net | schematic fF | extracted fF | extracted / schematic | added fF | devices alone fF | wiring, AC fF | wiring, summed fF | AC / summed | within [format %.0f [expr {$agreement * 100}]]% | wiring allowed fF | target |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     set disagree {}
-    foreach r [cap_rows $cap $ext] {
+    set nets_rows [cap_rows $cap $ext]
+    foreach r $nets_rows {
         set share [two [dict get $r share]]
-        append t [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %s |\n" [dict get $r net] \
+        set allowed [dict get $r allowed]
+        set target [expr {$allowed eq "" ? "-" : [verdict [dict get $r wire] $allowed]}]
+        append t [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %s | %s | %s |\n" [dict get $r net] \
             [dict get $r sch] [dict get $r ext] [dict get $r ratio] [dict get $r added] [dict get $r devices] \
-            [dict get $r wire] [dict get $r sum] $share [expr {[dict get $r agrees] ? "yes" : "no"}]]
+            [dict get $r wire] [dict get $r sum] $share [expr {[dict get $r agrees] ? "yes" : "no"}] \
+            [expr {$allowed eq "" ? "-" : $allowed}] $target]
         if {![dict get $r agrees]} { lappend disagree [dict get $r net] }
     }
     if {[llength $disagree]} {
@@ -638,6 +806,40 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
             [dict get $s tpd] [dict get $e tpd] [two $r] $bound $verdict [dict get $s measured] [dict get $e measured]]
     }
     append t "\n$within of $rows rows are within their bounds.\n"
+
+    # the targets of the compact layout
+    set level [dict get $targets level]
+    set hs [dict get $tpd held-schematic $held_corner]
+    set he [dict get $tpd held-extracted $held_corner]
+    lassign [judge_ratio [dict get $hs tpd] [dict get $he tpd] $held_bound] hr hv
+    set area [dict get $targets area]
+    set abound [dict get $targets area_bound]
+    append t "\n## Targets of the compact layout\n\n"
+    append t "The held ratio runs the tpd bench at $held_corner on copies of both views with VDDB held from an ideal\n"
+    append t "source inside the slice at [format %.3f $level] V, the highest VDDB of the boost bench on the schematic at\n"
+    append t "$held_corner. Every piece of VDDB is one node there, so the boost's own wiring drops out and the ratio\n"
+    append t "shows the rest of the layout. The area is the sign-off's measure of the drawn slice, against the\n"
+    append t "specification's stretch row.\n\n"
+    append t "| target | figure | bound | verdict |\n|---|---|---|---|\n"
+    set met 0
+    set all 0
+    foreach r $nets_rows {
+        if {[dict get $r allowed] eq ""} continue
+        set v [verdict [dict get $r wire] [dict get $r allowed]]
+        append t [format "| wiring on %s | %.2f fF | %s fF | %s |\n" [dict get $r net] [dict get $r wire] [dict get $r allowed] $v]
+        incr all
+        if {$v eq "met"} { incr met }
+    }
+    set hv [expr {$hv eq "within" ? "met" : $hv eq "over" ? "missed" : $hv}]
+    append t [format "| extracted / schematic tpd at %s, VDDB held | %s (%.0f against %.0f ps) | %.2f | %s |\n" \
+        $held_corner [two $hr] [dict get $he tpd] [dict get $hs tpd] $held_bound $hv]
+    incr all
+    if {$hv eq "met"} { incr met }
+    set av [verdict $area $abound]
+    append t [format "| slice area | %.1f um2 | %s um2 | %s |\n" $area $abound $av]
+    incr all
+    if {$av eq "met"} { incr met }
+    append t "\n$met of $all targets are met.\n"
     return $t
 }
 

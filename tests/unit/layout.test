@@ -83,6 +83,42 @@ test overlap-garbled {a box that is not four numbers fails} -body {
     ::hodal::layout::overlap_pair {a {0 0 10} b {0 0 10 10}}
 } -returnCodes error -result {slice: the box of a is not four whole numbers: 0 0 10}
 
+# the capacitors laid over the stack's foot; units are the drawing's internal ones
+test near-gap-edge {rectangles exactly a gap apart are not near, one unit closer they are, in both orders} {
+    list [::hodal::layout::near {0 0 10 10} {10 20 20 30} 10] [::hodal::layout::near {0 0 10 10} {10 19 20 30} 10] \
+         [::hodal::layout::near {10 19 20 30} {0 0 10 10} 10] [::hodal::layout::near {0 0 10 10} {19 0 30 10} 10]
+} {0 1 1 1}
+test overlay-start {with nothing above within the gap the overlay stays at its start} {
+    ::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{reset {50 400 90 420}}} 0
+} {0 {}}
+test overlay-lowered {metal3 above comes down to the gap: the overlay is lowered by the shortfall, to the unit} {
+    list [::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{reset {50 368 90 380}}} 0] \
+         [::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{reset {50 367 90 380}}} 0]
+} {{0 {}} {-1 {}}}
+test overlay-lowest-binds {of two rects above, the lower binds, whichever comes first} {
+    list [lindex [::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{reset {50 340 90 380}} {latch {50 300 90 320}}} 0] 0] \
+         [lindex [::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{latch {50 300 90 320}} {reset {50 340 90 380}}} 0] 0]
+} {-68 -68}
+test overlay-each-shape-gap {each shape keeps its own gap: metal3 80 units clear of a plate, capm nearer} {
+    lindex [::hodal::layout::overlay_dy cb {{268 {10 10 90 90}} {80 {0 0 100 100}}} {{reset {50 300 90 320}}} 0] 0
+} -58
+test overlay-beside {metal3 beside the overlay, more than the gap off in x, does not lower it} {
+    ::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{reset {369 50 400 380}}} 0
+} {0 {}}
+test overlay-inside {metal3 inside the overlay's span lowers it below that metal3} {
+    ::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{tail {40 40 60 60}}} 0
+} {-328 {}}
+test overlay-blocked {lowered onto metal3 further down, the overlay gives no offset and names that metal3} {
+    ::hodal::layout::overlay_dy cb {{268 {0 0 100 100}}} {{inpair {40 -600 60 -500}} {tail {40 40 60 60}}} 0
+} {{} {cb would come within 1.340 um of metal3 of inpair at 0.200 -3.000 0.300 -2.500 um}}
+test side-port-layers {a side port on metal2 stops its stack at metal2; another layer fails} {
+    ::hodal::layout::begin tail
+    ::hodal::layout::side_port CK right 0 0 metal2
+    set layers [lsort -unique [lmap s [dict get $::hodal::layout::acc shapes] { lindex $s 0 }]]
+    list $layers [lindex [dict get $::hodal::layout::acc ports] 0 2] \
+        [catch {::hodal::layout::side_port CK right 0 0 metal4} msg] $msg
+} {{metal1 metal2 via1} metal2 1 {port CK: a side port on metal4, not metal2 or metal3}}
+
 # leaf plans and checks that run before any drawing, on the project's sizes
 source [file join $root layout leaf latch.tcl]
 source [file join $root layout leaf cb.tcl]

@@ -299,4 +299,136 @@ test parasitics-port-run {a probed port reads its own capacitance while it keeps
     format %.3f [::hodal::parasitics::result $job [dict get $status $dir]]
 } -result 7.000
 
+# --- targets of the compact layout ---
+test parasitics-targets {the wiring allowed and the held ratio's bound} {
+    list $::hodal::parasitics::wiring_allowed $::hodal::parasitics::held_corner $::hodal::parasitics::held_bound
+} {{AOP 2 AON 2 OUTP 2 OUTN 2 VDDB 10 CK 10} tt 1.2}
+test parasitics-verdict-edge {a figure at its bound meets it, one just past misses, in both kinds of target} {
+    list [::hodal::parasitics::verdict 2.0 2] [::hodal::parasitics::verdict 2.0001 2] [::hodal::parasitics::verdict 1.9999 2] \
+        [::hodal::parasitics::verdict 500.1 500] [::hodal::parasitics::verdict 499.9 500]
+} {met missed met missed met}
+test parasitics-verdict-garbled {a figure that is no number fails} {
+    lindex [err {::hodal::parasitics::verdict 2.0x 2}] 1
+} {target: '2.0x' is no number}
+
+set held_ext {* extracted
+.subckt tbstal_slice CK OUTP AVDD AVSS
+X1 OUTP__p1 CK vddb__p1 vddb__p2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+R1 vddb__p1 vddb__p2 20
+R2 vddb__p2 VDDB 30
+R3 OUTP OUTP__p1 40
+C1 vddb__p1 vddb__p2 1f
+C2 vddb__p1 AVSS 2f
+C3 VDDB
++ CK 3f
+.ends tbstal_slice
+}
+test parasitics-hold-extracted {every piece of VDDB is one held node; its own resistors and capacitors go, the rest stay} {
+    set to [file join $tmp held-ext.spice]
+    ::hodal::parasitics::hold_net [put held-src.spice $held_ext] $to tbstal_slice VDDB 1.25
+    lrange [split [string trim [::hodal::parasitics::slurp $to]] \n] 3 end
+} {{X1 OUTP__p1 CK vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35} {R3 OUTP OUTP__p1 40} {C2 vddb AVSS 2f} {C3 vddb CK 3f} {VHOLD_vddb vddb 0 DC 1.25} {.ends tbstal_slice}}
+test parasitics-hold-schematic {the schematic slice holds its VDDB net from a source before .ends} {
+    set to [file join $tmp held-sch.spice]
+    ::hodal::parasitics::hold_net [put held-sch-src.spice ".subckt tbstal_slice CK AVDD AVSS\nxlatch OUTP OUTN AOP AON VDDB VBL AVDD AVSS latch\n.ends tbstal_slice\n"] $to tbstal_slice VDDB 1.3
+    lrange [split [string trim [::hodal::parasitics::slurp $to]] \n] 2 end
+} {{xlatch OUTP OUTN AOP AON vddb VBL AVDD AVSS latch} {VHOLD_vddb vddb 0 DC 1.3} {.ends tbstal_slice}}
+test parasitics-hold-no-net {a slice without the net fails} {
+    lindex [err {::hodal::parasitics::hold_net [put held-none.spice ".subckt tbstal_slice CK AVSS\nC1 CK AVSS 1f\n.ends tbstal_slice\n"] [file join $tmp held-none-out.spice] tbstal_slice VDDB 1.3}] 1
+} "[file join $tmp held-none.spice]: no node of VDDB in tbstal_slice"
+test parasitics-hold-port {a net that is a port of the slice is not held inside it} {
+    string match "*VDDB is a port of tbstal_slice*" [lindex [err {::hodal::parasitics::hold_net [put held-port.spice ".subckt tbstal_slice VDDB AVSS\nC1 VDDB AVSS 1f\n.ends tbstal_slice\n"] [file join $tmp held-port-out.spice] tbstal_slice VDDB 1.3}] 1]
+} 1
+test parasitics-hold-no-ends {a slice cut off before .ends fails and writes nothing} {
+    set to [file join $tmp held-cut-out.spice]
+    set r [err {::hodal::parasitics::hold_net [put held-cut.spice ".subckt tbstal_slice CK AVSS\nC1 vddb AVSS 1f\n"] $to tbstal_slice VDDB 1.3}]
+    list [string match "*has no .ends" [lindex $r 1]] [file exists $to]
+} {1 0}
+test parasitics-hold-garbled-level {a level that is no number fails} {
+    lindex [err {::hodal::parasitics::hold_net [file join $tmp held-src.spice] [file join $tmp held-x.spice] tbstal_slice VDDB 1.3V}] 1
+} {hold: '1.3V' is no level}
+
+proc boost_log {name text} { put [file join $name spec boost tt_vcm_0.8 run.log] $text; file join $::tmp $name }
+test parasitics-held-level-order {the held level is the highest VDDB, whichever comes first} {
+    list [::hodal::parasitics::held_level [boost_log bfirst "vddb_peak_v = 1.31\nvddb_peak_v = 1.27\n"]] \
+         [::hodal::parasitics::held_level [boost_log bsecond "vddb_peak_v = 1.27\nvddb_peak_v = 1.31\n"]]
+} {1.31 1.31}
+test parasitics-held-level-missing {a boost log without vddb_peak_v fails} {
+    lindex [err {::hodal::parasitics::held_level [boost_log bnone "winner_end_v = 0.9\n"]}] 1
+} {figure vddb_peak_v was not printed}
+test parasitics-held-level-garbled {a boost log with a garbled VDDB fails} {
+    string match "*figure vddb_peak_v has no finite value*" [lindex [err {::hodal::parasitics::held_level [boost_log bnan "vddb_peak_v = nan\n"]}] 1]
+} 1
+test parasitics-held-jobs {the held runs: both views at tt, each slice with its VDDB held at the level} {
+    set jobs [::hodal::parasitics::held_jobs [file join $tmp heldroot] [file join $tmp tpdcells] [file join $tmp held-src.spice] 1.3]
+    put [file join tpdcells tbstal_slice.spice] ".subckt tbstal_slice CK AVSS\nxcb VDDB CK AVSS cb\n.ends tbstal_slice\n"
+    set jobs [::hodal::parasitics::held_jobs [file join $tmp heldroot] [file join $tmp tpdcells] [file join $tmp held-src.spice] 1.3]
+    set held [lmap v {schematic extracted} { string match "*VHOLD_vddb vddb 0 DC 1.3*" [::hodal::parasitics::slurp [file join $tmp heldroot held $v cells tbstal_slice.spice]] }]
+    list [lmap j $jobs { dict get $j label }] $held
+} {{{tpd schematic tt, VDDB held} {tpd extracted tt, VDDB held}} {1 1}}
+
+# the area: the sign-off report's figure, for the drawing it read
+proc area_case {name area mags report_mags} {
+    set dir [file join $::tmp $name layout]
+    file delete -force [file join $::tmp $name]
+    file mkdir $dir
+    foreach {m text} $mags { put [file join $name layout $m.mag] $text }
+    set inputs {}
+    foreach {m text} $report_mags {
+        set f [put [file join $name scratch $m.mag] $text]
+        lappend inputs "\"layout/$m.mag\": \"[lindex [exec sha256sum $f] 0]\""
+    }
+    set json "\{\"figures\": \{\"tbstal_slice.area_um2\": $area, \"cb.area_um2\": 12.5\}, \"inputs\": \{[join $inputs {, }]\}\}\n"
+    list [put [file join $name report.json] $json] $dir
+}
+test parasitics-area-read {the area of a report that read this drawing} {
+    lassign [area_case aok 1256.465375 {a x b y} {a x b y}] report dir
+    ::hodal::parasitics::area_figure $report $dir
+} 1256.465375
+test parasitics-area-stale {a report of another drawing fails} {
+    lassign [area_case astale 1256.4 {a x b y} {a x b z}] report dir
+    string match "*measured another drawing than*b.mag*" [lindex [err {::hodal::parasitics::area_figure $report $dir}] 1]
+} 1
+test parasitics-area-cell-not-read {a drawn cell the report did not read fails} {
+    lassign [area_case aextra 1256.4 {a x b y c w} {a x b y}] report dir
+    string match "*did not read*c.mag*" [lindex [err {::hodal::parasitics::area_figure $report $dir}] 1]
+} 1
+test parasitics-area-missing {a report without the slice's area, with a garbled area, or none at all fails} {
+    lassign [area_case anone 1256.4 {a x} {a x}] report dir
+    set t [::hodal::parasitics::slurp $report]
+    put anone/noarea.json [string map {tbstal_slice.area_um2 other.area_um2} $t]
+    put anone/garbled.json [string map {1256.4 12x6.4} $t]
+    list [lindex [err {::hodal::parasitics::area_figure [file join $tmp anone noarea.json] $dir}] 1] \
+         [lindex [err {::hodal::parasitics::area_figure [file join $tmp anone garbled.json] $dir}] 1] \
+         [string match "*no sign-off report*" [lindex [err {::hodal::parasitics::area_figure [file join $tmp anone gone.json] $dir}] 1]]
+} [list "[file join $tmp anone noarea.json]: no area of tbstal_slice" "[file join $tmp anone garbled.json]: no area of tbstal_slice" 1]
+test parasitics-area-no-drawing {an empty layout folder fails} {
+    lassign [area_case aempty 1256.4 {} {}] report dir
+    string match "*no drawn cell*" [lindex [err {::hodal::parasitics::area_figure $report $dir}] 1]
+} 1
+test parasitics-area-bound {the specification's area row gives the bound; a limits file without it fails} {
+    list [::hodal::parasitics::area_bound signoff/tbstal.limits.toml] \
+         [lindex [err {::hodal::parasitics::area_bound [put nolimits.toml "\[\[spec\]\]\nname = \"tpd\"\nmax = 600\n"]}] 1]
+} [list 500 "[file join $tmp nolimits.toml]: no area row of tbstal_slice with a max"]
+
+proc targets_of {wire held_ext} {
+    set saved $::hodal::parasitics::nets
+    set ::hodal::parasitics::nets {{AOP tbstal_slice {AOP}}}
+    set ext [::hodal::parasitics::read_extracted [put targets-slice.spice $::slice] tbstal_slice]
+    set cap [dict create AOP [dict create schematic 40.0 extracted [expr {40.0 + $wire}] devices 40.0]]
+    set tpd {}
+    foreach v {schematic extracted} { foreach c $::hodal::parasitics::corners { dict set tpd $v $c [dict create tpd 400 measured 400] } }
+    dict set tpd held-schematic tt [dict create tpd 400 measured 400]
+    dict set tpd held-extracted tt [dict create tpd $held_ext measured $held_ext]
+    set t [::hodal::parasitics::report $cap $tpd $ext cells x y z w [dict create level 1.3 area 500.1 area_bound 500]]
+    set ::hodal::parasitics::nets $saved
+    regexp -all -inline -line {^\| (?:wiring on|extracted / schematic|slice area).*$} [lindex [split $t #] end]
+}
+test parasitics-report-targets-met {wiring at its allowance and a held ratio at its bound are met; an area just past is missed} {
+    targets_of 2.0 480
+} {{| wiring on AOP | 2.00 fF | 2 fF | met |} {| extracted / schematic tpd at tt, VDDB held | 1.20 (480 against 400 ps) | 1.20 | met |} {| slice area | 500.1 um2 | 500 um2 | missed |}}
+test parasitics-report-targets-missed {wiring and a held ratio just past their bounds are missed} {
+    lmap line [lrange [targets_of 2.01 481] 0 1] { lindex [split $line |] end-1 }
+} {{ missed } { missed }}
+
 cleanupTests
