@@ -115,6 +115,7 @@ proc ::hodal::parasitics::read_extracted {path cell} {
     set seen 0
     set nodes [dict create]
     set caps [dict create]
+    set pairs [dict create]
     set ports {}
     foreach pair [logical_lines [slurp $path]] {
         lassign $pair n line
@@ -140,8 +141,9 @@ proc ::hodal::parasitics::read_extracted {path cell} {
                 set na [net_of $a]
                 set nb [net_of $b]
                 if {$na eq $nb} continue
-                foreach net [list $na $nb] {
+                foreach net [list $na $nb] other [list $nb $na] {
                     dict set caps $net [expr {([dict exists $caps $net] ? [dict get $caps $net] : 0) + $v}]
+                    dict set pairs $net $other [expr {([dict exists $pairs $net $other] ? [dict get $pairs $net $other] : 0) + $v}]
                 }
             }
             r {
@@ -163,7 +165,16 @@ proc ::hodal::parasitics::read_extracted {path cell} {
     if {$inside == 0} { fail "$path: no subcircuit $cell" }
     if {$inside == 1} { fail "$path: subcircuit $cell has no .ends" }
     if {$seen == 0} { fail "$path: no capacitor in $cell (not an RC extraction)" }
-    dict create ports $ports nodes $nodes caps $caps
+    dict create ports $ports nodes $nodes caps $caps pairs $pairs
+}
+
+# The nets a net's extracted capacitors reach most, largest first: up to N {net farads} pairs.
+proc ::hodal::parasitics::neighbours {ext net n} {
+    set net [string tolower $net]
+    if {![dict exists $ext pairs $net]} { return {} }
+    set list {}
+    dict for {other v} [dict get $ext pairs $net] { lappend list [list $other $v] }
+    lrange [lsort -real -decreasing -index 1 [lsort -index 0 $list]] 0 [expr {$n - 1}]
 }
 
 # The extracted slice must have the schematic's ports, in any order and case.
@@ -763,19 +774,21 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
     append t "nothing). The two should agree within [format %.0f [expr {$agreement * 100}]]%. The rest of the added capacitance is the\n"
     append t "devices' diffusion as drawn against the schematic's estimate of it.\n\n"
     append t "The wiring allowed is the lean-boost study's allowance for the compact layout, and each AC figure\n"
-    append t "of the wiring is judged against it.\n\n"
-    append t "| net | schematic fF | extracted fF | extracted / schematic | added fF | devices alone fF | wiring, AC fF | wiring, summed fF | AC / summed | within [format %.0f [expr {$agreement * 100}]]% | wiring allowed fF | target |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "of the wiring is judged against it. The last column names the three nets that the net's extracted\n"
+    append t "capacitors reach most, with their sums.\n\n"
+    append t "| net | schematic fF | extracted fF | extracted / schematic | added fF | devices alone fF | wiring, AC fF | wiring, summed fF | AC / summed | within [format %.0f [expr {$agreement * 100}]]% | wiring allowed fF | target | largest couplings, summed fF |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     set disagree {}
     set nets_rows [cap_rows $cap $ext]
     foreach r $nets_rows {
         set share [two [dict get $r share]]
         set allowed [dict get $r allowed]
         set target [expr {$allowed eq "" ? "-" : [verdict [dict get $r wire] $allowed]}]
-        append t [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %s | %s | %s |\n" [dict get $r net] \
+        set near [join [lmap p [neighbours $ext [dict get $r net] 3] { format "%s %.2f" [string toupper [lindex $p 0]] [expr {[lindex $p 1] * 1e15}] }] ", "]
+        append t [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %s | %s | %s | %s |\n" [dict get $r net] \
             [dict get $r sch] [dict get $r ext] [dict get $r ratio] [dict get $r added] [dict get $r devices] \
             [dict get $r wire] [dict get $r sum] $share [expr {[dict get $r agrees] ? "yes" : "no"}] \
-            [expr {$allowed eq "" ? "-" : $allowed}] $target]
+            [expr {$allowed eq "" ? "-" : $allowed}] $target $near]
         if {![dict get $r agrees]} { lappend disagree [dict get $r net] }
     }
     if {[llength $disagree]} {

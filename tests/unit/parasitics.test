@@ -431,4 +431,16 @@ test parasitics-report-targets-missed {wiring and a held ratio just past their b
     lmap line [lrange [targets_of 2.01 481] 0 1] { lindex [split $line |] end-1 }
 } {{ missed } { missed }}
 
+test parasitics-neighbours {a net's couplings summed by the other net, largest first, whichever line comes first} {
+    set a [::hodal::parasitics::read_extracted [put nb1.spice ".subckt tbstal_slice A\nC1 aop__1 tail 1f\nC2 aop avdd 3f\nC3 aop__2 tail 1.5f\nC4 ck aop 0.5f\n.ends tbstal_slice\n"] tbstal_slice]
+    set b [::hodal::parasitics::read_extracted [put nb2.spice ".subckt tbstal_slice A\nC4 ck aop 0.5f\nC3 aop__2 tail 1.5f\nC2 aop avdd 3f\nC1 aop__1 tail 1f\n.ends tbstal_slice\n"] tbstal_slice]
+    set f {{n} { lmap p $n { list [lindex $p 0] [format %.2f [expr {[lindex $p 1] * 1e15}]] } }}
+    list [apply $f [::hodal::parasitics::neighbours $a AOP 2]] [apply $f [::hodal::parasitics::neighbours $b AOP 2]] \
+         [apply $f [::hodal::parasitics::neighbours $a TAIL 3]] [::hodal::parasitics::neighbours $a VDDB 3]
+} {{{avdd 3.00} {tail 2.50}} {{avdd 3.00} {tail 2.50}} {{aop 2.50}} {}}
+test parasitics-neighbours-tie {two couplings of one size come in the order of their names} {
+    set a [::hodal::parasitics::read_extracted [put nb3.spice ".subckt tbstal_slice A\nC1 aop vcaln 1f\nC2 aop inn 1f\n.ends tbstal_slice\n"] tbstal_slice]
+    lmap p [::hodal::parasitics::neighbours $a AOP 2] { lindex $p 0 }
+} {inn vcaln}
+
 cleanupTests
