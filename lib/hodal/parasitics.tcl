@@ -460,7 +460,7 @@ proc ::hodal::parasitics::held_jobs {root cells extracted level} {
         set from [expr {$view eq "extracted" ? $extracted : [file join $cells $slice.spice]}]
         hold_net $from [file join $dir cells $slice.spice] $slice VDDB $level
         set out [file join $dir tpd-$held_corner]
-        lappend jobs [dict create kind tpd view held-$view corner $held_corner dir $out label "tpd $view $held_corner, VDDB held" \
+        lappend jobs [dict create kind tpd view held-$view corner $held_corner level $level dir $out label "tpd $view $held_corner, VDDB held" \
             command "signoff sim -j 1 signoff/tbstal.toml tpd --corner $held_corner --schematic --at vcm=0.8 -D views=$dir/cells --out $out > $out.out 2>&1"]
     }
     return $jobs
@@ -593,7 +593,17 @@ proc ::hodal::parasitics::result {job status} {
     if {$status > 1} { fail "[dict get $job label]: signoff sim stopped with exit $status (see $dir.out)" }
     set out [slurp $dir.out]
     if {[regexp -line {^row tpd, not measured: .*$} $out line]} { fail "[dict get $job label]: $line" }
+    if {[dict exists $job level]} { held_at $dir [dict get $job level] }
     tpd_figures $dir
+}
+
+# A held run's own probe of VDDB at each clock edge must read the held level, within 1 mV.
+proc ::hodal::parasitics::held_at {dir level} {
+    set figs [::hodal::figures::read_log [tpd_log $dir]]
+    if {![dict exists $figs vddb_edge_v]} { fail "$dir: no vddb_edge_v printed, so the hold of VDDB is not shown" }
+    foreach v [dict get $figs vddb_edge_v] {
+        if {abs($v - $level) > 1e-3} { fail [format "%s: VDDB reads %.4f V at the clock edge against the held %.4f V" $dir $v $level] }
+    }
 }
 
 # The commit, its state and the date.
@@ -831,8 +841,8 @@ proc ::hodal::parasitics::report {cap tpd ext cells extracted mtime command stam
     append t "The held ratio runs the tpd bench at $held_corner on copies of both views with VDDB held from an ideal\n"
     append t "source inside the slice at [format %.3f $level] V, the highest VDDB of the boost bench on the schematic at\n"
     append t "$held_corner. Every piece of VDDB is one node there, so the boost's own wiring drops out and the ratio\n"
-    append t "shows the rest of the layout. The area is the sign-off's measure of the drawn slice, against the\n"
-    append t "specification's stretch row.\n\n"
+    append t "shows the rest of the layout. Each held run's own probe of VDDB must read that level within 1 mV.\n"
+    append t "The area is the sign-off's measure of the drawn slice, against the specification's stretch row.\n\n"
     append t "| target | figure | bound | verdict |\n|---|---|---|---|\n"
     set met 0
     set all 0

@@ -443,4 +443,20 @@ test parasitics-neighbours-tie {two couplings of one size come in the order of t
     lmap p [::hodal::parasitics::neighbours $a AOP 2] { lindex $p 0 }
 } {inn vcaln}
 
+test parasitics-held-at {a held run whose VDDB reads the level passes; 1.1 mV off either way or no probe fails} {
+    set ok [run_log hok "tpd_ps = 4.9e+02\ntpd_measured_ps = 4.9e+02\nvddb_edge_v = 1.3975\nvddb_edge_v = 1.3965\n"]
+    set hi [run_log hhi "tpd_ps = 4.9e+02\ntpd_measured_ps = 4.9e+02\nvddb_edge_v = 1.3970\nvddb_edge_v = 1.3981\n"]
+    set lo [run_log hlo "tpd_ps = 4.9e+02\ntpd_measured_ps = 4.9e+02\nvddb_edge_v = 1.3959\nvddb_edge_v = 1.3970\n"]
+    set none [run_log hnone "tpd_ps = 4.9e+02\ntpd_measured_ps = 4.9e+02\n"]
+    list [::hodal::parasitics::held_at $ok 1.397] \
+        [string match "*VDDB reads 1.3981 V at the clock edge against the held 1.3970 V" [lindex [err {::hodal::parasitics::held_at $hi 1.397}] 1]] \
+        [string match "*VDDB reads 1.3959 V*" [lindex [err {::hodal::parasitics::held_at $lo 1.397}] 1]] \
+        [string match "*no vddb_edge_v printed*" [lindex [err {::hodal::parasitics::held_at $none 1.397}] 1]]
+} {{} 1 1 1}
+test parasitics-held-result {a held run's result is refused when its VDDB was not held} {
+    set dir [run_log hres "tpd_ps = 4.9e+02\ntpd_measured_ps = 4.9e+02\nvddb_edge_v = 0.83\n"]
+    put hres.out "\n"
+    string match "*VDDB reads 0.8300 V*" [lindex [err {::hodal::parasitics::result [dict create kind tpd dir $dir level 1.397 label "held test"] 1}] 1]
+} 1
+
 cleanupTests
