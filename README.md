@@ -44,8 +44,9 @@ layout into build/layout), `make signoff` (the sign-off run alone), `make study`
 every attempt of lib/hodal/study/attempts.tcl on the schematic on `JOBS` cores, default 4, and rewrites
 docs/study-lean-boost.md; runs whose netlists, models, deck and configuration have not changed are
 kept), `make lut` (the device tables of spec/tbstal.spec into build/lut on `JOBS` runs), `make parasitics`
-(each inner net's capacitance on the schematic and extracted, and extracted over schematic delay, into
-docs/parasitics.md; it needs the extracted slice of `signoff extract signoff/tbstal.toml tbstal_slice`).
+(each inner net's capacitance on the schematic and extracted, extracted over schematic delay, and the
+compact layout's targets, into docs/parasitics.md; it needs the extracted slice of `signoff extract
+signoff/tbstal.toml tbstal_slice` and a sign-off report of the same drawing, which gives the area).
 
 The tool's own command is `bin/hodal` (`bin/hodal help`): `hodal lut` builds the tables, `hodal query`
 looks up a device at a bias, the VGS and width for a gm/ID and a current, or its mismatch.

@@ -149,7 +149,11 @@ the run simulates, and a run's time is from its command file to its log's last w
 |---|---|---|---|---|---|
 | tiled, trunks 1.1 um apart (commit bac0c7f's drawing) | 3009 | 2149 | 225 | 521.97 | 85 |
 | tiled, trunks at the metal4 spacing | 3009 | 2149 | 225 | 520.65 | 104 |
+| cb over the tail and the pair (commit a97e96a's drawing) | 3006 | 2149 | 225 | 519.76 | 126 and 102 |
 
-The shorter trunks leave the element count as it was, and the two run times differ by the load of the
-machine more than by the drawing: the first ran beside the two-core CI, the second alone on one core.
-The compact layout, which would shorten the netlist, is not drawn (hodal:layout:compact).
+The shorter trunks and the capacitors laid over the tail and the pair leave the element count as it
+was. The run times differ by the load of the machine more than by the drawing. The first ran beside
+the two-core CI, the second alone on one core. Of the last two, the 126 s run had the machine to
+itself and the 102 s one ran beside a sign-off run, so the spread of one run's time on this machine is
+at least 20%. The netlist shrinks only when the wiring itself does, which needs the leaves abutted
+without trunks (hodal:layout:compact).
