@@ -21,6 +21,9 @@ namespace eval ::hodal::lut {
     variable noise_hz 1e9
     # a second build waits at most this many seconds for the first; all tables take some 140 s on one core
     variable lock_waits 1800
+    # a builder writes its process id as soon as it has made the lock, so a lock still empty after
+    # this many waits was left by a build that stopped in between
+    variable empty_waits 5
     variable models_read
     variable hashes
 }
@@ -276,9 +279,11 @@ proc ::hodal::lut::build {spec out corners devices jobs report} {
 # The lock file holds the builder's process id, and a lock whose process has ended is taken over.
 proc ::hodal::lut::lock {out report} {
     variable lock_waits
+    variable empty_waits
     set path [file join $out .lock]
     set told 0
     set holder ""
+    set empty 0
     for {set n 0} {$n < $lock_waits} {incr n} {
         if {![catch {open $path {WRONLY CREAT EXCL}} f]} {
             puts $f [pid]
@@ -293,6 +298,9 @@ proc ::hodal::lut::lock {out report} {
         if {$holder ne "" && ![file exists /proc/$holder]} {
             file delete -force $path
             continue
+        }
+        if {$holder eq "" && [incr empty] > $empty_waits} {
+            fail "lut: $path has held no process id for $empty_waits waits: remove it if no hodal lut is running"
         }
         if {$holder ne "" && !$told} {
             {*}$report "lut: waiting for process $holder, which is building tables in $out"

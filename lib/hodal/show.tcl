@@ -100,7 +100,9 @@ proc ::hodal::show::main {argv} {
     puts "  [dict get $rows $name]"
 }
 
-if {[catch {::hodal::show::main $argv} msg]} {
-    puts stderr "show: [lindex [split $msg \n] 0]"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::hodal::show::main $argv} msg]} {
+        puts stderr "show: [lindex [split $msg \n] 0]"
+        exit 1
+    }
 }

@@ -355,6 +355,33 @@ test lut-lock-garbled {a lock that holds no process id fails with one line and b
         [file exists [file join $dir tt]] [file exists [file join $dir .lock]]
 } -result {HODAL 1 1 0 1}
 
+test lut-lock-empty {a lock that stays empty past its waits fails with one line and builds nothing} -body {
+    set dir [file join $tmp lock-empty]
+    put lock-empty/.lock ""
+    set keep $::hodal::lut::empty_waits
+    set ::hodal::lut::empty_waits 1
+    lassign [err {::hodal::lut::build $small $dir tt nfet_01v8_lvt 2 quiet}] code msg
+    set ::hodal::lut::empty_waits $keep
+    list $code [string match "lut: *.lock has held no process id for 1 waits*" $msg] \
+        [file exists [file join $dir tt]] [file exists [file join $dir .lock]]
+} -result {HODAL 1 0 1}
+
+test lut-lock-empty-filled {a lock that gets its process id while the build waits is waited for} -body {
+    set dir [file join $tmp lock-filled]
+    put lock-filled/.lock ""
+    set holder [exec sleep 30 &]
+    exec sh -c "sleep 1.5; echo $holder > [file join $dir .lock]" &
+    set keep [list $::hodal::lut::empty_waits $::hodal::lut::lock_waits]
+    set ::hodal::lut::empty_waits 3
+    set ::hodal::lut::lock_waits 5
+    set ::heard {}
+    lassign [err {::hodal::lut::build $small $dir tt nfet_01v8_lvt 2 {lines_into heard}}] code msg
+    lassign $keep ::hodal::lut::empty_waits ::hodal::lut::lock_waits
+    exec kill $holder
+    list $code [string match "lut: * is still locked by process $holder after 5 waits*" $msg] \
+        [string match "lut: waiting for process $holder,*" [lindex $::heard 0]]
+} -result {HODAL 1 1}
+
 # --- the runner's errors ---
 test lut-no-ngspice {a missing ngspice fails with one line and writes nothing} -body {
     set keep $::hodal::ngspice::program

@@ -66,4 +66,16 @@ test show-bad-sizes {a sizes file that does not read fails with one line} -body 
     list $code [llength [split $out \n]]
 } -result {fail 1}
 
+# the choice itself, on attempts made up here, in both orders
+source lib/hodal/show.tcl
+test show-full-first-either-order {a full attempt comes before a screened one of the same sizes, whichever is listed first} -body {
+    set s [::hodal::sizes::read design/tbstal.sizes]
+    set screened [dict create sizes $s bench {} models {} full 0]
+    set full [dict create sizes $s bench {} models {} full 1]
+    set other [dict create sizes [dict set s devices MT m 38] bench {} models {} full 1]
+    set s [::hodal::sizes::read design/tbstal.sizes]
+    list [::hodal::show::matches $s benches/models.sp [dict create a-screened $screened b-full $full c-other $other]] \
+         [::hodal::show::matches $s benches/models.sp [dict create b-full $full a-screened $screened c-other $other]]
+} -result {{b-full a-screened} {b-full a-screened}}
+
 cleanupTests

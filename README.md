@@ -55,8 +55,8 @@ looks up a device at a bias, the VGS and width for a gm/ID and a current, or its
 would otherwise draw with its default technology. The sizes reader refuses a device or key given
 twice, a cell other than the topology's and a width or length off the 0.005 um drawing grid.
 
-CI (`.ci/run`) installs what it uses, runs `make test`, prints each sign-off run's wall time, the run
-time of each sign-off check and of each test script in wall and processor seconds, the open items
+CI (`.ci/run`) installs what it uses, runs `make test`, prints the wall and processor time of each unit
+file, each test script and the sign-off run, then the run time of each sign-off check, the open items
 (`signoff/pending`), and closes with `N passed, N failed`.
 
 ## Files
@@ -71,7 +71,7 @@ time of each sign-off check and of each test script in wall and processor second
 | layout/ | Magic Tcl: rules, drawing procedures, one script a leaf cell, the slice tiler |
 | benches/ | ngspice decks: tpd, boost, and the bench models of the bank's clock driver, regulator and body bias source |
 | signoff/ | the sign-off configuration, the locked limits (copies of the lock, never edited) and the open-item list |
-| tests/ | unit tests, layout tests, bench tests on a behavioural stand-in, planted faults, the test runner |
+| tests/ | unit tests, layout tests, bench tests on a behavioural stand-in, planted faults, the test runner and its steps |
 | docs/ | the slice's design and figures, its parasitics, the tool and its tables, the lean-boost study, the budget, the review table |
 
 ## Specification

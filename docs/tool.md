@@ -86,8 +86,9 @@ Tables go into build/lut/CORNER/DEVICE (never committed) with a manifest that ho
 of every deck, the model files and the table builder. A table whose key has not changed is kept.
 One build runs in a table folder at a time. A second `hodal lut` on the same folder waits for the
 first, for at most 1800 s, and then keeps the tables the first built. The lock file `.lock` holds the
-builder's process id, and a lock whose process has ended is taken over. A lock that holds no process
-id stops the build with one line.
+builder's process id, and a lock whose process has ended is taken over. A lock that holds something
+other than a process id, or stays empty for 5 s, stops the build with one line. A builder writes its
+process id as soon as it makes the lock, so an empty lock that lasts was left by a build that stopped.
 
 ## Look-ups
 
