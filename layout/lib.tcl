@@ -504,10 +504,12 @@ proc ::hodal::layout::addrow {row} {
 # A port: a rectangle on metal that `finish` runs on to the box's edge on side (top, bottom, left, right).
 proc ::hodal::layout::leafport {net side layer r} {
     variable acc
-    if {$side ni {top bottom left right}} { fail "port $net: no side '$side'" }
+    if {$side ni {top bottom left right over}} { fail "port $net: no side '$side'" }
     dict lappend acc ports [list $net $side $layer $r]
 }
 
+# Ports run on to the box's side named; a port "over" stays where it is drawn, for the slice to reach
+# from above or below.
 # A side port: a via stack from metal1 at cx cy up to metal3 (or metal2), and that metal from there to
 # the box's side.
 proc ::hodal::layout::side_port {net side cx cy {layer metal3}} {

@@ -64,8 +64,8 @@ proc ::hodal::layout::leaf::cb {sizes {below {}}} {
     ${L}::add metal4 [list [lindex $tx 2] [expr {$y - $hw4}] [lindex $tb 0] [expr {$y + $hw4}]]
     ${L}::leafport VDDB right metal4 [list [expr {[lindex $tb 2] - $sw4}] [expr {$y - $hw4}] [lindex $tb 2] [expr {$y + $hw4}]]
 
-    # CK: CB's plate out to the right, under VDDB
-    ${L}::leafport CK right metal3 [list [expr {[lindex $ck 2] - $m3a}] [lindex $ck 1] [lindex $ck 2] [expr {[lindex $ck 1] + $m3a}]]
+    # CK: CB's plate itself, which the slice reaches from the tail and the reset
+    ${L}::leafport CK over metal3 $ck
 
     # VCALP: CDP's top plate out to the left on metal4
     set tp [dict get $caps CDP top]

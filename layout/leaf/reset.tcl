@@ -176,7 +176,7 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     ${L}::leafport OUTN top metal2 $to
     ${L}::leafport OUTP top metal2 [${L}::mirror $to]
 
-    # the CK line over to MSW's gates, CK's port under MSW to the right edge
+    # the CK line over to MSW's gates, CK's port on its via stack there
     set xk [${L}::cx [${L}::T $MSW g]]
     set yg [${L}::gate_y $MSW]
     set ys [lmap r $msw { ${L}::gate_y $r }]
@@ -186,7 +186,7 @@ proc ::hodal::layout::leaf::reset {sizes {below {}}} {
     ${L}::add metal2 [list [expr {$xk - $h1}] [expr {[${L}::min $yc $yk {*}$ys] - $h2}] [expr {$xk + $h1}] [expr {[${L}::max $yc $yk {*}$ys] + $h2}]]
     set gl [${L}::cx [${L}::T $MR2 g]]
     ${L}::add metal3 [list [expr {$gl - $h3}] [expr {$yk - $h3}] [expr {$xk + $h3}] [expr {$yk + $h3}]]
-    ${L}::leafport CK right metal3 [list [expr {$xk - $h3}] [expr {$yc - $h3}] [expr {$xk + $h3}] [expr {$yc + $h3}]]
+    ${L}::leafport CK over metal3 [list [expr {$xk - $h3}] [expr {$yc - $h3}] [expr {$xk + $h3}] [expr {$yc + $h3}]]
 
     # AVDD: the tap strip on past the CK stacks and the AOP line, down under the CK line to the right edge
     set tm [${L}::T $tA m]

@@ -119,6 +119,36 @@ test side-port-layers {a side port on metal2 stops its stack at metal2; another 
         [catch {::hodal::layout::side_port CK right 0 0 metal4} msg] $msg
 } {{metal1 metal2 via1} metal2 1 {port CK: a side port on metal4, not metal2 or metal3}}
 
+# CK on CB's plate, planned without drawing; sizes in um, the plate 6 um square at the origin
+source [file join $root layout slice.tcl]
+proc um {args} { lmap v $args { ::hodal::layout::I $v } }
+proc placed_for {tail_y reset_x avdd_y {extra {}}} {
+    set p [dict create \
+        cb    [dict create dy 0 box [um -1 -1 7 7] ports [list [list CK over metal3 [um 0 0 6 6]]] metal3 {}] \
+        tail  [dict create dy 0 box [um -4 0 4 2] ports [list [list CK right metal2 [um 3 [expr {$tail_y - 0.15}] 4 [expr {$tail_y + 0.15}]]]] metal3 {}] \
+        reset [dict create dy 0 box [um -4 7 12 10] ports [list [list CK over metal3 [um [expr {$reset_x - 0.15}] 8.5 [expr {$reset_x + 0.15}] 8.8]]] \
+                  metal3 [list [um -4 $avdd_y 12 [expr {$avdd_y + 0.3}]]]]]
+    if {[llength $extra]} { dict set p inpair [dict create dy 0 box [um -8 2 -6 4] ports [list $extra] metal3 {}] }
+    return $p
+}
+test ck-plan-spine {the plate grows up to a wide-metal spacing under the reset's metal3 and right past the via2} {
+    lassign [::hodal::layout::slice::ck_plan [placed_for 1.0 3.0 7.7]] shapes grown why
+    list [lmap v $grown { ::hodal::layout::um $v }] $why [llength [lsearch -all -index 0 $shapes via3]] [llength [lsearch -all -index 0 $shapes via2]]
+} {{0.000 0.000 6.350 7.300} {} 2 1}
+test ck-plan-tail-beside {a tail whose CK is level with no part of the plate leaves CK to a trunk} {
+    lindex [::hodal::layout::slice::ck_plan [placed_for -0.5 3.0 7.7]] 2
+} {the tail's CK at -0.500 um is beside no part of CB's plate}
+test ck-plan-reset-beside {a reset whose CK stack is beside the plate leaves CK to a trunk} {
+    lindex [::hodal::layout::slice::ck_plan [placed_for 1.0 9.0 7.7]] 2
+} {the reset's CK at 9.000 um lies beside CB's plate, not over it}
+test ck-plan-no-room {metal3 so low over the plate that the via3 would meet CB's top plate leaves CK to a trunk} {
+    lindex [::hodal::layout::slice::ck_plan [placed_for 1.0 3.0 6.9]] 2
+} {no room for a via3 between CB and the metal3 at 6.900 um}
+test ck-plan-port-runs-on {another leaf's port runs on to its trunk: to the right it crosses the plate, to the left it does not} {
+    list [lindex [::hodal::layout::slice::ck_plan [placed_for 1.0 3.0 7.7 [list VCALN right metal3 [um -7 6.2 -6 6.5]]]] 2] \
+         [lindex [::hodal::layout::slice::ck_plan [placed_for 1.0 3.0 7.7 [list VCALP left metal3 [um -7 6.2 -6 6.5]]]] 2]
+} {{metal3 of inpair at y 6.200 to 6.500 um lies within 0.400 um of CB's plate} {}}
+
 # leaf plans and checks that run before any drawing, on the project's sizes
 source [file join $root layout leaf latch.tcl]
 source [file join $root layout leaf cb.tcl]
