@@ -150,10 +150,11 @@ the run simulates, and a run's time is from its command file to its log's last w
 | tiled, trunks 1.1 um apart (commit bac0c7f's drawing) | 3009 | 2149 | 225 | 521.97 | 85 |
 | tiled, trunks at the metal4 spacing | 3009 | 2149 | 225 | 520.65 | 104 |
 | cb over the tail and the pair (commit a97e96a's drawing) | 3006 | 2149 | 225 | 519.76 | 126 and 102 |
+| CK on CB's plate (commit 1534cb0's drawing) | 3005 | 2148 | 225 | 518.44 | 96 |
 
-The shorter trunks and the capacitors laid over the tail and the pair leave the element count as it
-was. The run times differ by the load of the machine more than by the drawing. The first ran beside
-the two-core CI, the second alone on one core. Of the last two, the 126 s run had the machine to
-itself and the 102 s one ran beside a sign-off run, so the spread of one run's time on this machine is
-at least 20%. The netlist shrinks only when the wiring itself does, which needs the leaves abutted
+None of the three steps changes the element count by more than four. The run times differ by the
+load of the machine more than by the drawing. The first ran beside the two-core CI, the second alone on
+one core. Of the two runs of a97e96a's drawing, the 126 s one had the machine to itself and the 102 s
+one ran beside a sign-off run, so the spread of one run's time on this machine is at least 20%. The
+last ran on a core of its own beside the layout size sweep. The netlist shrinks only when the wiring itself does, which needs the leaves abutted
 without trunks (hodal:layout:compact).

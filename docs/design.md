@@ -216,44 +216,44 @@ MSW's gate, CB and the reset pMOS are most of CK's load, and the driver sized fo
 three times the pin's charge from its own supply. The energy row is far out of reach with this driver,
 and tpd at the two hot 0.9 V slow corners needs more boost than the peak row leaves at 1.1 V cold.
 
-After extraction the slice as drawn meets boost_peak at every corner, the highest VDDB being 1.435 V
-at ss_1v1_m40, and misses tpd at 10 of 21 corners (run `signoff run -j 5 signoff/tbstal.toml` at commit
-a97e96a, 2026-12-24). The wiring adds capacitance to VDDB and CK, so the boost is lower than on the
+After extraction the slice as drawn meets boost_peak at every corner, the highest VDDB being 1.433 V
+at ss_1v1_m40, and misses tpd at 10 of 21 corners (run `signoff run -j 6 signoff/tbstal.toml` at commit
+1534cb0, 2026-12-24). The wiring adds capacitance to VDDB and CK, so the boost is lower than on the
 schematic and CK's edge slower. At fs_0v9_125, fs_0v9_m40, ss_0v9_125 and ss_0v9_m40 the winner sags
 to 0.74 to 0.82 V by the end of the comparison in the boost bench, at or below the 0.81 V that
 |OUTP - OUTN| must reach, and the tpd bench finds no decision there. At sf_0v9_m40 VDDB still moves by
-6.1 and 8.6 mV between the last two edges, and at sf_0v9_125 and sf_1v1_125 one of the two decisions
-has 5.1 and 5.0 mV, so the steady-state rule rejects decisions that came in 506 to 635 ps. fs_1v1_125,
-ss_1v1_125 and tt_0v9_125 decide in 635 to 714 ps. The tpd columns give the positive decision first,
+5.5 and 8.4 mV between the last two edges, and at sf_0v9_125 and sf_1v1_125 one of the two decisions
+has 5.4 and 5.2 mV, so the steady-state rule rejects decisions that came in 514 to 637 ps. fs_1v1_125,
+ss_1v1_125 and tt_0v9_125 decide in 635 to 715 ps. The tpd columns give the positive decision first,
 then the negative one, and the two VDDB levels belong to them in the same order.
 
 | corner | tpd, ps | as measured, ps | settle_mv | vddb_edge_v | vddb_peak_v | winner_end_v |
 |---|---|---|---|---|---|---|
-| tt | 520 / 517 | 520 / 517 | 3.3 / 3.3 | 0.828 / 0.828 | 1.326 | 1.215 |
-| ff_0v9_125 | 592 / 588 | 592 / 588 | 2.5 / 3.1 | 0.806 / 0.806 | 1.192 | 1.022 |
-| ff_0v9_m40 | 464 / 465 | 464 / 465 | 2.3 / 2.3 | 0.828 / 0.828 | 1.264 | 1.172 |
-| ff_1v1_125 | 481 / 484 | 481 / 484 | 3.8 / 3.7 | 0.823 / 0.823 | 1.310 | 1.187 |
-| ff_1v1_m40 | 364 / 361 | 364 / 361 | 3.5 / 2.8 | 0.836 / 0.836 | 1.401 | 1.304 |
-| fs_0v9_125 | 1000 / 1000 | 1000 / 1000 | 1.8 / 2.0 | 0.799 / 0.799 | 1.197 | 0.800 |
-| fs_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 1.9 / 1.7 | 0.828 / 0.828 | 1.266 | 0.820 |
-| fs_1v1_125 | 667 / 667 | 667 / 667 | 3.1 / 3.0 | 0.826 / 0.826 | 1.320 | 1.151 |
-| fs_1v1_m40 | 581 / 587 | 581 / 587 | 2.7 / 2.2 | 0.838 / 0.838 | 1.397 | 1.294 |
-| sf_0v9_125 | 631 / 1000 | 631 / 635 | 4.0 / 5.1 | 0.808 / 0.809 | 1.240 | 0.996 |
-| sf_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 6.1 / 8.6 | 0.808 / 0.809 | 1.292 | 1.131 |
-| sf_1v1_125 | 1000 / 512 | 506 / 512 | 5.0 / 4.8 | 0.823 / 0.823 | 1.380 | 1.246 |
-| sf_1v1_m40 | 424 / 420 | 424 / 420 | 4.8 / 3.9 | 0.832 / 0.832 | 1.426 | 1.320 |
-| ss_0v9_125 | 1000 / 1000 | 1000 / 1000 | 3.6 / 4.3 | 0.807 / 0.808 | 1.246 | 0.743 |
-| ss_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 4.1 / 3.8 | 0.819 / 0.819 | 1.306 | 0.764 |
-| ss_1v1_125 | 635 / 641 | 635 / 641 | 4.6 / 4.5 | 0.824 / 0.824 | 1.373 | 1.187 |
-| ss_1v1_m40 | 545 / 546 | 545 / 546 | 3.9 / 3.2 | 0.838 / 0.837 | 1.435 | 1.323 |
-| tt_0v9_125 | 714 / 713 | 714 / 713 | 3.0 / 3.7 | 0.807 / 0.808 | 1.217 | 0.910 |
-| tt_0v9_m40 | 589 / 590 | 589 / 590 | 2.7 / 2.7 | 0.827 / 0.828 | 1.295 | 1.126 |
-| tt_1v1_125 | 551 / 553 | 551 / 553 | 4.2 / 4.1 | 0.824 / 0.824 | 1.336 | 1.205 |
-| tt_1v1_m40 | 429 / 429 | 429 / 429 | 3.6 / 2.9 | 0.838 / 0.838 | 1.427 | 1.330 |
+| tt | 518 / 518 | 518 / 518 | 3.0 / 3.6 | 0.827 / 0.828 | 1.322 | 1.213 |
+| ff_0v9_125 | 590 / 590 | 590 / 590 | 2.6 / 3.0 | 0.805 / 0.806 | 1.188 | 1.020 |
+| ff_0v9_m40 | 462 / 467 | 462 / 467 | 2.2 / 2.5 | 0.827 / 0.828 | 1.258 | 1.168 |
+| ff_1v1_125 | 484 / 483 | 484 / 483 | 3.9 / 3.6 | 0.823 / 0.823 | 1.306 | 1.187 |
+| ff_1v1_m40 | 364 / 362 | 364 / 362 | 3.2 / 3.3 | 0.835 / 0.836 | 1.398 | 1.301 |
+| fs_0v9_125 | 1000 / 1000 | 1000 / 1000 | 1.7 / 2.0 | 0.798 / 0.798 | 1.194 | 0.801 |
+| fs_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 1.8 / 1.9 | 0.828 / 0.828 | 1.262 | 0.816 |
+| fs_1v1_125 | 665 / 670 | 665 / 670 | 3.1 / 3.0 | 0.825 / 0.825 | 1.315 | 1.148 |
+| fs_1v1_m40 | 587 / 583 | 587 / 583 | 2.5 / 2.5 | 0.837 / 0.837 | 1.390 | 1.291 |
+| sf_0v9_125 | 637 / 1000 | 637 / 632 | 3.8 / 5.4 | 0.807 / 0.808 | 1.235 | 0.996 |
+| sf_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 5.5 / 8.4 | 0.807 / 0.808 | 1.290 | 1.125 |
+| sf_1v1_125 | 506 / 1000 | 506 / 514 | 4.7 / 5.2 | 0.822 / 0.823 | 1.377 | 1.246 |
+| sf_1v1_m40 | 420 / 422 | 420 / 422 | 4.2 / 4.7 | 0.830 / 0.831 | 1.424 | 1.319 |
+| ss_0v9_125 | 1000 / 1000 | 1000 / 1000 | 3.4 / 4.5 | 0.806 / 0.807 | 1.242 | 0.737 |
+| ss_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 3.8 / 4.1 | 0.818 / 0.819 | 1.303 | 0.767 |
+| ss_1v1_125 | 635 / 641 | 635 / 641 | 4.3 / 4.8 | 0.823 / 0.823 | 1.367 | 1.194 |
+| ss_1v1_m40 | 544 / 543 | 544 / 543 | 3.5 / 3.7 | 0.837 / 0.837 | 1.433 | 1.319 |
+| tt_0v9_125 | 715 / 713 | 715 / 713 | 2.9 / 3.8 | 0.806 / 0.807 | 1.213 | 0.909 |
+| tt_0v9_m40 | 589 / 588 | 589 / 588 | 2.5 / 2.9 | 0.827 / 0.827 | 1.291 | 1.135 |
+| tt_1v1_125 | 553 / 551 | 553 / 551 | 4.0 / 4.3 | 0.823 / 0.824 | 1.329 | 1.203 |
+| tt_1v1_m40 | 426 / 430 | 426 / 430 | 3.2 / 3.4 | 0.837 / 0.837 | 1.424 | 1.327 |
 
-The wiring adds 55 fF to CK, 34 fF to VDDB and about 11 fF to each of AOP and AON, three to five
-times the study's allowance on each (Parasitics, run `make parasitics JOBS=6` at commit 92e95ea,
-2026-12-24). At tt the extracted slice takes 1.68 times the 310 ps of the schematic. With VDDB held at
+The wiring adds 48 fF to CK, 34 fF to VDDB and about 11 fF to each of AOP and AON, three to five
+times the study's allowance on each (Parasitics, run `make parasitics JOBS=6` at commit 1534cb0,
+2026-12-24). At tt the extracted slice takes 1.67 times the 310 ps of the schematic. With VDDB held at
 the schematic's boost peak in both views, so that the boost's own wiring drops out, it still takes 1.52
 times as long, against the compact layout's target of 1.2.
 
@@ -275,20 +275,28 @@ With the third cut's sizes the reset's AVDD and CK ports run over CB along the r
 cb reaches 1.74 um below the tail. Should cb, once lowered, come near any other metal3, the slice stops
 with one line naming it.
 
-The nets that several leaves share (AVSS, AVDD, CK, VDDB, VDDR, VBL, VCALP and VCALN) leave the leaves
-at their sides on metal2, metal3 or metal4 and run on metal4 trunks beside the stack, a metal4 spacing
-apart and the first a wide-metal spacing out from the leaves, since the MIM plates reach the cb leaf's
-edges. AVSS and CK are the outermost trunks, because the tail's pads on them lie level with cb's stubs
-of other nets. Pads of one trunk closer than the metal3 spacing are joined, and a via3 nearer than a
-cut pitch to another on the same trunk is left out. Every port of the slice is labelled on metal in the
+CK runs on CB's own plate. The tail's metal2 gate line runs on to a via2 just right of CB, and a
+metal4 jumper from the plate's top edge crosses the reset's AVDD line and lands on the reset's CK stack
+at MSW's gates, from which the reset's CK line feeds the reset pMOS. The plate is grown as a whole to
+take both vias, because the kit allows no metal3 edge within 1.34 um of a MIM other than its own
+plate's. Where the sizes leave no room for this (the tail's CK level with no part of the plate, the
+reset's CK stack beside it, or too little height under the reset's metal3), CK goes on the outermost
+trunk at the right instead, and `make layout` says why in one line.
+
+The other nets that several leaves share (AVSS, AVDD, VDDB, VDDR, VBL, VCALP and VCALN) leave the
+leaves at their sides on metal2, metal3 or metal4 and run on metal4 trunks beside the stack, a metal4
+spacing apart and the first a wide-metal spacing out from the leaves, since the MIM plates reach the
+cb leaf's edges. AVSS is the outermost trunk at the left, because the tail's pad on it lies level with
+cb's stubs of other nets. Pads of one trunk closer than the metal3 spacing are joined, and a via3
+nearer than a cut pitch to another on the same trunk is left out. Every port of the slice is labelled on metal in the
 top cell, and so are AOP, AON and VDDB for the benches that probe them after extraction. AVSS is the
 only net that taps the substrate.
 
 | leaf | floorplan |
 |---|---|
-| tail | MT centred on the axis, its drain bus TAIL along the top edge, its AVSS tap under the sources, AVSS and CK out on metal2 |
+| tail | MT centred on the axis, its drain bus TAIL along the top edge, its AVSS tap under the sources, AVSS and CK out on metal2 at its sides |
 | inpair | M1 and M2 as mirror images in one deep n-well, each on its own p-well island with a tap at both ends of its row, a TAIL strap down and an AOP and an AON strap up |
-| reset | MR2 and MR1 drains down on the pair's AON and AOP straps, MR3 and MR4 above them drains up under the latch's OUTP and OUTN, one AVDD tap strip between the two rows, CK on one metal3 line; MSW at the right |
+| reset | MR2 and MR1 drains down on the pair's AON and AOP straps, MR3 and MR4 above them drains up under the latch's OUTP and OUTN, one AVDD tap strip between the two rows, CK on one metal3 line from its stack at MSW's gates; MSW at the right |
 | latch | M3 and M4 as mirror images on one p-well island in a deep n-well, M6 and M5 in one VDDB n-well to the right, the OUTP and OUTN lines out to them with one crossing over the axis, OUTP and OUTN straight down from the gate contacts |
 | cb | CDP, CDL, CDN and XV in a row on one AVSS plate, CB on its CK plate at the right, XV's and CB's top plates joined on metal4, the whole laid over the tail and the pair |
 
@@ -304,29 +312,32 @@ the pair's ring and right of the latch's, and that of M5 and M6 right of the lat
 
 ### Toward the compact floorplan
 
-The slice spans 57.8 by 21.9 um, 1256.5 um2 as the sign-off measures its box, against the 500 um2
-stretch row (`signoff run -j 5 signoff/tbstal.toml` at commit a97e96a, 2026-12-24). The table follows the
-drawing step by step, each step run through the sign-off's drc, lvs and pex on 2026-12-24.
+The slice spans 57.0 by 21.9 um, 1239.1 um2 as the sign-off measures its box, against the 500 um2
+stretch row (`signoff run -j 6 signoff/tbstal.toml` at commit 1534cb0, 2026-12-24). The table follows
+the drawing step by step, each step run through the sign-off's drc, lvs and pex on 2026-12-24, with the
+wiring on CK from the parasitics table of its drawing.
 
-| step | area, um2 |
-|---|---|
-| leaves stacked, trunks 1.1 um apart and 1.0 um out (commit bac0c7f) | 1714.0 |
-| trunks at the metal4 spacing (commit 2cefcdb) | 1629.5 |
-| cb laid over the tail and the pair (commit a97e96a) | 1256.5 |
+| step | area, um2 | wiring on CK, fF |
+|---|---|---|
+| leaves stacked, trunks 1.1 um apart and 1.0 um out (commit bac0c7f) | 1714.0 | 53.3 |
+| trunks at the metal4 spacing (commit 2cefcdb) | 1629.5 | not run |
+| cb laid over the tail and the pair (commit 92e95ea) | 1256.5 | 55.0 |
+| CK on CB's plate, no CK trunk (commit 1534cb0) | 1239.1 | 47.9 |
 
-Laying cb over the tail and the pair saved 6.7 um of height and left the wiring nearly as it was. Its
-figures and targets are in the parasitics table (Parasitics, run `make parasitics JOBS=6` at commit
-92e95ea, 2026-12-24), and every target there is missed. The table also names the nets that each net's
-extracted capacitors reach most. AOP's 11 fF reach TAIL for 3.9 fF and AVDD for 2.7 fF, VDDB's 34 fF
-reach AVSS for 14.9 fF and CK for 10.1 fF, and CK's 55 fF reach AVSS for 18.8 fF and AVDD for 13.5 fF.
-Which shapes carry these couplings has not been traced yet, and that is the next step on the wiring.
+Laying cb over the tail and the pair saved 6.7 um of height and left the wiring nearly as it was.
+Running CK on CB's plate took 7 fF off CK, and the wiring of the other nets moved by less than
+0.3 fF. The figures and targets are in the parasitics table (Parasitics, run `make parasitics JOBS=6`
+at commit 1534cb0, 2026-12-24), and every target there is missed. The table also names the nets that
+each net's extracted capacitors reach most. AOP's 11 fF reach TAIL for 3.9 fF and AVDD for 2.7 fF,
+VDDB's 34 fF reach AVSS for 15.0 fF and CK for 10.2 fF, and CK's 48 fF reach AVSS for 15.9 fF and AVDD
+for 11.4 fF. Which shapes carry these couplings has not been traced yet, and that is the next step on
+the wiring.
 
 The other leaves cover 644 um2 without cb, so the 500 um2 row needs the leaves themselves redrawn. The
 pair is one row of 80 fingers in a deep n-well ring, 43 um wide, and the reset leaf is 8.2 um tall only
-because the two deep n-wells must stand 6.3 um apart. The trunks take about 9 um of the width, and the
-reset's AVDD and CK ports over CB push cb 1.74 um below the tail. The abutted leaves without trunks and
-CK on one spine to the tail, the reset pMOS, MSW and CB are not drawn, and the open-item list holds
-them (hodal:layout:compact).
+because the two deep n-wells must stand 6.3 um apart. The trunks take about 8 um of the width, and the
+reset's AVDD and CK ports over CB push cb 1.74 um below the tail. The leaves abutted without the other
+trunks are not drawn, and the open-item list holds them (hodal:layout:compact).
 
 MSW is drawn in two rows, the lower one with the odd finger, whose drain buses face each other across
 one VDDB tap strip. One row of 24 to 36 fingers would put its far end more than 15 um from a single tap
@@ -347,8 +358,8 @@ drawn and signoff's drc and lvs pass on it, or when the drawing stops with such 
 The range in these tests runs from the second cut's neighbourhood to beyond the third cut's: M1, M2 and
 MT at 32 to 48 fingers, MR1 and MR2 at 12, MR3 and MR4 at 8 to 10, M3 to M6 at 2, MSW at 24 to 60
 fingers of l 0.35 to 0.60 um, CB 5.0 to 6.5 um, XV 3.3 to 6.5 um, CDP and CDN 4.0 um and CDL 3.0 um.
-Run `bash tests/layout/size_sweep.sh -j 2` at commit 77e449e, 2026-12-24:
-61 passed, 0 failed.
+Run `bash tests/layout/size_sweep.sh -j 4` at commit 1534cb0, 2026-12-24:
+61 passed, 0 failed. Of these drawings 51 run CK on CB's plate and 10 on the trunk.
 
 ## Special cases
 
