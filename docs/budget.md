@@ -119,25 +119,30 @@ each check's simulator runs from their folders (a run lasts from its command fil
 write), and tests/check/signoff_times.sh holds it to made-up runs of known length. The processor time
 of the whole sign-off run is the second reading of the same figure.
 
-Run: `taskset -c 0,1 bash .ci/run` on a clean clone at commit 66dc4ff, 2026-12-24, with an empty HOME,
-its processes held to two cores while other work ran on the other six.
+Runs: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, its processes held to two
+cores, at commit 66dc4ff and at commit b3c3435 (cb over the tail and the pair), both 2026-12-24. Other
+work ran on the other six cores beside both, a sign-off run and a second CI beside the second, so each
+extracted run took longer there than on a quiet machine.
 
-| step | runs | wall s | core-seconds |
-|---|---|---|---|
-| sign-off spec (84 extracted runs) | 84 | 3297 | 6534 |
-| sign-off faults (spec:tpd at 21 corners with the planted fault) | 21 | 604 | 1150 |
-| sign-off drc, lvs, pex | | 11 | 11 |
-| the whole sign-off run (processor time) | | 3901 | 7683 |
-| layout size sweep (tests/layout/size_sweep.sh) | | 332 | 644 |
-| unit tests, all files | | 59 | 83 |
-| the other test scripts | | 107 | 131 |
-| make test, all | | 4400 | 8542 |
+| step | runs | 66dc4ff wall s | 66dc4ff core-seconds | b3c3435 wall s | b3c3435 core-seconds |
+|---|---|---|---|---|---|
+| sign-off spec (84 extracted runs) | 84 | 3297 | 6534 | 3912 | 7773 |
+| sign-off faults (spec:tpd at 21 corners with the planted fault) | 21 | 604 | 1150 | 788 | 1498 |
+| sign-off drc, lvs, pex | | 11 | 11 | 20 | 20 |
+| the whole sign-off run (processor time) | | 3901 | 7683 | 4701 | 9232 |
+| layout size sweep (tests/layout/size_sweep.sh) | | 332 | 644 | 363 | 695 |
+| unit tests, all files | | 59 | 83 | 57 | 79 |
+| the other test scripts | | 107 | 131 | 132 | 152 |
+| make test, all | | 4400 | 8542 | 5253 | 10159 |
 
-The per-run sum of the sign-off (7689 s) and its processor time (7683 s) agree within 0.1%. make test
-took 4400 s, 73 minutes, against the 60 that CI may take on two cores, and the open-item list holds
-the row (hodal:ci:two-cores) with the levers not taken. That run failed two of its cases, both
-repaired after it without touching a run: a layout test that expected the drawing, not the sizes
-reader, to refuse an off-grid CB, and a misnamed output file of the sign-off step.
+The per-run sum of the sign-off and its processor time agree within 0.1% in the first run (7689 and
+7683 s) and within 0.6% in the second (9288 and 9232 s). make test took 73 and 88 minutes, against
+the 60 that CI may take on two cores, and the open-item list holds the row (hodal:ci:two-cores) with
+the levers not taken. The second run is the slower by the load beside it: its 84 spec runs took 93
+core-seconds each against 78, while the drawing's extracted netlist kept its element count. The first
+run failed two of its cases, both repaired after it without touching a run: a layout test that
+expected the drawing, not the sizes reader, to refuse an off-grid CB, and a misnamed output file of the
+sign-off step. The second passed all 590 of its cases.
 
 ## The extracted netlist
 
