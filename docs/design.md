@@ -330,8 +330,31 @@ Running CK on CB's plate took 7 fF off CK, and the wiring of the other nets move
 at commit 1534cb0, 2026-12-24), and every target there is missed. The table also names the nets that
 each net's extracted capacitors reach most. AOP's 11 fF reach TAIL for 3.9 fF and AVDD for 2.7 fF,
 VDDB's 34 fF reach AVSS for 15.0 fF and CK for 10.2 fF, and CK's 48 fF reach AVSS for 15.9 fF and AVDD
-for 11.4 fF. Which shapes carry these couplings has not been traced yet, and that is the next step on
-the wiring.
+for 11.4 fF.
+
+Most of this capacitance lies inside the leaves, where no floorplan reaches it. Each leaf was drawn
+alone by its script and extracted by Magic (`extract all`, then `ext2spice cthresh 0`) at commit
+0839e40 on 2026-12-24. The table sums every extracted capacitor on the net in each leaf.
+
+| net | wiring in the slice, fF | inpair | tail | reset | latch | cb | leaves alone, fF |
+|---|---|---|---|---|---|---|---|
+| AOP | 11.30 | 7.00 | | 3.10 | 0.95 | | 11.05 |
+| AON | 11.05 | 7.00 | | 3.10 | 0.81 | | 10.91 |
+| OUTP | 5.21 | | | 1.86 | 3.41 | | 5.27 |
+| OUTN | 5.81 | | | 1.86 | 4.04 | | 5.90 |
+| VDDB | 34.10 | | | 17.69 | 2.78 | 8.37 | 28.84 |
+| CK | 47.88 | | 10.89 | 26.76 | | 5.00 | 42.65 |
+
+On AOP, AON, OUTP and OUTN the leaves alone carry the slice's whole wiring within 0.3 fF, and on VDDB and
+CK they carry 85 and 89% of it. One leaf alone already exceeds each of the six wiring targets, so no
+arrangement of these leaves meets them with these sizes. In the pair the capacitance lies between the
+strips of its own fingers and grows with their count. Its coupling from AOP to TAIL reads 0.96, 1.94
+and 3.90 fF at 10, 20 and 40 fingers of 1 um. The same 40 um of width in 20 fingers of 2 um reads
+3.23 fF, and in 10 fingers of 4 um 2.93 fF, with 4.15 fF on AOP from the pair alone. Wider fingers are
+thus the sizing's lever on AOP and AON. How the latch's and the reset's shares divide between their
+fingers and their lines has not been measured. Part of
+what Magic counts between a gate and the strips beside it may also lie in the models' own overlap
+capacitance, and that share has not been separated.
 
 The other leaves cover 644 um2 without cb, so the 500 um2 row needs the leaves themselves redrawn. The
 pair is one row of 80 fingers in a deep n-well ring, 43 um wide, and the reset leaf is 8.2 um tall only

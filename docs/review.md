@@ -40,7 +40,7 @@ test or run that covers it and its state. A state of "open" names the row of the
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
 | DR21 | a regulator model at min(AVDD, 0.90 V) has no headroom at 0.9 V | the bench model holds min(AVDD - 50 mV, 0.85 V) and can only source (benches/models.sp); stand-in case of its no-load level and of a missing parameter (tests/check/bench_standin.sh); every study attempt and the sign-off run use it | covered by the model; the regulator cell and its bench at seven slices are open (hodal:cell:regulator) |
-| DR22 | the second cut's channels add 52 fF to CK and 25 fF to VDDB | the parasitics table after the compact layout against the wiring targets (`make parasitics`, its targets section) | open: with cb laid over the tail and the pair and CK on CB's plate (1239.1 um2) the wiring adds 47.9 fF to CK, 34.1 fF to VDDB and 11.3 fF to AOP, and all 8 targets are missed (Parasitics, run at commit 1534cb0); the other shared nets still run on trunks (hodal:layout:compact, hodal:layout:parasitics, hodal:stretch:area) |
+| DR22 | the second cut's channels add 52 fF to CK and 25 fF to VDDB | the parasitics table after the compact layout against the wiring targets (`make parasitics`, its targets section) | open: with cb laid over the tail and the pair and CK on CB's plate (1239.1 um2) the wiring adds 47.9 fF to CK, 34.1 fF to VDDB and 11.3 fF to AOP, and all 8 targets are missed (Parasitics, run at commit 1534cb0); the other shared nets still run on trunks; each leaf extracted alone already carries more than its net's wiring target (Design, Toward the compact floorplan), so the six wiring targets are out of reach for these sizes (hodal:layout:compact, hodal:layout:parasitics, hodal:stretch:area) |
 | DR23 | CI must end within 60 min on 2 cores | CI prints each step's wall and processor time and each sign-off check's run time (tests/run, tests/steps.sh, tests/budget/signoff_times.py); the budget page's ledger of two-core runs | open: clean-clone CI on two cores took 4400 s at commit 66dc4ff and 5253 s at commit b3c3435 with other work beside it, 142 and 169 core-minutes, the sign-off run most of it (Budget, hodal:ci:two-cores) |
 | DR24 | a CB switched by a one-bit supply detector overshoots between corners | none needed while the option is out | ruled out: the slice has no supply-dependent part |
 | DR25 | an energy-first search picks the small CB and misses tpd | the lean-boost study holds the peak first and prints every attempt's energy beside its tpd (its front) | partly: the front is printed; the charge-balance model and the search are the sizing tool's (hodal:sizing) |
