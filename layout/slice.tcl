@@ -286,7 +286,17 @@ proc ::hodal::layout::slice::draw {sizes} {
         ${L}::pin_label $net $layer $r [expr {$net in $ports ? $i : 0}]
     }
     save $top
-    puts "layout: $top [${L}::um [${L}::width $bb]] x [${L}::um [${L}::height $bb]] um, [format %.1f [expr {[${L}::um [${L}::width $bb]] * [${L}::um [${L}::height $bb]]}]] um2"
+
+    # The cell's box as Magic holds it, which the sign-off measures. The leaves' margins in bb
+    # reach past the drawn shapes.
+    select top cell
+    set units [units]
+    units microns
+    set w [box width]
+    set h [box height]
+    units {*}$units
+    select clear
+    puts "layout: $top $w x $h um, [format %.1f [expr {$w * $h}]] um2"
     return $bb
 }
 

@@ -312,7 +312,7 @@ the pair's ring and right of the latch's, and that of M5 and M6 right of the lat
 
 ### Toward the compact floorplan
 
-The slice spans 57.0 by 21.9 um, 1239.1 um2 as the sign-off measures its box, against the 500 um2
+The slice spans 57.0 by 21.7 um, 1239.1 um2 as the sign-off measures its box, against the 500 um2
 stretch row (`signoff run -j 6 signoff/tbstal.toml` at commit 1534cb0, 2026-12-24). The table follows
 the drawing step by step, each step run through the sign-off's drc, lvs and pex on 2026-12-24, with the
 wiring on CK from the parasitics table of its drawing.
