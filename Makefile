@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 TCLSH ?= tclsh
 MAGIC ?= magic
+KLAYOUT ?= klayout
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A process kit)
 endif
@@ -26,11 +27,12 @@ LAYOUT_CELLS := inpair tail latch reset cb tbstal_slice
 layout:
 	@[ -f "$(MAGICRC)" ] || { echo "layout: no Magic startup file $(MAGICRC): PDK_ROOT holds no sky130A kit" >&2; exit 1; }
 	@mkdir -p build/layout
-	@cd build/layout && rm -f $(addsuffix .mag,$(LAYOUT_CELLS)) && \
+	@cd build/layout && rm -f $(addsuffix .mag,$(LAYOUT_CELLS)) tbstal_slice.gds && \
 	  { $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/slice.tcl < /dev/null > slice.log 2>&1; rc=$$?; } ; \
-	  if [ $$rc -eq 0 ] && [ -f tbstal_slice.mag ]; then grep -a '^layout:' slice.log; else \
+	  if [ $$rc -eq 0 ] && [ -f tbstal_slice.mag ] && [ -f tbstal_slice.gds ]; then { grep -a '^layout:' slice.log || true; }; else \
 	    grep -a '^layout:' slice.log >&2 || \
-	    echo "layout: Magic stopped before the slice was written (build/layout/slice.log)" >&2; exit 1; fi
+	    echo "layout: Magic stopped before the slice was written (build/layout/slice.log)" >&2; exit 1; fi && \
+	  $(KLAYOUT) -b -r ../../layout/footprint.py -rd gds=tbstal_slice.gds
 
 test: views
 	@bash tests/run

@@ -287,16 +287,9 @@ proc ::hodal::layout::slice::draw {sizes} {
     }
     save $top
 
-    # The cell's box as Magic holds it, which the sign-off measures. The leaves' margins in bb
-    # reach past the drawn shapes.
-    select top cell
-    set units [units]
-    units microns
-    set w [box width]
-    set h [box height]
-    units {*}$units
-    select clear
-    puts "layout: $top $w x $h um, [format %.1f [expr {$w * $h}]] um2"
+    # The footprint is read from this GDS, not from Magic's box, which leaves out the implants
+    # Magic grows only on writing.
+    gds write $top
     return $bb
 }
 

@@ -86,6 +86,45 @@ puts $f "}"
 close $f
 TCL
 
+# The footprint make layout prints against the area lvs measures on the same cell, within the print's 0.1 um2.
+area_check() {  # CASE FOOTPRINT_OUT REPORT_JSON [NOTES]
+    local line drawn judged
+    line=$(grep -a '^layout: tbstal_slice' "$2" 2> /dev/null)
+    drawn=$(echo "$line" | sed -n 's/^layout: tbstal_slice .*, \([0-9][0-9.]*\) um2$/\1/p')
+    judged=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["figures"]["tbstal_slice.area_um2"])' \
+        "$3" 2> /dev/null)
+    if [ -z "$drawn" ] || ! [[ "$judged" =~ ^[0-9]+(\.[0-9]+)?$ ]]; then
+        echo "FAIL $1 drawn and clean, but no area read (printed: ${line:-nothing}; lvs: ${judged:-nothing})"
+    elif ! awk -v a="$drawn" -v b="$judged" 'BEGIN { d = a - b; exit !(d <= 0.1 && d >= -0.1) }'; then
+        echo "FAIL $1 drawn and clean, but it prints $drawn um2 where lvs measures $judged um2"
+    else
+        echo "PASS $1 drawn, drc and lvs clean (${4:+$4; }$line)"
+    fi
+}
+
+# The area comparison on made-up files: agreeing, just inside and just past 0.1 um2 either way, the
+# leaves' margins or Magic's painted box printed, and a missing or garbled input.
+area_case() {  # NAME EXPECT PRINTED REPORT
+    local d="$work/area/$1" got
+    mkdir -p "$d"
+    printf '%s\n' "$3" > "$d/footprint.out"
+    [ "$4" = none ] || printf '%s\n' "$4" > "$d/report.json"
+    got=$(area_check "$1" "$d/footprint.out" "$d/report.json")
+    if [ "${got%% *}" = "$2" ]; then echo "PASS area-$1 gives $got"; else echo "FAIL area-$1 wanted $2, got $got"; fi
+}
+judged='{"figures": {"tbstal_slice.area_um2": 1239.085375}}'
+{
+area_case agrees PASS "layout: tbstal_slice 57.035 x 21.725 um, 1239.1 um2" "$judged"
+area_case inside-by-0-09 PASS "layout: tbstal_slice 57.035 x 21.725 um, 1239.18 um2" "$judged"
+area_case high-by-0-11 FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1239.2 um2" "$judged"
+area_case low-by-0-11 FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1238.975 um2" "$judged"
+area_case leaf-margins FAIL "layout: tbstal_slice 57.035 x 21.925 um, 1250.5 um2" "$judged"
+area_case paint-box FAIL "layout: tbstal_slice 65.395 x 19.945 um, 1304.3 um2" '{"figures": {"tbstal_slice.area_um2": 1307.9}}'
+area_case no-report FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1239.1 um2" none
+area_case garbled-report FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1239.1 um2" '{"figures": {"tbstal_slice.area_um2": "n/a"}}'
+area_case garbled-line FAIL "layout: tbstal_slice 57.035 x 21.725 um" "$judged"
+} > "$work/area-results"
+
 # one case: sizes, netlists, drawing, drc and lvs in its own folder
 one() {
     set -- $1
@@ -119,15 +158,16 @@ one() {
     signoff run signoff/tbstal.toml --only drc,lvs -j 1 -D views="$dir/cells" -D layouts="$dir/layout" --out "$dir/signoff" \
         > "$dir/signoff.out" 2>&1
     if grep -q '^PASS  drc' "$dir/signoff.out" && grep -q '^PASS  lvs' "$dir/signoff.out"; then
-        echo "PASS $case drawn, drc and lvs clean ($(grep -a '^layout:' "$dir/layout/magic.out"))"
+        (cd "$dir/layout" && klayout -b -r "$root/layout/footprint.py" -rd gds=tbstal_slice.gds > footprint.out 2>&1)
+        area_check "$case" "$dir/layout/footprint.out" "$dir/signoff/report.json" "$(grep -a '^layout:' "$dir/layout/magic.out" | paste -sd ';' -)"
     else
         echo "FAIL $case drawn, but $(grep -E '^(FAIL|ERROR) ' "$dir/signoff.out" | tr -s ' ' | cut -c1-60 | tr '\n' ';') $(grep -E '^        (fail|error)' "$dir/signoff.out" | head -n 1 | cut -c9-200)"
     fi
 }
-export -f one
+export -f one area_check
 export work root rc_file
 echo "size_sweep: $(printf '%s' "$cases" | grep -c .) cases, $jobs at once" >&2
-printf '%s' "$cases" | xargs -P "$jobs" -d '\n' -I{} bash -c 'one "$@"' _ {} | sort > "$work/results"
+printf '%s' "$cases" | xargs -P "$jobs" -d '\n' -I{} bash -c 'one "$@"' _ {} | cat - "$work/area-results" | sort > "$work/results"
 cat "$work/results"
 fails=$(grep -c '^FAIL' "$work/results")
 echo "size_sweep: $(grep -c '^PASS' "$work/results") passed, $fails failed"

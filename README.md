@@ -40,7 +40,7 @@ On a fresh machine:
     make test     # the tests and the sign-off run (tests/run); prints the open items and 'N passed, N failed'
 
 Also: `make views` (netlists and layout from the sizes file, without re-sizing), `make layout` (the
-layout into build/layout), `make signoff` (the sign-off run alone), `make study` (the lean-boost study: runs
+layout into build/layout, with the slice's footprint as written to GDS), `make signoff` (the sign-off run alone), `make study` (the lean-boost study: runs
 every attempt of lib/hodal/study/attempts.tcl on the schematic on `JOBS` cores, default 4, and rewrites
 docs/study-lean-boost.md; runs whose netlists, models, deck and configuration have not changed are
 kept), `make lut` (the device tables of spec/tbstal.spec into build/lut on `JOBS` runs), `make parasitics`
