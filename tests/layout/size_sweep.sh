@@ -123,6 +123,39 @@ area_case paint-box FAIL "layout: tbstal_slice 65.395 x 19.945 um, 1304.3 um2" '
 area_case no-report FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1239.1 um2" none
 area_case garbled-report FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1239.1 um2" '{"figures": {"tbstal_slice.area_um2": "n/a"}}'
 area_case garbled-line FAIL "layout: tbstal_slice 57.035 x 21.725 um" "$judged"
+
+# The footprint on a made-up GDS of one 2 by 3 um box in two cells, and on a missing, a garbled and an
+# empty file.
+mkdir -p "$work/footprint"
+cat > "$work/footprint/make.py" <<'PY'
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("top")
+leaf = layout.create_cell("leaf")
+leaf.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 2, 1))
+top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(db.DVector(-1, 2))))
+top.shapes(layout.layer(67, 20)).insert(db.DBox(0.5, 0, 1, 0.5))
+layout.write(out)
+PY
+footprint_case() {  # NAME GDS EXPECT
+    local got rc
+    got=$(klayout -b -r "$root/layout/footprint.py" -rd gds="$2" 2>&1); rc=$?
+    case "$3" in
+        fail) if [ $rc -ne 0 ] && [ "$(echo "$got" | grep -c '^layout: ')" = 1 ] && [ "$(echo "$got" | wc -l)" = 1 ]; then
+                  echo "PASS footprint-$1 stops with: ${got//$work/WORK}"
+              else echo "FAIL footprint-$1 wanted one line and a non-zero exit, got exit $rc: $got"; fi ;;
+        *) if [ $rc -eq 0 ] && [ "$got" = "$3" ]; then echo "PASS footprint-$1 $got"
+           else echo "FAIL footprint-$1 wanted '$3', got exit $rc: $got"; fi ;;
+    esac
+}
+klayout -b -r "$work/footprint/make.py" -rd out="$work/footprint/box.gds" > /dev/null 2>&1
+footprint_case two-by-three "$work/footprint/box.gds" "layout: top 2.000 x 3.000 um, 6.0 um2"
+footprint_case missing "$work/footprint/none.gds" fail
+echo garbled > "$work/footprint/garbled.gds"
+footprint_case garbled "$work/footprint/garbled.gds" fail
+: > "$work/footprint/empty.gds"
+footprint_case empty "$work/footprint/empty.gds" fail
 } > "$work/area-results"
 
 # one case: sizes, netlists, drawing, drc and lvs in its own folder
