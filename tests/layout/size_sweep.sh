@@ -124,8 +124,8 @@ area_case no-report FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1239.1 um2" n
 area_case garbled-report FAIL "layout: tbstal_slice 57.035 x 21.725 um, 1239.1 um2" '{"figures": {"tbstal_slice.area_um2": "n/a"}}'
 area_case garbled-line FAIL "layout: tbstal_slice 57.035 x 21.725 um" "$judged"
 
-# The footprint on a made-up GDS of one 2 by 3 um box in two cells, and on a missing, a garbled and an
-# empty file.
+# The footprint on a made-up GDS of one 2 by 3 um box in two cells, and on one with a second top cell, a
+# missing, a garbled and an empty file.
 mkdir -p "$work/footprint"
 cat > "$work/footprint/make.py" <<'PY'
 import klayout.db as db
@@ -137,6 +137,9 @@ leaf.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 2, 1))
 top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(db.DVector(-1, 2))))
 top.shapes(layout.layer(67, 20)).insert(db.DBox(0.5, 0, 1, 0.5))
 layout.write(out)
+spare = layout.create_cell("spare")
+spare.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 1, 1))
+layout.write(out.replace(".gds", "-two-tops.gds"))
 PY
 footprint_case() {  # NAME GDS EXPECT
     local got rc
@@ -151,6 +154,7 @@ footprint_case() {  # NAME GDS EXPECT
 }
 klayout -b -r "$work/footprint/make.py" -rd out="$work/footprint/box.gds" > /dev/null 2>&1
 footprint_case two-by-three "$work/footprint/box.gds" "layout: top 2.000 x 3.000 um, 6.0 um2"
+footprint_case two-tops "$work/footprint/box-two-tops.gds" fail
 footprint_case missing "$work/footprint/none.gds" fail
 echo garbled > "$work/footprint/garbled.gds"
 footprint_case garbled "$work/footprint/garbled.gds" fail

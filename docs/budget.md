@@ -144,6 +144,11 @@ run failed two of its cases, both repaired after it without touching a run: a la
 expected the drawing, not the sizes reader, to refuse an off-grid CB, and a misnamed output file of the
 sign-off step. The second passed all 590 of its cases.
 
+Since these runs the size sweep also reads each drawing's footprint from its GDS with KLayout, one more
+process a drawing. In the clean-clone CI of commit f3cefa6 on eight cores (2026-12-24) the sweep took
+352 s of wall time and 962 processor seconds, and the sign-off run 1561 s and 11700 processor seconds.
+The sweep has not been timed on two cores since the footprint step.
+
 ## The extracted netlist
 
 Run: `signoff sim -j 1 signoff/tbstal.toml tpd --corner tt --at vcm=0.8` on the drawing before and after
@@ -161,5 +166,5 @@ None of the three steps changes the element count by more than four. The run tim
 load of the machine more than by the drawing. The first ran beside the two-core CI, the second alone on
 one core. Of the two runs of a97e96a's drawing, the 126 s one had the machine to itself and the 102 s
 one ran beside a sign-off run, so the spread of one run's time on this machine is at least 20%. The
-last ran on a core of its own beside the layout size sweep. The netlist shrinks only when the wiring itself does, which needs the leaves abutted
-without trunks (hodal:layout:compact).
+last ran on a core of its own beside the layout size sweep. The netlist shrinks only when the wiring
+itself does, which needs the leaves abutted without trunks (hodal:layout:compact).

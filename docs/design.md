@@ -381,7 +381,7 @@ drawn and signoff's drc and lvs pass on it, or when the drawing stops with such 
 |---|---|
 | tests/unit/layout.test | the drawing procedures without Magic: the tiler's overlap check, the tracks, the latch's plan of M3, M4, island and deep n-well, MSW's two rows and tap strip at 24 to 48 fingers and l 0.35 and 0.50 um, the latch-up checks (pMOS to an n-well tap, and nMOS in a deep n-well to a p-well tap) either side of 15 um, a MIM side under capm.1 |
 | tests/layout/cb_size.sh | the cb leaf alone: a 1.5 um CB, a side off the drawing grid and one under capm.1 (each one line and no cell), and both ends of the next sizes' range of CB, XV, CDP, CDN and CDL, each MIM checked in the cell and in Magic's extraction on its two nets |
-| tests/layout/size_sweep.sh | the slice through signoff's drc and lvs at 61 sets of sizes: six MOS groups at 1, 8 and 24 fingers and w 0.42 and 2.00 um, XV and CDL at 0.42, 2.00 and 8.00 um, the reset fault's sizes, each group over the range below, and seven whole points of it. At each drawn case the footprint that `make layout` prints must agree within 0.1 um2 with the area lvs measures, a comparison first tried on made-up files just inside and just past that bound either way, at the leaves' margins, at Magic's painted box and with a missing or garbled input. The footprint itself is tried on a made-up GDS of a 2 by 3 um box in two cells and on a missing, a garbled and an empty file |
+| tests/layout/size_sweep.sh | the slice through signoff's drc and lvs at 61 sets of sizes: six MOS groups at 1, 8 and 24 fingers and w 0.42 and 2.00 um, XV and CDL at 0.42, 2.00 and 8.00 um, the reset fault's sizes, each group over the range below, and seven whole points of it. At each drawn case the footprint that `make layout` prints must agree within 0.1 um2 with the area lvs measures, a comparison first tried on made-up files just inside and just past that bound either way, at the leaves' margins, at Magic's painted box and with a missing or garbled input. The footprint itself is tried on a made-up GDS of a 2 by 3 um box in two cells and on one with a second top cell, a missing, a garbled and an empty file |
 
 The range in these tests runs from the second cut's neighbourhood to beyond the third cut's: M1, M2 and
 MT at 32 to 48 fingers, MR1 and MR2 at 12, MR3 and MR4 at 8 to 10, M3 to M6 at 2, MSW at 24 to 60
