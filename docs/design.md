@@ -386,8 +386,8 @@ drawn and signoff's drc and lvs pass on it, or when the drawing stops with such 
 The range in these tests runs from the second cut's neighbourhood to beyond the third cut's: M1, M2 and
 MT at 32 to 48 fingers, MR1 and MR2 at 12, MR3 and MR4 at 8 to 10, M3 to M6 at 2, MSW at 24 to 60
 fingers of l 0.35 to 0.60 um, CB 5.0 to 6.5 um, XV 3.3 to 6.5 um, CDP and CDN 4.0 um and CDL 3.0 um.
-Run `bash tests/layout/size_sweep.sh -j 7` at commit edf4b98, 2026-12-24: 74 passed, 0 failed, of
-which 61 drawings, 9 area comparisons and 4 footprint cases. Of the drawings 51 run CK on CB's plate
+Run `bash tests/layout/size_sweep.sh -j 7` at commit 03035f4, 2026-12-24: 75 passed, 0 failed, of
+which 61 drawings, 9 area comparisons and 5 footprint cases. Of the drawings 51 run CK on CB's plate
 and 10 on the trunk.
 
 ## Special cases
