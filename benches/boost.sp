@@ -11,10 +11,12 @@
 .param vspan = 12.8m        $ search bracket, +- about zero
 .param gstate = 0.2         $ state update conductance into 1 pF (5 ps)
 
-* Schedule. One transient: warm-up cycles alternating +-10 mV, a bisection of the threshold that takes
-* one step a cycle, then 8 cycles each at 1, 20 and 200 mV about that threshold, alternating in sign.
-* The 1 mV cycles draw the most regeneration charge from CB; the larger inputs draw less, so VDDB can
-* peak higher there.
+* Schedule. One transient from the operating point with CK low, as after power-up or a stop of the
+* clock: warm-up cycles alternating +-10 mV, a bisection of the threshold that takes one step a cycle,
+* then 8 cycles each at 1, 20 and 200 mV about that threshold, alternating in sign. The first
+* comparisons start from a rail that has stood without a slice drawing on it, so VDDB can peak higher
+* there than later. Of the steady cycles the 1 mV ones draw the most regeneration charge from CB and the
+* larger inputs less, so VDDB can peak higher at the larger inputs.
 .param nwarm = 4            $ warm-up cycles
 .param nsearch = 8          $ bisection steps
 .param nlevel = 8           $ cycles at each overdrive
@@ -82,38 +84,52 @@ let last = length(v(slo)) - 1
 let thr_mv = (v(slo)[last] + v(shi)[last])/2*1e3
 print thr_mv
 
-* per overdrive: the highest VDDB in each phase; at 1 mV also the winner's end level
-let peaks = vector(3)
+* every cycle from the operating point: the highest VDDB in each phase, the first cycle's and the steady
+* cycles' own; per overdrive the highest VDDB, at 1 mV also the winner's end level
+let ncyc = nwarm + nsearch + 3*nlevel
+let nsteady = nwarm + nsearch
+let peaks = vector(3)*0
+let t0 = tper/2
+meas tran pinit max v(xdut.vddb) from=0 to=$&t0
+let prst = pinit
 let pcmp = 0
-let prst = 0
+let pfirst = pinit
+let psteady = 0
 let wmin = 10
 let emin = 10
-let j = 0
-while j < 3
-  let pk = 0
-  let k = 0
-  while k < nlevel
-    let n = nwarm + nsearch + j*nlevel + k
-    let t0 = n*tper + tper/2
-    let t1 = (n + 1)*tper
-    let t2 = t1 + tper/2
+let n = 0
+while n < ncyc
+  let t0 = n*tper + tper/2
+  let t1 = (n + 1)*tper
+  let t2 = t1 + tper/2
+  meas tran pc max v(xdut.vddb) from=$&t0 to=$&t1
+  meas tran pr max v(xdut.vddb) from=$&t1 to=$&t2
+  let pk = pc
+  if pr > pk
+    let pk = pr
+  end
+  if pc > pcmp
+    let pcmp = pc
+  end
+  if pr > prst
+    let prst = pr
+  end
+  if n = 0
+    if pk > pfirst
+      let pfirst = pk
+    end
+  end
+  if n >= nsteady
+    let j = floor((n - nsteady)/nlevel)
+    if pk > peaks[j]
+      let peaks[j] = pk
+    end
+    if pk > psteady
+      let psteady = pk
+    end
     meas tran edge find v(xdut.vddb) at=$&t0
-    meas tran pc max v(xdut.vddb) from=$&t0 to=$&t1
     if edge < emin
       let emin = edge
-    end
-    if pc > pcmp
-      let pcmp = pc
-    end
-    if pc > pk
-      let pk = pc
-    end
-    meas tran pr max v(xdut.vddb) from=$&t1 to=$&t2
-    if pr > prst
-      let prst = pr
-    end
-    if pr > pk
-      let pk = pr
     end
     if j = 0
       let ts = t1 - 30e-12
@@ -127,23 +143,25 @@ while j < 3
         let wmin = w
       end
     end
-    let k = k + 1
   end
-  let peaks[j] = pk
-  let j = j + 1
+  let n = n + 1
 end
-let vddb_peak_1mv_v = peaks[0]
-let vddb_peak_20mv_v = peaks[1]
-let vddb_peak_200mv_v = peaks[2]
 let vddb_peak_v = pcmp
 if prst > vddb_peak_v
   let vddb_peak_v = prst
 end
+let vddb_peak_first_v = pfirst
+let vddb_peak_steady_v = psteady
+let vddb_peak_1mv_v = peaks[0]
+let vddb_peak_20mv_v = peaks[1]
+let vddb_peak_200mv_v = peaks[2]
 let peak_cmp_v = pcmp
 let peak_rst_v = prst
 let winner_end_v = wmin
 let vddb_edge_v = emin
 print vddb_peak_v
+print vddb_peak_first_v
+print vddb_peak_steady_v
 print peak_cmp_v
 print peak_rst_v
 print vddb_peak_1mv_v

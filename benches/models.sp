@@ -37,11 +37,12 @@ FOTHERS VBLN AVSS VPIN {vbl_slices - 1}
 .param rail_resistance = 100 $ output impedance at the clock rate
 .param rail_decoupling = 2p $ decoupling to AVSS
 .param rail_slices = 7      $ slices on the rail, this one included
+.param rail_bleed = 1u      $ the divider's current at the regulated level
 .subckt regulator VDDR AVDD AVSS
 BREG AVDD VREG I = max(0, min(V(AVDD,AVSS) - {rail_dropout}, {rail_level}) + V(AVSS) - V(VREG))/{rail_resistance}
 CREG VREG AVSS {rail_decoupling}
-* The pass device's feedback divider, 1 uA, loads the rail so that its level is defined with no slice drawing.
-RDIV VREG AVSS 850k
+* The feedback divider loads the rail so that its level is defined with no slice drawing.
+RDIV VREG AVSS {rail_level/rail_bleed}
 VPIN VREG VDDR 0
 FOTHERS VREG AVDD VPIN {rail_slices - 1}
 .ends regulator

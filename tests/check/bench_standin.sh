@@ -272,6 +272,20 @@ check boost-peak-1mv-printed "$(fig b2 vddb_peak_1mv_v)" 1.409 1.411
 check boost-winner-end "$(fig b2 winner_end_v)" 0.949 0.951
 check boost-edge-level "$(fig b2 vddb_edge_v)" 0.969 0.971
 
+# the peak counts every cycle from the operating point: a higher first comparison, a lower one, and a
+# higher pair of warm-up comparisons (the third and fourth cycles) that the first cycle does not see
+run f1 boost "pkfirst=1.56 pk1=1.41 pk200=1.45"
+check boost-peak-first-highest "$(fig f1 vddb_peak_v)" 1.559 1.561
+check boost-peak-first-highest-first "$(fig f1 vddb_peak_first_v)" 1.559 1.561
+check boost-peak-first-highest-steady "$(fig f1 vddb_peak_steady_v)" 1.449 1.451
+run f2 boost "pkfirst=1.30 pk1=1.41 pk200=1.45"
+check boost-peak-first-lower "$(fig f2 vddb_peak_v)" 1.449 1.451
+check boost-peak-first-lower-first "$(fig f2 vddb_peak_first_v)" 1.299 1.301
+run f3 boost "pkfirst=1.53 tfirst0=4n tfirst1=8n pk1=1.41 pk200=1.45"
+check boost-peak-warm-up-highest "$(fig f3 vddb_peak_v)" 1.529 1.531
+check boost-peak-warm-up-first "$(fig f3 vddb_peak_first_v)" 1.409 1.411
+check boost-peak-warm-up-steady "$(fig f3 vddb_peak_steady_v)" 1.449 1.451
+
 # the least winner level is taken whichever output's winner is lower
 run b3 boost "wend=0.93 wendn=0.96"
 check boost-winner-least-outp "$(fig b3 winner_end_v)" 0.929 0.931

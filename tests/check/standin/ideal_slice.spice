@@ -10,6 +10,9 @@
 *   wend, wendn     the winner's level as a share of AVDD when OUTP and when OUTN wins
 *   pk1, pk200      VDDB in the comparison phase before the decision, at small and at large (> 100 mV) inputs
 *   prst            VDDB for td after CK falls (0: no such peak)
+*   pkfirst         VDDB in the comparison phases between the times tfirst0 and tfirst1, before the
+*   tfirst0,        decision (0: pk1 or pk200 there too)
+*   tfirst1
 *   vres, vres200   VDDB in the rest of the reset phase and at the clock edge, at small and at large
 *                   inputs (vres200 0: vres)
 *   drift           VDDB at the edge falls by this much a cycle of tcyc, for the whole transient
@@ -25,7 +28,7 @@
 .subckt tbstal_slice INP INN CK VCALP VCALN OUTP OUTN AVDD AVSS VDDR VBL td=400p ckstart=0.5 off=0 mem=0
 + swap=0 wend=0.95 wendn=0.95 pk1=1.40 pk200=1.45 prst=0 vres=0.97 vres200=0 drift=0 tcyc=2n sag=0
 + tdsag=0 tausag=3n tr=240p ckwin=0.2 rail=0 irail=0 ipush=0 ivbl=0 cck=0 ckmax=2 ckmin=-1
-+ cktill=1
++ cktill=1 pkfirst=0 tfirst0=0 tfirst1=2n
 
 * Time since CK rose through ckstart x AVDD (RMP) and since it fell through AVDD/2 (RMPF), in ns.
 * RMP's current rises in a straight line with CK over ckwin x AVDD, so that on a straight edge RMP starts
@@ -74,8 +77,11 @@ BRAIL VDDR AVSS I = {irail}
 BPUSH AVSS VDDR I = (v(CK) > v(AVDD)/2) ? {ipush} : 0
 BVBL VBL AVSS I = (v(GATE) > 0.5 && v(WIN) < 0.5) ? {ivbl} : 0
 
+* the pkfirst window
+BFIRST FIRST 0 V = (time > {tfirst0} && time < {tfirst1}) ? 1 : 0
+
 * VDDB: in the comparison phase a peak that depends on the input's size, then 1.2 V once the decision is
 * out; in the reset phase prst for td after CK falls, then the edge level
 BEDGE EDGE 0 V = (({rail} > 0.5) ? v(VDDR) : ((((abs(v(INP) - v(INN)) > 0.1) && {vres200} > 0) ? {vres200} : {vres}))) - {sag}*v(SAG) - {drift}*time/{tcyc}
-BV VDDB 0 V = (v(CK) > v(AVDD)/2) ? ((v(WIN) > 0.5) ? 1.2 : ((abs(v(INP) - v(INN)) > 0.1) ? {pk200} : {pk1})) : ((v(RMPF) < {td}*1e9 && {prst} > 0) ? {prst} : v(EDGE))
+BV VDDB 0 V = (v(CK) > v(AVDD)/2) ? ((v(WIN) > 0.5) ? 1.2 : (({pkfirst} > 0 && v(FIRST) > 0.5) ? {pkfirst} : ((abs(v(INP) - v(INN)) > 0.1) ? {pk200} : {pk1}))) : ((v(RMPF) < {td}*1e9 && {prst} > 0) ? {prst} : v(EDGE))
 .ends tbstal_slice

@@ -164,7 +164,9 @@ reset, so its level at the next edge can creep over several cycles, and a trial 
 operating point would judge a comparator faster than the one in use. Each bench is therefore one
 continuous transient, in which bench elements (behavioural sources and state capacitors that exist only
 in the bench) set each cycle's input from the decisions so far. No trial restarts from the operating
-point.
+point. The peak is judged over every cycle from that point on, because the operating point, with CK
+low, is the state after power-up or a stop of the clock, and the first comparisons after it start from
+a rail that has stood without a slice drawing on it.
 
 | figure | bench | definition |
 |---|---|---|
@@ -176,9 +178,11 @@ point.
 | ck_rise_ps, ck_fall_ps | tpd | CK's 10 to 90% edge at the slice's pin over 0.8, the judged rise and the fall that began its reset, each measured inside its own half period |
 | vbl_min_v | tpd | the least VBL from CK's midpoint to the end of the judged comparison |
 | thr_mv | boost | the threshold found by the boost bench's own search |
-| vddb_peak_v | boost | the highest VDDB over both phases of the 24 cycles at 1, 20 and 200 mV about the threshold |
+| vddb_peak_v | boost | the highest VDDB over both phases of every cycle, from the operating point on |
+| vddb_peak_first_v | boost | the same over the first cycle, the first comparison after CK has stood low |
+| vddb_peak_steady_v | boost | the same over the 24 cycles at 1, 20 and 200 mV about the threshold |
 | vddb_peak_1mv_v, vddb_peak_20mv_v, vddb_peak_200mv_v | boost | the same over the 8 cycles at each overdrive |
-| peak_cmp_v, peak_rst_v | boost | the highest VDDB in the comparison phases and in the reset phases |
+| peak_cmp_v, peak_rst_v | boost | the highest VDDB in the comparison phases and in the reset phases, over every cycle |
 | winner_end_v | boost | the least winner level 30 ps before CK falls, over the 1 mV cycles |
 | vddb_edge_v | boost | the least VDDB at a rising edge of CK, over the 24 cycles |
 
@@ -197,10 +201,11 @@ differ by AVDD/2 or more at the clock edge, when a threshold lies at the edge of
 when settle_mv is over 5 mV. VDDB is then still moving and the decision is not at steady state. This is
 the steady-state rule.
 
-The boost bench runs 4 warm-up cycles at +-10 mV, bisects the threshold one step a cycle for 8 cycles,
-then runs 8 cycles each at 1, 20 and 200 mV about that threshold, alternating in sign. The 1 mV cycles
-draw the most regeneration charge from CB and the larger inputs the least, so VDDB can peak higher
-there. Each cycle's input is set 100 ps after CK falls.
+The boost bench starts from the operating point with CK low, runs 4 warm-up cycles at +-10 mV, bisects
+the threshold one step a cycle for 8 cycles, then runs 8 cycles each at 1, 20 and 200 mV about that
+threshold, alternating in sign. Of these steady cycles the 1 mV ones draw the most regeneration charge
+from CB and the larger inputs the least, so VDDB can peak higher there. Each cycle's input is set
+100 ps after CK falls.
 
 ## Where the slice stands
 
