@@ -32,17 +32,18 @@ FOTHERS VBLN AVSS VPIN {vbl_slices - 1}
 * Regulated rail. The pass device holds min(AVDD - rail_dropout, rail_level) through rail_resistance,
 * its 1/gm at the clock rate where the loop has no gain left, and can only source. The other slices'
 * current is drawn on the same edges and returned to AVDD, so AVDD pays this slice's share alone.
+* The bleed is a requirement of the regulator cell: with CK low the slices push current into the rail
+* through their latch pMOS, and at the hot corners a rail that only sources floats up toward AVDD.
 .param rail_level = 0.85    $ regulated level, V
 .param rail_dropout = 0.05  $ least headroom of the pass device, V
 .param rail_resistance = 100 $ output impedance at the clock rate
 .param rail_decoupling = 2p $ decoupling to AVSS
 .param rail_slices = 7      $ slices on the rail, this one included
-.param rail_bleed = 1u      $ the divider's current at the regulated level
+.param rail_bleed = 40u     $ least current drawn from the rail at its level (divider and bleed)
 .subckt regulator VDDR AVDD AVSS
 BREG AVDD VREG I = max(0, min(V(AVDD,AVSS) - {rail_dropout}, {rail_level}) + V(AVSS) - V(VREG))/{rail_resistance}
 CREG VREG AVSS {rail_decoupling}
-* The feedback divider loads the rail so that its level is defined with no slice drawing.
-RDIV VREG AVSS {rail_level/rail_bleed}
+RBLEED VREG AVSS {rail_level/rail_bleed}
 VPIN VREG VDDR 0
 FOTHERS VREG AVDD VPIN {rail_slices - 1}
 .ends regulator

@@ -163,28 +163,46 @@ EOF
 check tpd-slow-supply-two-cycle-passes "$(fig slow2 tpd_ps 1)" 400 600
 check tpd-slow-supply-two-cycle-edge "$(fig slow2 vddb_edge_v 1)" 0.9 0.97
 
-# the bench's regulator on VDDR holds min(AVDD - 0.05 V, 0.85 V) with no load (its level and dropout in
-# benches/models.sp), and 100 Ohm carries this slice's current and six more (100 uA drawn:
-# 0.85 - 7 x 100 uA x 100 Ohm = 0.78 V)
+# the bench's regulator on VDDR holds min(AVDD - 0.05 V, 0.85 V) behind 100 Ohm (its level and dropout in
+# benches/models.sp), and its bleed of 40 uA at the level, 21.25 kOhm, drops 4.0 mV there with no slice
+# drawing (0.85 x 21.25k / 21.35k = 0.8460 V). The 100 Ohm carries this slice's current and six more, so
+# 100 uA drawn leaves 0.85 - (7 x 100 + 36.5) uA x 100 Ohm = 0.7764 V.
 run rail tpd "rail=1"
-check tpd-rail-level "$(fig rail vddb_edge_v 1)" 0.849 0.851
+check tpd-rail-level "$(fig rail vddb_edge_v 1)" 0.845 0.847
 run raillow tpd "rail=1" 0.85
-check tpd-rail-follows-low-avdd "$(fig raillow vddb_edge_v 1)" 0.799 0.801
+check tpd-rail-follows-low-avdd "$(fig raillow vddb_edge_v 1)" 0.7952 0.7972
 run railload tpd "rail=1 irail=100u"
-check tpd-rail-load-seven-slices "$(fig railload vddb_edge_v 1)" 0.779 0.781
+check tpd-rail-load-seven-slices "$(fig railload vddb_edge_v 1)" 0.7754 0.7774
 run railboost boost "rail=1 irail=100u"
-check boost-rail-load-seven-slices "$(fig railboost vddb_edge_v)" 0.779 0.781
+check boost-rail-load-seven-slices "$(fig railboost vddb_edge_v)" 0.7754 0.7774
 
-# the rail at AVDD 0.9 V sits at AVDD less the dropout and at 1.1 V at the regulated level, with no load
-# and with 1 nA drawn (the seven slices' 7 nA drop 0.7 uV in 100 Ohm)
+# the rail at AVDD 0.9 V sits at AVDD less the dropout and at 1.1 V at the regulated level, less the
+# bleed's drop, with no load and with 1 nA drawn (the seven slices' 7 nA drop 0.7 uV in 100 Ohm)
 run rail09 tpd "rail=1" 0.9
-check regulator-dropout-at-0v9 "$(fig rail09 vddb_edge_v 1)" 0.849 0.851
+check regulator-dropout-at-0v9 "$(fig rail09 vddb_edge_v 1)" 0.845 0.847
 run rail11 tpd "rail=1" 1.1
-check regulator-level-at-1v1 "$(fig rail11 vddb_edge_v 1)" 0.849 0.851
+check regulator-level-at-1v1 "$(fig rail11 vddb_edge_v 1)" 0.845 0.847
 run rail09leak tpd "rail=1 irail=1n" 0.9
-check regulator-dropout-at-0v9-drawn "$(fig rail09leak vddb_edge_v 1)" 0.849 0.851
+check regulator-dropout-at-0v9-drawn "$(fig rail09leak vddb_edge_v 1)" 0.845 0.847
 run rail11leak tpd "rail=1 irail=1n" 1.1
-check regulator-level-at-1v1-drawn "$(fig rail11leak vddb_edge_v 1)" 0.849 0.851
+check regulator-level-at-1v1-drawn "$(fig rail11leak vddb_edge_v 1)" 0.845 0.847
+
+# The bleed takes what the slices push into the rail while it exceeds the push: seven slices pushing
+# 4 uA each while CK is high (14 uA on average) leave the rail within 2 mV of its level less the bleed's
+# drop, and 15 uA each (52.5 uA on average, more than the 40 uA) lift it towards the 1.12 V at which the
+# 21.25 kOhm takes 52.5 uA, over the 42 ns of 21.25 kOhm and 2 pF.
+run railpush4 tpd "rail=1 ipush=4u"
+check regulator-bleed-takes-a-push "$(fig railpush4 vddb_edge_v 1)" 0.845 0.848
+run railpush15 tpd "rail=1 ipush=15u"
+check regulator-push-past-bleed-lifts-rail "$(fig railpush15 vddb_edge_v 1)" 0.95 1.2
+
+# With the pass device off, the rail is the bleed's resistance times the pushed current, so 20 uA a
+# slice lifts it 4/3 as far as 15 uA, whatever share of the cycle CK is high.
+run railpush20 tpd "rail=1 ipush=20u"
+a=$(fig railpush15 vddb_edge_v 1); b=$(fig railpush20 vddb_edge_v 1)
+if isnum "$a" && isnum "$b"; then
+    check regulator-push-past-bleed-scales "$(awk -v a="$a" -v b="$b" 'BEGIN{ if (a > 0) printf "%.4f", b / a }')" 1.32 1.35
+else echo "FAIL regulator-push-past-bleed-scales no two levels to compare ('$a', '$b')"; fi
 
 # The regulator only sources. Seven slices pushing 0.5 uA each into the rail while CK is high (about
 # 1 ns a cycle) charge its 2 pF by some 2 mV a cycle, so by the judged edge, 47 cycles on, the rail stands
@@ -193,7 +211,7 @@ run railpush tpd "rail=1 ipush=0.5u"
 check regulator-never-sinks "$(fig railpush vddb_edge_v 1)" 0.90 1.0
 variant sinking 's/I = max(0, \(min(V(AVDD,AVSS) - {rail_dropout}, {rail_level}) + V(AVSS) - V(VREG)\))/I = (\1)/'
 run railsink tpd "rail=1 ipush=0.5u" 1.0 "$w/sinking.sp"
-check regulator-sinking-copy-held "$(fig railsink vddb_edge_v 1)" 0.849 0.851
+check regulator-sinking-copy-held "$(fig railsink vddb_edge_v 1)" 0.845 0.847
 
 # The latch body bias droops by 7 x ivbl x vbl_resistance while the stand-in draws ivbl, since the
 # stand-in holds no charge on VBL: 1 uA leaves 0.26 V of 0.40 V at 20k and 0.12 V at 40k, twice the droop.
