@@ -42,13 +42,7 @@ variant() {  # NAME EDIT...
 }
 fig() { grep -E "^$2 = " "$w/$1/run.log" 2>/dev/null | awk '{print $3}' | sed -n "${3:-1}p"; }
 most() { grep -E "^$2 = " "$w/$1/run.log" | awk 'NR == 1 || $3 > m { m = $3 } END { if (NR) print m }'; }
-isnum() { [[ "$1" =~ ^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]; }
-check() {  # NAME VALUE LO HI
-    if [ -z "$2" ]; then echo "FAIL $1 no value printed"; return; fi
-    if ! isnum "$2"; then echo "FAIL $1 '$2' is no number"; return; fi
-    if awk -v v="$2" -v lo="$3" -v hi="$4" 'BEGIN{exit !(v>=lo && v<=hi)}'; then echo "PASS $1 $2 in [$3, $4]"
-    else echo "FAIL $1 $2 not in [$3, $4]"; fi
-}
+source tests/compare.sh
 more() {  # NAME LARGER SMALLER [MARGIN]
     if ! isnum "$2" || ! isnum "$3"; then echo "FAIL $1 no two numbers to compare ('$2', '$3')"; return; fi
     if awk -v a="$2" -v b="$3" -v m="${4:-0}" 'BEGIN{exit !(a > b + m)}'; then echo "PASS $1 $2 above $3${4:+ by more than $4}"

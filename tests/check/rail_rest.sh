@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# The rail and the boost after CK has stood low: the slice's leak into VDDR, the rail at rest, and the
-# boost bench from the operating point on the schematic. Prints PASS/FAIL a case.
+# The rail at rest with CK low and the boost from the operating point. Prints PASS/FAIL a case.
 set -u
 cd "$(dirname "$0")/../.."
 for tool in ngspice signoff; do command -v $tool >/dev/null || { echo "FAIL rail-rest $tool is not on the PATH"; exit 1; }; done
@@ -10,13 +9,7 @@ lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 w=build/tests/rail_rest; rm -rf "$w"; mkdir -p "$w"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$w/.spiceinit"
 
-isnum() { [[ "$1" =~ ^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]; }
-check() {  # NAME VALUE LO HI
-    if [ -z "$2" ]; then echo "FAIL $1 no value printed"; return; fi
-    if ! isnum "$2"; then echo "FAIL $1 '$2' is no number"; return; fi
-    if awk -v v="$2" -v lo="$3" -v hi="$4" 'BEGIN{exit !(v>=lo && v<=hi)}'; then echo "PASS $1 $2 in [$3, $4]"
-    else echo "FAIL $1 $2 not in [$3, $4]"; fi
-}
+source tests/compare.sh
 under() {  # NAME VALUE MAX: VALUE below MAX
     if ! isnum "$2"; then echo "FAIL $1 '$2' is no number"; return; fi
     if awk -v v="$2" -v m="$3" 'BEGIN{exit !(v < m)}'; then echo "PASS $1 $2 under $3"; else echo "FAIL $1 $2 not under $3"; fi
