@@ -7,12 +7,14 @@ small flash converter at 1.0 V, with the comparators beside the channel's digita
 
 The project holds the first central cells: a hand-sized TB-STAL slice (the sizes the tool will write
 later, in the same form), its netlists, its Magic Tcl layout, the tpd and boost benches, which judge
-every decision at the steady state of the boost, the lean-boost study, and the sign-off configuration.
+every decision at the steady state of the boost and the boost's peak over every cycle from power-up,
+the lean-boost study, and the sign-off configuration.
 The slice is the third cut, the lean boost: the boost capacitor's bottom plate and the precharge
 switch's gate hang on the clock, a divider capacitor sets the boost, VDDB is precharged from a
 regulated rail VDDR, and the latch nMOS have their own body VBL. VDDR and VBL are ports of the slice.
 The bank's clock driver, regulator and body bias source are cells not built yet, so every slice bench
-takes a model of each from benches/models.sp.
+takes a model of each from benches/models.sp. The regulator model draws 40 uA from the rail, which the
+regulator cell must also do, because the slices leak into the rail while the clock stands low.
 
 The project also holds the sizing tool's core: the `hodal` command reads its spec file, builds gm/ID,
 capacitance, noise and mismatch tables from ngspice runs of the kit's models, and answers device

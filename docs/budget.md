@@ -149,6 +149,11 @@ process a drawing. In the clean-clone CI of commit f3cefa6 on eight cores (2026-
 352 s of wall time and 962 processor seconds, and the sign-off run 1561 s and 11700 processor seconds.
 The sweep has not been timed on two cores since the footprint step.
 
+The rail check (tests/check/rail_rest.sh) runs 44 operating points over the 21 corners and two boost runs
+on the schematic. Beside a sign-off run and the study on eight cores it took 207 s of wall time and
+285 processor seconds (2026-12-25, commit e92bff3). The sign-off run of commit 7771729 with `-j 4`
+beside the study took 53.5 minutes and 197 processor minutes there.
+
 ## The extracted netlist
 
 Run: `signoff sim -j 1 signoff/tbstal.toml tpd --corner tt --at vcm=0.8` on the drawing before and after

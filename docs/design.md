@@ -46,7 +46,8 @@ out of CB and XV, and the winner ends below the peak.
 
 At 0.9 V and at the slow corners the thresholds of the latch devices take most of the supply, and the
 regeneration rests on M5 and M6, whose overdrive grows with VDDB. Without the boost the latch pMOS would
-see 0.85 V, the rail's level. With it, VDDB peaks at 1.23 to 1.34 V at the 0.9 V corners.
+see 0.85 V, the rail's level. With it, VDDB peaks at 1.24 to 1.35 V at the 0.9 V corners on the
+schematic with the wiring allowance (Lean-boost study).
 
 ### The lean boost and its hazard
 
@@ -61,13 +62,14 @@ below VDDB by VDDR less (1 - k) times CK, so MSW stays on for most of the edge a
 boost charge to VDDR. A slower edge returns more. MSW at L 0.50 um, not the minimum 0.35 um, returns
 less, and it is wide (48 fingers) so that VDDB still settles onto VDDR at sf_0v9_m40 within the reset.
 At 0.9 V and 125 C VDDB also leaks through MSW through the comparison, so the winner ends lower there
-(0.95 V at fs_0v9_125).
+(0.94 V at fs_0v9_125 in the Lean-boost study).
 
 The charge MSW returns lifts VDDR during the comparison, because the regulator's pass device can only
-source. At ss_1v1_m40 with seven slices on the rail VDDR swings from 0.830 to 0.932 V over the last
-eight cycles of the tpd bench on the schematic (`signoff sim signoff/tbstal.toml tpd --corner ss_1v1_m40
---schematic` at commit 3789f5b, 2026-12-24, with a measure of VDDR added to a copy of its deck). VDDB
-returns to the rail in the next reset, from the rail's raised level.
+source and its 40 uA bleed (section Regulated rail) takes the charge off slowly. At ss_1v1_m40 with
+seven slices on the rail VDDR swings from 0.822 to 0.922 V over the last eight cycles of the tpd bench
+on the schematic (`signoff sim signoff/tbstal.toml tpd --corner ss_1v1_m40 --schematic` at commit
+7771729, 2026-12-25, with a measure of VDDR added to a copy of its deck). VDDB returns to the rail in
+the next reset, from the rail's raised level.
 
 ### Regulated rail
 
@@ -75,6 +77,29 @@ VDDB is precharged to VDDR, which the bank's regulator holds at the lower of AVD
 and 0.85 V. The peak is then the rail plus k AVDD, so the 1.1 V corners get only 0.2 AVDD more boost
 than the 0.9 V ones, rather than the rail's 0.2 V as well. The regulator is a bank cell, not built yet,
 that serves seven slices, and VDDR is a port of the slice.
+
+The rail must also take current. While CK is low, MR3 and MR4 hold OUTP and OUTN at AVDD and MSW ties
+VDDB to VDDR, 0.25 V lower at 1.1 V. M5 and M6 then conduct below threshold from the outputs into VDDB,
+with the n-well they share with VDDB forward-biased by their drains, and the current leaves through MSW
+into the rail. At -40 C it is a few nA, but at 125 C seven slices push up to 28.2 uA into a rail held
+at 0.85 V. A rail that only sources floats up on it while the clock stands low, to 1.09 V at
+fs_1v1_125, and the first comparisons after power-up or a stop of the clock then start 0.24 V high and
+peak near 1.6 V. The regulator cell must therefore draw at least 40 uA from the rail at its level, by
+its divider and a bleed or by an output that sinks, at every corner. That is 1.42 times the largest
+leak. At 1.0 V the bleed draws 40 uW, 11 fJ a slice a comparison.
+
+The table gives the five corners at which seven slices push more than 1 uA, each slice's current into a
+rail held at 0.85 V with CK low, and the rail at rest on the regulator model with the 40 uA bleed and
+with a 1 uA divider alone (`bash tests/check/rail_rest.sh`, 2026-12-25, at commit ec25b25 for the 1 uA
+divider and at commit 7771729 for the bleed). At the other 16 corners seven slices push under 0.9 uA.
+
+| corner | one slice, uA | seven slices, uA | rail at rest, 40 uA bleed, V | rail at rest, 1 uA divider, V |
+|---|---|---|---|---|
+| fs_1v1_125 | 4.02 | 28.16 | 0.849 | 1.091 |
+| ff_1v1_125 | 2.38 | 16.68 | 0.848 | 1.085 |
+| fs_0v9_125 | 0.98 | 6.89 | 0.847 | 0.893 |
+| tt_1v1_125 | 0.61 | 4.24 | 0.846 | 1.028 |
+| ff_0v9_125 | 0.57 | 3.99 | 0.846 | 0.888 |
 
 ### Latch body bias
 
@@ -134,11 +159,13 @@ draws six times its current from the same node on the same edges.
 | regulator | rail_resistance | 100 | output impedance at the clock rate, Ohm |
 | regulator | rail_decoupling | 2p | decoupling to AVSS, F |
 | regulator | rail_slices | 7 | slices on the rail |
+| regulator | rail_bleed | 40u | least current drawn from the rail at its level, a requirement of the regulator cell, A |
 
 The clock driver is two inverters of the slice's own device kinds, from an ideal 30 ps reference edge,
 on a supply of their own so that the energy deck sees what they draw. It does not give the
 specification's 30 ps edge at the CK pin. Over the 21 corners its edge, 10 to 90% over 0.8, is 98 to
-287 ps with cut3's load on the schematic and 123 to 326 ps after extraction.
+288 ps with cut3's load on the schematic (Lean-boost study) and 122 to 326 ps after extraction (the
+sign-off run of section Where the slice stands).
 
 A lone inverter of these devices with an ideal step input and no load but its own gives, at the best
 of seven pMOS-to-nMOS ratios, a slower edge of 31.5 ps at ss_0v9_m40, 31.7 ps at sf_0v9_m40 and
@@ -149,9 +176,10 @@ therefore judge the slice with the modelled driver's edge, and the open-item lis
 condition.
 
 The regulator model holds min(AVDD - rail_dropout, rail_level) through rail_resistance, its pass
-device's 1/gm at the clock rate, where the loop has no gain left, and can only source. A 850 kOhm
-divider loads it, so that its level is defined with no slice drawing. The VBL source holds vbl_level
-behind vbl_resistance and takes its current from AVDD.
+device's 1/gm at the clock rate, where the loop has no gain left, and can only source. A resistor that
+draws rail_bleed at the level, 21.25 kOhm, loads it and stands for the divider and bleed that the
+regulator cell must have (section Regulated rail). With no slice drawing it leaves the rail 4.0 mV under
+its level. The VBL source holds vbl_level behind vbl_resistance and takes its current from AVDD.
 
 Both decks step at most 10 ps and run one ngspice thread. The budget page measured that step against
 1 ps on the sizes before rail70 (Budget, section Time step, run at commit ca034c4, 2026-12-23). It has
@@ -210,51 +238,56 @@ from CB and the larger inputs the least, so VDDB can peak higher there. Each cyc
 ## Where the slice stands
 
 On the schematic, with the bench models above and the layout's wiring allowance of the study (2 fF on
-each of AOP, AON, OUTP and OUTN, 10 fF on VDDB and on CK), cut3 meets boost_peak at every corner, the
-highest VDDB being 1.480 V at tt_1v1_m40, and misses tpd at two of 21 corners: 703 ps at fs_0v9_125 and
-631 ps at ss_0v9_125. Its energy at tt is 907 fJ a comparison against the specification's 200 fJ, of
-which the clock driver's share is 757 fJ (254 fJ of it the charge into the CK pin), the AVDD pin 133 fJ
-and the rail 18 fJ (Lean-boost study, run `make study` at commit bac0c7f, 2026-12-24). Every sizing tried
-is an attempt of that study, with its figures.
+each of AOP, AON, OUTP and OUTN, 10 fF on VDDB and on CK), cut3 meets boost_peak at every corner over
+every cycle from the operating point, the highest VDDB being 1.473 V at tt_1v1_m40, and misses tpd at
+two of 21 corners: 713 ps at fs_0v9_125 and 636 ps at ss_0v9_125. Its energy at tt is 906 fJ a
+comparison against the specification's 200 fJ, of which the clock driver's share is 755 fJ (252 fJ of
+it the charge into the CK pin), the AVDD pin 133 fJ and the rail 18 fJ (Lean-boost study, run `make
+study` at commit e92bff3, 2026-12-25). The rail's share is the charge into the slice's VDDR pin, so the
+regulator's bleed, 11 fJ a slice at 1.0 V, is not in it. Every sizing tried is an attempt of that
+study, with its figures.
 
 MSW's gate, CB and the reset pMOS are most of CK's load, and the driver sized for these edges draws about
 three times the pin's charge from its own supply. The energy row is far out of reach with this driver,
 and tpd at the two hot 0.9 V slow corners needs more boost than the peak row leaves at 1.1 V cold.
 
-After extraction the slice as drawn meets boost_peak at every corner, the highest VDDB being 1.433 V
-at ss_1v1_m40, and misses tpd at 10 of 21 corners (run `signoff run -j 6 signoff/tbstal.toml` at commit
-1534cb0, 2026-12-24). The wiring adds capacitance to VDDB and CK, so the boost is lower than on the
-schematic and CK's edge slower. At fs_0v9_125, fs_0v9_m40, ss_0v9_125 and ss_0v9_m40 the winner sags
-to 0.74 to 0.82 V by the end of the comparison in the boost bench, at or below the 0.81 V that
-|OUTP - OUTN| must reach, and the tpd bench finds no decision there. At sf_0v9_m40 VDDB still moves by
-5.5 and 8.4 mV between the last two edges, and at sf_0v9_125 and sf_1v1_125 one of the two decisions
-has 5.4 and 5.2 mV, so the steady-state rule rejects decisions that came in 514 to 637 ps. fs_1v1_125,
-ss_1v1_125 and tt_0v9_125 decide in 635 to 715 ps. The tpd columns give the positive decision first,
-then the negative one, and the two VDDB levels belong to them in the same order.
+After extraction the slice as drawn meets boost_peak at every corner over every cycle from the
+operating point, the highest VDDB being 1.429 V at ss_1v1_m40, and misses tpd at 10 of 21 corners (run
+`signoff run -j 4 signoff/tbstal.toml` at commit 7771729, 2026-12-25). The first comparison after CK
+has stood low peaks at 1.312 V at ff_1v1_125 and 1.329 V at fs_1v1_125. The wiring adds capacitance to
+VDDB and CK, so the boost is lower than on the schematic and CK's edge slower. At fs_0v9_125,
+fs_0v9_m40, ss_0v9_125 and ss_0v9_m40 the winner sags to 0.73 to 0.81 V by the end of the comparison in
+the boost bench, at or below the 0.81 V that |OUTP - OUTN| must reach, and the tpd bench finds no
+decision there. At sf_0v9_m40 VDDB still moves by 5.9 and 8.9 mV between the last two edges, and at
+sf_0v9_125 and sf_1v1_125 one of the two decisions has 5.4 and 5.2 mV, so the steady-state rule rejects
+decisions that came in 518 to 643 ps. fs_1v1_125, ss_1v1_125 and tt_0v9_125 decide in 641 to 726 ps.
+The tpd columns give the positive decision first, then the negative one, and the two VDDB levels
+belong to them in the same order. The peak is over every cycle, the first comparison's peak over the
+first cycle alone.
 
-| corner | tpd, ps | as measured, ps | settle_mv | vddb_edge_v | vddb_peak_v | winner_end_v |
-|---|---|---|---|---|---|---|
-| tt | 518 / 518 | 518 / 518 | 3.0 / 3.6 | 0.827 / 0.828 | 1.322 | 1.213 |
-| ff_0v9_125 | 590 / 590 | 590 / 590 | 2.6 / 3.0 | 0.805 / 0.806 | 1.188 | 1.020 |
-| ff_0v9_m40 | 462 / 467 | 462 / 467 | 2.2 / 2.5 | 0.827 / 0.828 | 1.258 | 1.168 |
-| ff_1v1_125 | 484 / 483 | 484 / 483 | 3.9 / 3.6 | 0.823 / 0.823 | 1.306 | 1.187 |
-| ff_1v1_m40 | 364 / 362 | 364 / 362 | 3.2 / 3.3 | 0.835 / 0.836 | 1.398 | 1.301 |
-| fs_0v9_125 | 1000 / 1000 | 1000 / 1000 | 1.7 / 2.0 | 0.798 / 0.798 | 1.194 | 0.801 |
-| fs_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 1.8 / 1.9 | 0.828 / 0.828 | 1.262 | 0.816 |
-| fs_1v1_125 | 665 / 670 | 665 / 670 | 3.1 / 3.0 | 0.825 / 0.825 | 1.315 | 1.148 |
-| fs_1v1_m40 | 587 / 583 | 587 / 583 | 2.5 / 2.5 | 0.837 / 0.837 | 1.390 | 1.291 |
-| sf_0v9_125 | 637 / 1000 | 637 / 632 | 3.8 / 5.4 | 0.807 / 0.808 | 1.235 | 0.996 |
-| sf_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 5.5 / 8.4 | 0.807 / 0.808 | 1.290 | 1.125 |
-| sf_1v1_125 | 506 / 1000 | 506 / 514 | 4.7 / 5.2 | 0.822 / 0.823 | 1.377 | 1.246 |
-| sf_1v1_m40 | 420 / 422 | 420 / 422 | 4.2 / 4.7 | 0.830 / 0.831 | 1.424 | 1.319 |
-| ss_0v9_125 | 1000 / 1000 | 1000 / 1000 | 3.4 / 4.5 | 0.806 / 0.807 | 1.242 | 0.737 |
-| ss_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 3.8 / 4.1 | 0.818 / 0.819 | 1.303 | 0.767 |
-| ss_1v1_125 | 635 / 641 | 635 / 641 | 4.3 / 4.8 | 0.823 / 0.823 | 1.367 | 1.194 |
-| ss_1v1_m40 | 544 / 543 | 544 / 543 | 3.5 / 3.7 | 0.837 / 0.837 | 1.433 | 1.319 |
-| tt_0v9_125 | 715 / 713 | 715 / 713 | 2.9 / 3.8 | 0.806 / 0.807 | 1.213 | 0.909 |
-| tt_0v9_m40 | 589 / 588 | 589 / 588 | 2.5 / 2.9 | 0.827 / 0.827 | 1.291 | 1.135 |
-| tt_1v1_125 | 553 / 551 | 553 / 551 | 4.0 / 4.3 | 0.823 / 0.824 | 1.329 | 1.203 |
-| tt_1v1_m40 | 426 / 430 | 426 / 430 | 3.2 / 3.4 | 0.837 / 0.837 | 1.424 | 1.327 |
+| corner | tpd, ps | as measured, ps | settle_mv | vddb_edge_v | vddb_peak_v | first comparison, V | winner_end_v |
+|---|---|---|---|---|---|---|---|
+| tt | 523 / 522 | 523 / 522 | 3.1 / 3.5 | 0.814 / 0.815 | 1.330 | 1.330 | 1.205 |
+| ff_0v9_125 | 599 / 597 | 599 / 597 | 2.6 / 3.0 | 0.793 / 0.793 | 1.210 | 1.210 | 1.011 |
+| ff_0v9_m40 | 466 / 469 | 466 / 469 | 2.2 / 2.5 | 0.815 / 0.816 | 1.268 | 1.268 | 1.161 |
+| ff_1v1_125 | 487 / 491 | 487 / 491 | 3.9 / 3.5 | 0.811 / 0.811 | 1.312 | 1.312 | 1.178 |
+| ff_1v1_m40 | 364 / 366 | 364 / 366 | 3.2 / 3.2 | 0.825 / 0.825 | 1.390 | 1.381 | 1.294 |
+| fs_0v9_125 | 1000 / 1000 | 1000 / 1000 | 1.7 / 2.1 | 0.783 / 0.783 | 1.219 | 1.219 | 0.794 |
+| fs_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 1.8 / 1.9 | 0.812 / 0.812 | 1.268 | 1.268 | 0.814 |
+| fs_1v1_125 | 675 / 679 | 675 / 679 | 3.1 / 3.0 | 0.812 / 0.812 | 1.329 | 1.329 | 1.137 |
+| fs_1v1_m40 | 590 / 585 | 590 / 585 | 2.4 / 2.4 | 0.825 / 0.826 | 1.395 | 1.395 | 1.285 |
+| sf_0v9_125 | 642 / 1000 | 642 / 643 | 3.9 / 5.4 | 0.792 / 0.793 | 1.252 | 1.252 | 0.980 |
+| sf_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 5.9 / 8.9 | 0.793 / 0.795 | 1.298 | 1.298 | 1.107 |
+| sf_1v1_125 | 513 / 1000 | 513 / 518 | 4.7 / 5.2 | 0.810 / 0.810 | 1.368 | 1.366 | 1.238 |
+| sf_1v1_m40 | 424 / 426 | 424 / 426 | 4.5 / 4.9 | 0.821 / 0.822 | 1.415 | 1.405 | 1.311 |
+| ss_0v9_125 | 1000 / 1000 | 1000 / 1000 | 3.5 / 4.5 | 0.787 / 0.788 | 1.257 | 1.257 | 0.732 |
+| ss_0v9_m40 | 1000 / 1000 | 1000 / 1000 | 4.1 / 4.5 | 0.802 / 0.803 | 1.317 | 1.317 | 0.763 |
+| ss_1v1_125 | 641 / 646 | 641 / 646 | 4.3 / 4.7 | 0.809 / 0.809 | 1.379 | 1.379 | 1.184 |
+| ss_1v1_m40 | 548 / 547 | 548 / 547 | 3.7 / 3.8 | 0.826 / 0.826 | 1.429 | 1.429 | 1.309 |
+| tt_0v9_125 | 726 / 726 | 726 / 726 | 3.0 / 3.8 | 0.791 / 0.791 | 1.233 | 1.233 | 0.895 |
+| tt_0v9_m40 | 594 / 594 | 594 / 594 | 2.6 / 3.0 | 0.813 / 0.813 | 1.300 | 1.300 | 1.123 |
+| tt_1v1_125 | 555 / 559 | 555 / 559 | 4.0 / 4.2 | 0.810 / 0.811 | 1.341 | 1.341 | 1.196 |
+| tt_1v1_m40 | 429 / 433 | 429 / 433 | 3.2 / 3.3 | 0.826 / 0.827 | 1.414 | 1.412 | 1.319 |
 
 The wiring adds 48 fF to CK, 34 fF to VDDB and about 11 fF to each of AOP and AON, three to five
 times the study's allowance on each (Parasitics, run `make parasitics JOBS=6` at commit 1534cb0,
@@ -410,8 +443,8 @@ and 10 on the trunk.
 - The highest VDDB at the 1.1 V cold corners comes at the end of the comparison, not at the boost. The
   clock driver's output is kicked above AVDD by its pre-driver's falling edge through the output devices'
   gate-drain capacitance, and CB passes the kick to VDDB.
-- VDDB starts every comparison 15 to 45 mV below the rail's level, most at the hot 0.9 V corners, while
-  settle_mv stays under 4.2 mV. The charge MSW returns to VDDR on the rising edge and takes back in the
+- VDDB starts every steady comparison 22 to 57 mV below the rail's level in the Lean-boost study, most
+  at the hot 0.9 V corners, while settle_mv stays under 4.6 mV. The bleed's own drop is 4 mV of it. The charge MSW returns to VDDR on the rising edge and takes back in the
   reset is part of it. The regulator cell's ripple bench has to separate it from the rail's own droop.
 - The input pair is nfet_01v8_lvt, where the device stack names nfet_01v8. With the nfet_01v8 pair the
   third cut misses tpd at 5 of 21 corners on the schematic (the study's attempt p2-std), and its
