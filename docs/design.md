@@ -81,10 +81,10 @@ that serves seven slices, and VDDR is a port of the slice.
 The rail must also take current. While CK is low, MR3 and MR4 hold OUTP and OUTN at AVDD and MSW ties
 VDDB to VDDR, 0.25 V lower at 1.1 V. M5 and M6 then conduct below threshold from the outputs into VDDB,
 with the n-well they share with VDDB forward-biased by their drains, and the current leaves through MSW
-into the rail. At -40 C it is a few nA, but at 125 C seven slices push up to 28.2 uA into a rail held
-at 0.85 V. A rail that only sources floats up on it while the clock stands low, to 1.09 V at
-fs_1v1_125, and the first comparisons after power-up or a stop of the clock then start 0.24 V high and
-peak near 1.6 V. The regulator cell must therefore draw at least 40 uA from the rail at its level, by
+into the rail. At -40 C one slice pushes at most 27 nA, but at 125 C seven slices push up to 28.2 uA
+into a rail held at 0.85 V. A rail that only sources floats up on it while the clock stands low, to
+1.09 V at fs_1v1_125, and the first comparisons after power-up or a stop of the clock then start 0.24 V
+high and peak near 1.6 V on the schematic. The regulator cell must therefore draw at least 40 uA from the rail at its level, by
 its divider and a bleed or by an output that sinks, at every corner. That is 1.42 times the largest
 leak. At 1.0 V the bleed draws 40 uW, 11 fJ a slice a comparison.
 
