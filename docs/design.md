@@ -245,7 +245,9 @@ comparison against the specification's 200 fJ, of which the clock driver's share
 it the charge into the CK pin), the AVDD pin 133 fJ and the rail 18 fJ (Lean-boost study, run `make
 study` at commit e92bff3, 2026-12-25). The rail's share is the charge into the slice's VDDR pin, so the
 regulator's bleed, 11 fJ a slice at 1.0 V, is not in it. Every sizing tried is an attempt of that
-study, with its figures.
+study, with its figures. Without the allowance the schematic reaches 1.5002 V at ss_1v1_m40 in the first
+comparison, on the limit (`signoff sim signoff/tbstal.toml boost --corner ss_1v1_m40 --schematic` at
+commit 2c2c954, 2026-12-25), and the open-item list holds it.
 
 MSW's gate, CB and the reset pMOS are most of CK's load, and the driver sized for these edges draws about
 three times the pin's charge from its own supply. The energy row is far out of reach with this driver,
