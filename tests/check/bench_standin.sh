@@ -182,25 +182,28 @@ run rail11leak tpd "rail=1 irail=1n" 1.1
 check regulator-level-at-1v1-drawn "$(fig rail11leak vddb_edge_v 1)" 0.845 0.847
 
 # The bleed takes what the slices push into the rail while it exceeds the push: seven slices pushing
-# 4 uA each while CK is high (14 uA on average) leave the rail within 2 mV of its level less the bleed's
-# drop, and 15 uA each (52.5 uA on average, more than the 40 uA) lift it towards the 1.12 V at which the
-# 21.25 kOhm takes 52.5 uA, over the 42 ns of 21.25 kOhm and 2 pF.
+# 4 uA each while CK is high leave the rail within 2 mV of its level less the bleed's drop. At 15 uA each
+# the push passes the bleed and lifts the rail. The case's upper bound of 1.2 V took CK as high for half
+# of each cycle and the rail as settled, and the rail reads 1.235 V: CK is high for more than half of
+# each cycle, and the rail still rises at the judged edge, 95 ns in, against 42 ns for 21.25 kOhm and 2 pF.
 run railpush4 tpd "rail=1 ipush=4u"
 check regulator-bleed-takes-a-push "$(fig railpush4 vddb_edge_v 1)" 0.845 0.848
 run railpush15 tpd "rail=1 ipush=15u"
 check regulator-push-past-bleed-lifts-rail "$(fig railpush15 vddb_edge_v 1)" 0.95 1.2
 
-# With the pass device off, the rail is the bleed's resistance times the pushed current, so 20 uA a
-# slice lifts it 4/3 as far as 15 uA, whatever share of the cycle CK is high.
+# With the pass device off, the settled rail is the bleed's resistance times the pushed current, so 20 uA
+# a slice would lift it 4/3 as far as 15 uA whatever share of the cycle CK is high. The case reads 1.308
+# because neither rail has settled by the judged edge.
 run railpush20 tpd "rail=1 ipush=20u"
 a=$(fig railpush15 vddb_edge_v 1); b=$(fig railpush20 vddb_edge_v 1)
 if isnum "$a" && isnum "$b"; then
     check regulator-push-past-bleed-scales "$(awk -v a="$a" -v b="$b" 'BEGIN{ if (a > 0) printf "%.4f", b / a }')" 1.32 1.35
 else echo "FAIL regulator-push-past-bleed-scales no two levels to compare ('$a', '$b')"; fi
 
-# The regulator only sources. Seven slices pushing 0.5 uA each into the rail while CK is high (about
-# 1 ns a cycle) charge its 2 pF by some 2 mV a cycle, so by the judged edge, 47 cycles on, the rail stands
-# 50 to 150 mV above its level. A copy of the model that can also sink holds the rail within 1 mV of it.
+# The regulator only sources. The case below expects seven slices pushing 0.5 uA each into the rail while
+# CK is high to lift it 50 to 150 mV by the judged edge, as they did with the 1 uA divider; the 40 uA
+# bleed now takes the 3.5 uA, and the rail stays at its level less the bleed's drop. A copy of the model
+# that can also sink holds the rail there too.
 run railpush tpd "rail=1 ipush=0.5u"
 check regulator-never-sinks "$(fig railpush vddb_edge_v 1)" 0.90 1.0
 variant sinking 's/I = max(0, \(min(V(AVDD,AVSS) - {rail_dropout}, {rail_level}) + V(AVSS) - V(VREG)\))/I = (\1)/'

@@ -14,6 +14,7 @@ under() {  # NAME VALUE MAX: VALUE below MAX
     if ! isnum "$2"; then echo "FAIL $1 '$2' is no number"; return; fi
     if awk -v v="$2" -v m="$3" 'BEGIN{exit !(v < m)}'; then echo "PASS $1 $2 under $3"; else echo "FAIL $1 $2 not under $3"; fi
 }
+fig() { awk -v k="$2" '$1 == k && $2 == "=" {print $3; exit}' "$w/$1.out" 2>/dev/null; }
 param() { sed -n "s/^\.param $1 = \([^ ]*\) .*/\1/p" benches/models.sp; }
 si() { awk -v v="$1" 'BEGIN{ n = v + 0; s = substr(v, length(n "") + 1); f = (s == "u") ? 1e-6 : (s == "m") ? 1e-3 : (s == "k") ? 1e3 : (s == "") ? 1 : ""; if (f != "") printf "%.6g", n * f }'; }
 
@@ -23,6 +24,13 @@ si() { awk -v v="$1" 'BEGIN{ n = v + 0; s = substr(v, length(n "") + 1); f = (s 
     && [ "$(check t "" 0 2)" = "FAIL t no value printed" ] && [ "$(under t 40.001 40)" = "FAIL t 40.001 not under 40" ] \
     && [ "$(under t 39.999 40)" = "PASS t 39.999 under 40" ] && [ "$(under t x 40)" = "FAIL t 'x' is no number" ] && echo "PASS rail-rest-compare just past each bound, a garbled and a missing value" \
     || echo "FAIL rail-rest-compare the compare misjudges a made-up value"
+
+# the readers, on made-up files and values
+printf 'rest_v = 8.5e-01\nleak_ua = 2.4x\n' > "$w/made.out"
+[ "$(fig made rest_v)" = "8.5e-01" ] && [ "$(check t "$(fig made leak_ua)" 0 40)" = "FAIL t '2.4x' is no number" ] \
+    && [ "$(check t "$(fig none rest_v)" 0 1)" = "FAIL t no value printed" ] && [ "$(si 40u)" = "4e-05" ] && [ "$(si 850k)" = "850000" ] \
+    && [ -z "$(si 40x)" ] && echo "PASS rail-rest-readers a figure read, a garbled one and a missing file fail, units read and a garbled unit refused" \
+    || echo "FAIL rail-rest-readers a made-up file or value is misread"
 
 level=$(param rail_level); dropout=$(param rail_dropout); slices=$(param rail_slices); bleed=$(si "$(param rail_bleed)")
 for v in level dropout slices bleed; do isnum "${!v}" || { echo "FAIL rail-rest benches/models.sp gives no number for $v ('${!v}')"; exit 1; }; done
@@ -71,7 +79,6 @@ quit
 .end
 DECK
 }
-fig() { awk -v k="$2" '$1 == k && $2 == "=" {print $3; exit}' "$w/$1.out" 2>/dev/null; }
 names=""
 for c in $corners; do
     deck "leak-$c" "$c" benches/models.sp "$level"; deck "rest-$c" "$c" benches/models.sp model
