@@ -134,9 +134,12 @@ The corners are tt at 1.0 V and 27 C, and each of tt, ss, ff, sf and fs at 0.9 a
 CB) and ff at 1.1 V the high ones (most CB). In this kit's model sections fs has slow nMOS and fast
 pMOS, so ss and fs are the slow corners of this comparator.
 
-The benches run at VCM = 0.8 V with CK at 500 MHz, and each output is loaded by 5 fF. VCALP and VCALN are
-fed from 0.185 AVDD through 20 kOhm each, the planned code-16 tap and the selector's worst path, until
-the calibration ladder and the selector are built.
+The benches run at VCM = 0.8 V with CK at 500 MHz, and each output is loaded by 5 fF. INP and INN are
+driven from ideal voltage sources, and the tpd figures hold only there. A source resistance in series with
+an input, such as a resistive tap or the 1 kOhm of the specification's kickback row, slows tpd, because
+the kickback at the start of the comparison then moves the input. VCALP and VCALN are fed from 0.185 AVDD
+through 20 kOhm each, the planned code-16 tap and the selector's worst path, until the calibration ladder
+and the selector are built.
 
 ### Bench models
 
