@@ -81,12 +81,12 @@ that serves seven slices, and VDDR is a port of the slice.
 The rail must also take current. While CK is low, MR3 and MR4 hold OUTP and OUTN at AVDD and MSW ties
 VDDB to VDDR, 0.25 V lower at 1.1 V. M5 and M6 then conduct below threshold from the outputs into VDDB,
 with the n-well they share with VDDB forward-biased by their drains, and the current leaves through MSW
-into the rail. At -40 C one slice pushes at most 27 nA, but at 125 C seven slices push up to 28.2 uA
-into a rail held at 0.85 V. A rail that only sources floats up on it while the clock stands low, to
-1.09 V at fs_1v1_125, and the first comparisons after power-up or a stop of the clock then start 0.24 V
-high and peak near 1.6 V on the schematic. The regulator cell must therefore draw at least 40 uA from the rail at its level, by
-its divider and a bleed or by an output that sinks, at every corner. That is 1.42 times the largest
-leak. At 1.0 V the bleed draws 40 uW, 11 fJ a slice a comparison.
+into the rail. At -40 C one slice pushes at most 27 nA, but at 125 C seven slices push up to 28.2 uA into
+a rail held at 0.85 V. A rail that only sources floats up on it while the clock stands low, to 1.09 V at
+fs_1v1_125, and the first comparisons after power-up or a stop of the clock then start 0.24 V high and
+peak near 1.6 V on the schematic. The regulator cell must therefore draw at least 40 uA from the rail at
+its level, by its divider and a bleed or by an output that sinks, at every corner. That is 1.42 times the
+largest leak. At 1.0 V the bleed draws 40 uW, 11 fJ a slice a comparison.
 
 The table gives the five corners at which seven slices push more than 1 uA, each slice's current into a
 rail held at 0.85 V with CK low, and the rail at rest on the regulator model with the 40 uA bleed and
@@ -448,9 +448,10 @@ and 10 on the trunk.
 - The highest VDDB at the 1.1 V cold corners comes at the end of the comparison, not at the boost. The
   clock driver's output is kicked above AVDD by its pre-driver's falling edge through the output devices'
   gate-drain capacitance, and CB passes the kick to VDDB.
-- VDDB starts every steady comparison 22 to 57 mV below the rail's level in the Lean-boost study, most
-  at the hot 0.9 V corners, while settle_mv stays under 4.6 mV. The bleed's own drop is 4 mV of it. The charge MSW returns to VDDR on the rising edge and takes back in the
-  reset is part of it. The regulator cell's ripple bench has to separate it from the rail's own droop.
+- VDDB starts every steady comparison 22 to 57 mV below the rail's level in the Lean-boost study, most at
+  the hot 0.9 V corners, while settle_mv stays under 4.6 mV. The bleed's own drop (section Bench models)
+  is part of it. The charge MSW returns to VDDR on the rising edge and takes back in the reset is part of
+  it. The regulator cell's ripple bench has to separate it from the rail's own droop.
 - The input pair is nfet_01v8_lvt, where the device stack names nfet_01v8. With the nfet_01v8 pair the
   third cut misses tpd at 5 of 21 corners on the schematic (the study's attempt p2-std), and its
   attempts p2-std-l18, p2-std-tap25 and p2-std-vbl50 still find no decision at fs_0v9_m40 and
